@@ -1,0 +1,47 @@
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+JOBS ?= $(shell nproc)
+
+CELLS := gm_pair lo_quad
+RING_CELLS := gm_pair lo_quad
+NITILE := $(wildcard nitile/*.tcl)
+LEAVES := $(wildcard leaves/*.mag) leaves/leaves.tcl
+
+.PHONY: all check check-ring test leaves $(CELLS:%=check-%)
+
+all: $(CELLS:%=build/gds/%.gds)
+
+# mag, gds, lef and the reference netlist come out of one Magic run
+build/gds/%.gds: specs/%.tcl $(NITILE) $(LEAVES)
+	@mkdir -p build
+	NITILE_SPEC=$< $(MAGIC) nitile/build.tcl > build/$*.build.log 2>&1 \
+		|| { cat build/$*.build.log; exit 1; }
+
+# redraws the committed leaves
+leaves:
+	$(MAGIC) leaves/draw.tcl
+
+build/check/%/extracted: build/gds/%.gds checks/extract.tcl
+	CHECK_CELL=$* $(MAGIC) checks/extract.tcl > build/$*.extract.log 2>&1 \
+		|| { cat build/$*.extract.log; exit 1; }
+	touch $@
+
+check: $(CELLS:%=check-%)
+
+$(CELLS:%=check-%): check-%: build/check/%/extracted
+	tclsh checks/centroid.tcl specs/$*.tcl build/check/$*/$*_flat.ext
+	tclsh checks/edges.tcl specs/$*.tcl build/mag/$*.mag build/check/$*/$*_flat.ext
+	tclsh checks/ring.tcl build/check/$*/$*_flat.mag
+
+check-ring: $(RING_CELLS:%=build/check/%/extracted)
+	status=0; for cell in $(RING_CELLS); do \
+		tclsh checks/ring.tcl build/check/$$cell/$${cell}_flat.mag || status=1; \
+	done; exit $$status
+
+test: all
+	tclsh tests/all.tcl
+	$(MAKE) check
+	signoff run signoff/rxfe.toml -j $(JOBS)
+	@echo "signoff/pending:"
+	@cat signoff/pending

@@ -1,0 +1,321 @@
+namespace eval nitile::spec {
+    variable required {unit devices dummies ring}
+    variable optional {pattern tiler matched}
+    variable sides {left right top bottom}
+}
+
+# Specs and the leaf table are Tcl scripts whose value is a dict. They run
+# in a safe interpreter, so a spec can use dict create but not touch files.
+proc nitile::spec::evaluate {path} {
+    if {![file readable $path]} {
+        return -code error "cannot read $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set sandbox [interp create -safe]
+    set failed [catch {$sandbox eval $text} value]
+    interp delete $sandbox
+    if {$failed} {
+        return -code error "$path does not evaluate: $value"
+    }
+    if {[catch {dict size $value}]} {
+        return -code error "$path is not a dict"
+    }
+    return $value
+}
+
+proc nitile::spec::read_leaves {path} {
+    return [evaluate $path]
+}
+
+proc nitile::spec::spice_name {name} {
+    return [regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]
+}
+
+# Returns every error of a spec as a list of {key message} pairs; an empty
+# list means the spec may be drawn. leafdir holds the leaves' .mag files.
+proc nitile::spec::check {spec leaves leafdir} {
+    variable required
+    variable optional
+    variable sides
+    set errors {}
+
+    if {[catch {dict size $spec}]} {
+        return [list [list spec "not a dict"]]
+    }
+
+    # keys
+    dict for {key value} $spec {
+        if {$key ni $required && $key ni $optional} {
+            lappend errors [list $key "unknown key"]
+        }
+    }
+    foreach key $required {
+        if {![dict exists $spec $key]} {
+            lappend errors [list $key "missing key"]
+        }
+    }
+    set has_pattern [dict exists $spec pattern]
+    set has_tiler [dict exists $spec tiler]
+    if {$has_pattern && $has_tiler} {
+        lappend errors [list pattern "give pattern or tiler, not both"]
+    } elseif {!$has_pattern && !$has_tiler} {
+        lappend errors [list pattern "missing key (or tiler)"]
+    }
+
+    # unit
+    set leaf {}
+    if {[dict exists $spec unit]} {
+        set unit [dict get $spec unit]
+        if {![dict exists $leaves $unit]} {
+            lappend errors [list unit "unknown leaf $unit"]
+        } elseif {![file readable [file join $leafdir $unit.mag]]} {
+            lappend errors [list unit "leaf file $unit.mag is missing"]
+        } else {
+            set leaf [dict get $leaves $unit]
+        }
+    }
+
+    # devices
+    set letters {}
+    set nets {}
+    set devices {}
+    if {[dict exists $spec devices]} {
+        set devices [dict get $spec devices]
+        if {[catch {dict size $devices}]} {
+            lappend errors [list devices "not a dict of letter and device"]
+            set devices {}
+        }
+        set names {}
+        dict for {letter device} $devices {
+            if {![regexp {^[A-Z]$} $letter]} {
+                lappend errors [list devices "$letter is not one upper-case letter"]
+                continue
+            }
+            if {[catch {dict size $device}]} {
+                lappend errors [list devices "$letter is not a dict"]
+                continue
+            }
+            lappend letters $letter
+            if {![dict exists $device name]} {
+                lappend errors [list devices "$letter has no name"]
+            } else {
+                set name [dict get $device name]
+                if {![spice_name $name]} {
+                    lappend errors [list devices "$letter name $name is not a SPICE name"]
+                } elseif {$name in $names} {
+                    lappend errors [list devices "$letter repeats the name $name"]
+                }
+                lappend names $name
+            }
+            if {$leaf eq ""} {
+                continue
+            }
+            set terminals [dict get $leaf terminals]
+            dict for {field value} $device {
+                if {$field ne "name" && $field ni $terminals} {
+                    lappend errors [list devices "$letter has $field, which $unit has no terminal for"]
+                }
+            }
+            foreach terminal $terminals {
+                if {![dict exists $device $terminal]} {
+                    lappend errors [list devices "$letter has no net on $terminal"]
+                    continue
+                }
+                set net [dict get $device $terminal]
+                if {![spice_name $net]} {
+                    lappend errors [list devices "$letter net $net is not a SPICE name"]
+                }
+                dict lappend nets $terminal $net
+            }
+        }
+    }
+
+    # pattern
+    set pattern {}
+    if {$has_pattern && !$has_tiler} {
+        set pattern [dict get $spec pattern]
+        foreach error [pattern_errors $pattern] {
+            lappend errors [list pattern $error]
+        }
+    } elseif {$has_tiler && !$has_pattern} {
+        if {[catch {nitile::tilers::expand [dict get $spec tiler] $letters} pattern]} {
+            lappend errors [list tiler $pattern]
+            set pattern {}
+        }
+    }
+    set used {}
+    if {[pattern_errors $pattern] eq ""} {
+        set used [nitile::pattern::letters $pattern]
+        foreach letter $used {
+            if {$letter ni $letters} {
+                lappend errors [list pattern "letter $letter has no device"]
+            }
+        }
+        foreach letter $letters {
+            if {$letter ni $used} {
+                lappend errors [list devices "device $letter has no letter in the pattern"]
+            }
+        }
+    } else {
+        set pattern {}
+    }
+
+    # matched
+    if {[dict exists $spec matched]} {
+        set matched [dict get $spec matched]
+    } else {
+        set matched [list $used]
+    }
+    foreach set $matched {
+        set known 1
+        foreach letter $set {
+            if {$letter ni $used} {
+                lappend errors [list matched "letter $letter of set {$set} is not in the pattern"]
+                set known 0
+            }
+        }
+        if {$known && [llength $pattern] && ![nitile::pattern::centred $pattern $set]} {
+            lappend errors [list matched "the centroids of {$set} differ in the pattern"]
+        }
+    }
+
+    # dummies
+    set dummy_net ""
+    if {[dict exists $spec dummies]} {
+        set dummies [dict get $spec dummies]
+        if {[catch {dict size $dummies}]} {
+            lappend errors [list dummies "not a dict"]
+            set dummies {}
+        }
+        dict for {field value} $dummies {
+            if {$field ni $sides && $field ne "net"} {
+                lappend errors [list dummies "unknown field $field"]
+            }
+        }
+        foreach side $sides {
+            if {![dict exists $dummies $side]} {
+                lappend errors [list dummies "no count for $side"]
+            } elseif {![string is integer -strict [dict get $dummies $side]] \
+                    || [dict get $dummies $side] < 1} {
+                lappend errors [list dummies "$side count [dict get $dummies $side] is below one"]
+            }
+        }
+        if {![dict exists $dummies net]} {
+            lappend errors [list dummies "no net"]
+        } elseif {![spice_name [dict get $dummies net]]} {
+            lappend errors [list dummies "net [dict get $dummies net] is not a SPICE name"]
+        } else {
+            set dummy_net [dict get $dummies net]
+        }
+    }
+
+    # ring
+    set ring_net ""
+    if {[dict exists $spec ring]} {
+        set ring [dict get $spec ring]
+        if {$ring eq "none"} {
+        } elseif {[catch {dict get $ring kind} kind]} {
+            lappend errors [list ring "neither none nor a dict with kind"]
+        } elseif {$kind ne "ptap"} {
+            lappend errors [list ring "unknown ring kind $kind"]
+        } elseif {![dict exists $ring net] || ![spice_name [dict get $ring net]]} {
+            lappend errors [list ring "the ring needs a net that is a SPICE name"]
+        } else {
+            set ring_net [dict get $ring net]
+            dict for {field value} $ring {
+                if {$field ni {kind net}} {
+                    lappend errors [list ring "unknown field $field"]
+                }
+            }
+        }
+    }
+
+    # body joined by abutment: one net for every leaf of the array
+    if {$leaf ne "" && [dict exists $leaf body]} {
+        set terminal [lindex [dict get $leaf body] 0]
+        set bodies {}
+        if {[dict exists $nets $terminal]} {
+            set bodies [dict get $nets $terminal]
+        }
+        set bodies [lsort -unique [concat $bodies $dummy_net $ring_net]]
+        if {[llength $bodies] > 1} {
+            lappend errors [list devices "$unit joins its $terminal by abutment, so $terminal, the dummy net and the ring net must be one net, not {$bodies}"]
+        }
+    }
+
+    # tracks and ring tiles
+    if {$leaf ne "" && [dict exists $leaf band] && [llength $pattern]} {
+        set most [lindex [dict get $leaf band] 2]
+        set row_index 0
+        foreach row $pattern {
+            set row_nets [list $dummy_net]
+            foreach letter $row {
+                if {[dict exists $devices $letter]
+                        && ![catch {dict size [dict get $devices $letter]}]} {
+                    dict for {field net} [dict get $devices $letter] {
+                        if {$field ne "name"} {
+                            lappend row_nets $net
+                        }
+                    }
+                }
+            }
+            set count [llength [lsort -unique $row_nets]]
+            if {$count > $most} {
+                lappend errors [list pattern "row $row_index needs $count tracks and $unit has $most"]
+            }
+            incr row_index
+        }
+    }
+    return $errors
+}
+
+# Errors in the shape of a pattern, as plain messages.
+proc nitile::spec::pattern_errors {pattern} {
+    if {[catch {llength $pattern} rows] || $rows == 0} {
+        return [list "no rows"]
+    }
+    set errors {}
+    set length -1
+    set index 0
+    foreach row $pattern {
+        if {[catch {llength $row} count]} {
+            lappend errors "row $index is not a list"
+            incr index
+            continue
+        }
+        foreach letter $row {
+            if {![regexp {^[A-Z]$} $letter]} {
+                lappend errors "row $index holds $letter, not an upper-case letter"
+            }
+        }
+        if {$length < 0} {
+            set length $count
+        } elseif {$count != $length} {
+            lappend errors "row $index has $count letters and row 0 has $length"
+        }
+        incr index
+    }
+    if {$length == 0} {
+        lappend errors "rows are empty"
+    }
+    return $errors
+}
+
+# The pattern of a spec that has passed the check.
+proc nitile::spec::pattern {spec} {
+    if {[dict exists $spec pattern]} {
+        return [dict get $spec pattern]
+    }
+    return [nitile::tilers::expand [dict get $spec tiler] [dict keys [dict get $spec devices]]]
+}
+
+proc nitile::spec::format_errors {errors} {
+    set lines {}
+    foreach error $errors {
+        lassign $error key message
+        lappend lines "spec error: $key: $message"
+    }
+    return [join $lines \n]
+}
