@@ -2,13 +2,13 @@ namespace eval nitile {
     variable home [file dirname [file normalize [info script]]]
 }
 
-foreach part {spec pattern tilers ring netlist} {
+foreach part {spec pattern tilers place ring netlist route} {
     source [file join $nitile::home $part.tcl]
 }
 
-# The placer, router and views need Magic's commands.
+# Only the drawing procedures and the views need Magic's commands.
 if {[info commands getcell] ne ""} {
-    foreach part {place route views} {
+    foreach part {views} {
         source [file join $nitile::home $part.tcl]
     }
 }

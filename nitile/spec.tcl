@@ -72,6 +72,8 @@ proc nitile::spec::check {spec leaves leafdir} {
             lappend errors [list unit "unknown leaf $unit"]
         } elseif {![file readable [file join $leafdir $unit.mag]]} {
             lappend errors [list unit "leaf file $unit.mag is missing"]
+        } elseif {[dict get $leaves $unit kind] ne "mos"} {
+            lappend errors [list unit "$unit is a [dict get $leaves $unit kind] leaf and cannot be tiled"]
         } else {
             set leaf [dict get $leaves $unit]
         }
@@ -165,10 +167,16 @@ proc nitile::spec::check {spec leaves leafdir} {
     # matched
     if {[dict exists $spec matched]} {
         set matched [dict get $spec matched]
-    } else {
+    } elseif {[llength $used]} {
         set matched [list $used]
+    } else {
+        set matched {}
     }
     foreach set $matched {
+        if {[llength $set] == 0} {
+            lappend errors [list matched "a set is empty"]
+            continue
+        }
         set known 1
         foreach letter $set {
             if {$letter ni $used} {
@@ -197,8 +205,9 @@ proc nitile::spec::check {spec leaves leafdir} {
         foreach side $sides {
             if {![dict exists $dummies $side]} {
                 lappend errors [list dummies "no count for $side"]
-            } elseif {![string is integer -strict [dict get $dummies $side]] \
-                    || [dict get $dummies $side] < 1} {
+            } elseif {![string is integer -strict [dict get $dummies $side]]} {
+                lappend errors [list dummies "$side count [dict get $dummies $side] is not an integer"]
+            } elseif {[dict get $dummies $side] < 1} {
                 lappend errors [list dummies "$side count [dict get $dummies $side] is below one"]
             }
         }
@@ -245,7 +254,17 @@ proc nitile::spec::check {spec leaves leafdir} {
         }
     }
 
-    # tracks and ring tiles
+    # ring tiles must fill the sides exactly
+    if {$ring_net ne "" && $leaf ne "" && [dict exists $leaves ring_edge]} {
+        set length [nitile::place::internal [dict get $leaves ring_edge width]]
+        foreach side {width height} {
+            if {[nitile::place::internal [dict get $leaf $side]] % $length} {
+                lappend errors [list ring "the $side of $unit is no multiple of the ring edge tile"]
+            }
+        }
+    }
+
+    # tracks in each row
     if {$leaf ne "" && [dict exists $leaf band] && [llength $pattern]} {
         set most [lindex [dict get $leaf band] 2]
         set row_index 0

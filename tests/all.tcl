@@ -16,17 +16,15 @@ if {[file exists $list]} {
 }
 
 set passed 0
-set failed 0
 set skipped 0
 set failures {}
 foreach file [lsort [glob -directory $here *.test]] {
     set status [catch {exec [info nameofexecutable] $file 2>@1} output]
     set counted 0
     foreach line [split $output \n] {
-        if {[regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $line -> total pass skip fail]} {
+        if {[regexp {Total\s+\d+\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+\d+} $line -> pass skip]} {
             incr passed $pass
             incr skipped $skip
-            incr failed $fail
             set counted 1
         }
         if {[regexp {^==== (\S+) FAILED$} $line -> name]} {
@@ -36,7 +34,6 @@ foreach file [lsort [glob -directory $here *.test]] {
     if {!$counted} {
         puts $output
         puts "[file tail $file]: no tcltest summary (exit status $status)"
-        incr failed
         lappend failures [file tail $file]
     } elseif {[regexp {Failed\s+[1-9]} $output]} {
         puts $output
@@ -47,7 +44,6 @@ set gating {}
 foreach name $failures {
     if {$name in $misses} {
         puts "listed miss: $name"
-        incr failed -1
     } else {
         lappend gating $name
     }

@@ -1,0 +1,271 @@
+# Tests of the placement spec checker
+package require tcltest 2.5
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root nitile]
+package require nitile
+
+set leafdir [file join $root leaves]
+set leaves [nitile::spec::read_leaves [file join $leafdir leaves.tcl]]
+set cases [file join $root tests cases specs]
+
+# Scratch files are made in a temporary folder, because tcltest would
+# otherwise make them in the current folder, usually the repository root.
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] nitile_spec_[pid]]
+file mkdir $scratch
+configure -tmpdir $scratch
+
+proc case {name} {
+    return [nitile::spec::evaluate [file join $::cases $name.tcl]]
+}
+
+proc errors_of {name {leaves ""}} {
+    if {$leaves eq ""} {
+        set leaves $::leaves
+    }
+    return [nitile::spec::check [case $name] $leaves $::leafdir]
+}
+
+proc keys_of {name {leaves ""}} {
+    return [lmap pair [errors_of $name $leaves] {lindex $pair 0}]
+}
+
+proc files_under {folder} {
+    set found {}
+    foreach path [glob -nocomplain -directory $folder * .*] {
+        if {[file tail $path] in {. ..}} {
+            continue
+        }
+        lappend found $path
+        if {[file isdirectory $path]} {
+            lappend found {*}[files_under $path]
+        }
+    }
+    return $found
+}
+
+# real specs
+test spec-pass-gm_pair {gm_pair passes} -body {
+    nitile::spec::check [nitile::spec::evaluate [file join $root specs gm_pair.tcl]] $leaves $leafdir
+} -result {}
+
+test spec-pass-lo_quad {lo_quad passes} -body {
+    nitile::spec::check [nitile::spec::evaluate [file join $root specs lo_quad.tcl]] $leaves $leafdir
+} -result {}
+
+# keys
+test spec-key-unknown {an unknown key is named} -body {
+    errors_of unknown_key
+} -result {{columns {unknown key}}}
+
+test spec-key-missing-unit {missing unit} -body {
+    errors_of missing_unit
+} -result {{unit {missing key}}}
+
+# Without devices every letter of the pattern is also reported as having
+# no device, so we expect those two pattern errors as well.
+test spec-key-missing-devices {missing devices} -body {
+    keys_of missing_devices
+} -result {devices pattern pattern}
+
+test spec-key-missing-devices-message {missing devices names its key first} -body {
+    lindex [errors_of missing_devices] 0
+} -result {devices {missing key}}
+
+test spec-key-missing-dummies {missing dummies} -body {
+    errors_of missing_dummies
+} -result {{dummies {missing key}}}
+
+test spec-key-missing-ring {missing ring} -body {
+    errors_of missing_ring
+} -result {{ring {missing key}}}
+
+test spec-key-missing-pattern {neither pattern nor tiler} -body {
+    errors_of missing_pattern
+} -result {{pattern {missing key (or tiler)}}}
+
+test spec-key-pattern-and-tiler {pattern and tiler together} -body {
+    keys_of pattern_and_tiler
+} -result {pattern}
+
+# unit
+test spec-unit-unknown {a leaf that leaves.tcl does not declare} -body {
+    errors_of unknown_leaf
+} -result {{unit {unknown leaf pfet_rf}}}
+
+test spec-unit-tap-leaf {a tap tile cannot be the unit} -body {
+    keys_of unit_tap_leaf
+} -result {unit}
+
+test spec-unit-file-missing {a declared leaf without its .mag} -setup {
+    set declared [dict replace $leaves nfet_lvt [dict get $leaves nfet_rf]]
+} -body {
+    errors_of leaf_file_missing $declared
+} -result {{unit {leaf file nfet_lvt.mag is missing}}}
+
+# letters
+test spec-letter-without-device {a pattern letter with no device} -body {
+    errors_of letter_without_device
+} -result {{pattern {letter C has no device}}}
+
+test spec-device-without-letter {a device missing from the pattern} -body {
+    errors_of device_without_letter
+} -result {{devices {device C has no letter in the pattern}}}
+
+# pattern shape
+test spec-pattern-rows-unequal {rows of unequal length} -body {
+    keys_of rows_unequal
+} -result {pattern}
+
+test spec-pattern-lower-case {a lower-case entry} -body {
+    lsort -unique [keys_of pattern_entry_lower_case]
+} -result {pattern}
+
+test spec-pattern-two-letters {an entry of two letters} -body {
+    errors_of pattern_entry_two_letters
+} -result {{pattern {row 1 holds AB, not an upper-case letter}}}
+
+# matched
+test spec-matched-centroids-differ {A A B B is not common-centroid} -body {
+    keys_of matched_centroids_differ
+} -result {matched}
+
+test spec-matched-letter-unknown {a matched letter outside the pattern} -body {
+    keys_of matched_letter_unknown
+} -result {matched}
+
+test spec-matched-empty-set {an empty matched set is an error, not a crash} -body {
+    keys_of matched_empty_set
+} -result {matched}
+
+# dummies
+test spec-dummies-zero {a count of 0 is refused} -body {
+    errors_of dummy_count_zero
+} -result {{dummies {left count 0 is below one}}}
+
+test spec-dummies-one {a count of 1 passes} -body {
+    errors_of dummy_count_one
+} -result {}
+
+test spec-dummies-not-integer {a count of 1.5 is refused} -body {
+    keys_of dummy_count_not_integer
+} -result {dummies}
+
+test spec-dummies-not-integer-message {the message does not call 1.5 below one} -body {
+    set message [lindex [errors_of dummy_count_not_integer] 0 1]
+    list [string match *1.5* $message] [string match {*below one*} $message]
+} -result {1 0}
+
+# ring
+test spec-ring-kind-unknown {only ptap rings are drawn} -body {
+    errors_of ring_kind_unknown
+} -result {{ring {unknown ring kind ntap}}}
+
+# SPICE names
+test spec-name-device-net {a device net that is not a SPICE name} -body {
+    errors_of device_net_not_spice
+} -result {{devices {A net drain+ is not a SPICE name}}}
+
+test spec-name-dummy-net {a dummy net that is not a SPICE name} -body {
+    keys_of dummy_net_not_spice
+} -result {dummies}
+
+test spec-name-ring-net {a ring net that is not a SPICE name} -body {
+    keys_of ring_net_not_spice
+} -result {ring}
+
+# terminals and names
+test spec-terminal-unknown {a field that nfet_rf has no terminal for} -body {
+    errors_of terminal_unknown
+} -result {{devices {B has W, which nfet_rf has no terminal for}}}
+
+test spec-terminal-missing {a device without a net on S} -body {
+    errors_of terminal_missing
+} -result {{devices {B has no net on S}}}
+
+test spec-name-repeated {two devices named M1} -body {
+    errors_of device_name_repeated
+} -result {{devices {B repeats the name M1}}}
+
+# tilers
+test spec-tiler-unknown {unknown tiler} -body {
+    errors_of tiler_unknown
+} -result {{tiler {unknown tiler interdigit}}}
+
+test spec-tiler-bad-options {a tiler option that cross_quad lacks} -body {
+    errors_of tiler_bad_options
+} -result {{tiler {unknown option rows}}}
+
+# body and tracks
+test spec-body-differs {B on tail while dummies and ring are on VSS} -body {
+    keys_of body_net_differs
+} -result {devices}
+
+test spec-body-differs-message {the body error lists both nets} -body {
+    lindex [errors_of body_net_differs] 0 1
+} -match glob -result {*not {VSS tail}}
+
+test spec-tracks-over {13 nets on a row of nfet_rf} -body {
+    errors_of row_tracks_over
+} -result {{pattern {row 0 needs 13 tracks and nfet_rf has 8}} {pattern {row 1 needs 13 tracks and nfet_rf has 8}}}
+
+test spec-tracks-at-limit {8 nets on a row of nfet_rf pass} -body {
+    errors_of row_tracks_at_limit
+} -result {}
+
+# several errors
+test spec-two-errors {an unknown key and a dummy count of 0} -body {
+    errors_of two_errors
+} -result {{fingers {unknown key}} {dummies {bottom count 0 is below one}}}
+
+# files that are not specs
+test spec-file-garbled {unbalanced braces} -body {
+    case garbled_braces
+} -returnCodes error -match glob -result {*garbled_braces.tcl does not evaluate: *}
+
+test spec-file-odd-list {a value that is an odd-length list} -body {
+    case odd_list
+} -returnCodes error -match glob -result {*odd_list.tcl is not a dict}
+
+test spec-file-missing {a spec file that does not exist} -body {
+    case no_such_spec
+} -returnCodes error -match glob -result {cannot read *no_such_spec.tcl}
+
+test spec-check-not-dict {check on a value that is not a dict} -body {
+    nitile::spec::check {unit nfet_rf devices} $leaves $leafdir
+} -result {{spec {not a dict}}}
+
+# build refuses a failing spec
+# The build needs Magic and the sky130A PDK, so this test is skipped when
+# magic is not on PATH or PDK_ROOT is not set.
+testConstraint magic [expr {[auto_execok magic] ne ""}]
+testConstraint pdk [info exists env(PDK_ROOT)]
+
+test spec-build-writes-nothing {a failing spec stops the build before any view} -constraints {
+    magic pdk
+} -setup {
+    set build [makeDirectory build]
+    set stderr_path [makeFile {} magic.stderr]
+    set here [pwd]
+    cd $root
+} -body {
+    set rc [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    catch {
+        exec env NITILE_SPEC=[file join $cases two_errors.tcl] NITILE_BUILD=$build \
+            magic -dnull -noconsole -rcfile $rc nitile/build.tcl \
+            < /dev/null > /dev/null 2> $stderr_path
+    } output options
+    set status [dict get $options -errorcode]
+    set refused [list [lindex $status 0] [expr {[lindex $status 2] ne "" && [lindex $status 2] != 0}]]
+    set channel [open $stderr_path]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    list $refused [lsearch -all -inline -glob $lines {spec error:*}] [files_under $build]
+} -cleanup {
+    cd $here
+    removeDirectory build
+} -result {{CHILDSTATUS 1} {{spec error: fingers: unknown key} {spec error: dummies: bottom count 0 is below one}} {}}
+
+cleanupTests
+file delete -force $scratch
