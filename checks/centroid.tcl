@@ -81,4 +81,9 @@ set counts {}
 dict for {letter sum} $sums {
     lappend counts "$letter [lindex $sum 2]"
 }
-puts "centroid: pass: $cell: [llength $matched] matched sets, units [join $counts {, }]"
+set centres {}
+foreach set $matched {
+    lassign [dict get $sums [lindex $set 0]] x y n
+    lappend centres [format "{%s} at %.3f %.3f um" $set [expr {$x / 1000.0 / $n}] [expr {$y / 1000.0 / $n}]]
+}
+puts "centroid: pass: $cell: units [join $counts {, }]; [join $centres {; }]"

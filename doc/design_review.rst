@@ -76,7 +76,7 @@ This table follows every finding of the plan's design review (rows 1 to 12), the
      - A bare voltage on VLOAD sets the VLOAD device's current while mirrors set the load current, so the share of 70 to 90 % moves with the corner. The plan names no source for VLOAD and leaves it out of fixture.inc, so a deck could retune it per corner.
      - high
      - VLOAD comes from a PMOS reference in fal_load fed by a third tail_mirror sink leg. Only the loadbias bench overrides it, and every other bias setting is in fixture.inc, equal for every binding bench and corner.
-     - The case held for the plan, though by less than its square-law estimate. doc/review/vload_corners.sp (pfet_01v8, W = 20 um, L = 0.5 um, VSG = 1.3 V, VSD = 0.8 V) gave 145.1 uA at tt, 130.0 uA at ss and 161.4 uA at ff (0.90 and 1.11 of tt; commit 2bfc614, 2026-12-23, ``sed s/CORNER/$c/ doc/review/vload_corners.sp`` run with ``ngspice -b`` for c in tt, ss, ff). An 80 % share at tt becomes 72 % at ss and 89 % at ff, and the diode current goes from 20 % to 28 % and 11 %. Not built yet: fal_load and tail_mirror in step 3 (nitile:case:vload_reference).
+     - The case held for the plan, though by less than its square-law estimate. doc/review/vload_corners.sp (pfet_01v8, W = 20 um, L = 0.5 um, VSG = 1.3 V, VSD = 0.8 V) gave 145.1 uA at tt, 130.0 uA at ss and 161.4 uA at ff (0.90 and 1.11 of tt; commit 2bfc614, 2026-12-23, ``sed s/CORNER/$c/ doc/review/vload_corners.sp`` run with ``ngspice -b`` for c in tt, ss, ff). The same deck at tt with VSG = VSD = 1.8 V gives 0.86 mA, as in the plan's own run, and at VSG = 1.2 V it gives 78 uA against the plan's 89 uA. An 80 % share at tt becomes 72 % at ss and 89 % at ff, and the diode current goes from 20 % to 28 % and 11 %. Not built yet: fal_load and tail_mirror in step 3 (nitile:case:vload_reference).
    * - 14
      - core_current is taken from an operating point with the LO at its common mode, while its row says LO on. With the LO running, the quad source nodes (the gm drains) rise by about 0.2 V and the gm pair conducts more, so 4.8 mA in op could exceed 5 mA in use.
      - high

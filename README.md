@@ -4,12 +4,12 @@ nitile is a Tcl package that runs inside Magic 8.3 on SKY130A. It places hand-dr
 
 The first cells are the two at the centre of the mixer.
 
-| cell | tiler | pattern | devices | ring |
+| cell | tiler | pattern | devices | size (um) |
 |---|---|---|---|---|
-| gm_pair | cross_quad, 8 columns | A B B A A B B A over B A A B B A A B | M1, M2: 16 fingers of 3 um each (48 um) | p-tap on VSS |
-| lo_quad | cross_quad, 4 columns | A B C D over D C B A | M3 to M6: 4 fingers of 3 um each (12 um) | p-tap on VSS |
+| gm_pair | cross_quad, 8 columns | A B B A A B B A over B A A B B A A B | M1, M2: 16 fingers of 3 um each (48 um) | 28.2 x 19.2 |
+| lo_quad | cross_quad, 4 columns | A B C D over D C B A | M3 to M6: 4 fingers of 3 um each (12 um) | 17.4 x 19.2 |
 
-Both use the `nfet_rf` leaf (nfet_01v8, L = 0.15 um) and have one row or column of dummies on every side.
+Both use the `nfet_rf` leaf (nfet_01v8, L = 0.15 um), have one row or column of dummies on every side and a p-tap ring on VSS. A cell is twice the 0.6 um ring plus its leaves, so gm_pair is 1.2 + 10 x 2.7 um wide and 1.2 + 4 x 4.5 um high. The area that signoff reports (553.35 and 343.29 um2) is 0.125 um larger on every side, where the p-implant around the ring reaches.
 
 ## Commands
 
