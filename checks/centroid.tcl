@@ -61,6 +61,13 @@ if {[dict exists $spec matched]} {
 } else {
     set matched [list [lsort [dict keys $letters]]]
 }
+foreach set $matched {
+    foreach letter $set {
+        if {![dict exists $sums $letter]} {
+            layout::fail centroid "$cell: matched letter $letter has no device in the spec"
+        }
+    }
+}
 set failures {}
 foreach set $matched {
     set first [lindex $set 0]

@@ -17,6 +17,12 @@ if {[catch {
     set unit [dict get $spec unit]
     set dummies [dict get $spec dummies]
     set dummy [dict get $dummies net]
+    foreach side {left right top bottom} {
+        if {![dict exists $dummies $side]} {
+            error "$cell: the spec gives no $side dummy count"
+        }
+        set count($side) [dict get $dummies $side]
+    }
     set layout [layout::read_mag $mag_path]
     set devices [layout::read_ext $ext_path]
 } message]} {
@@ -63,9 +69,6 @@ set xs [lsort -integer -unique $xs]
 set ys [lsort -integer -decreasing -unique $ys]
 set columns [llength $xs]
 set rows [llength $ys]
-foreach side {left right top bottom} {
-    set count($side) [dict get $dummies $side]
-}
 if {$count(left) + $count(right) >= $columns || $count(top) + $count(bottom) >= $rows} {
     layout::fail edges "$cell: $columns by $rows leaves leave no room inside the dummies"
 }

@@ -11,7 +11,7 @@ if {[llength $argv] != 1} {
     layout::fail ring "usage: ring.tcl FLAT.mag"
 }
 set path [lindex $argv 0]
-set cell [string map {_flat ""} [file rootname [file tail $path]]]
+set cell [file rootname [file tail $path]]
 if {[catch {layout::read_mag $path} layout]} {
     layout::fail ring $layout
 }
