@@ -6,11 +6,9 @@ foreach part {spec pattern tilers place ring netlist route} {
     source [file join $nitile::home $part.tcl]
 }
 
-# Only the drawing procedures and the views need Magic's commands.
+# The views need Magic's commands, so plain tclsh goes without them
 if {[info commands getcell] ne ""} {
-    foreach part {views} {
-        source [file join $nitile::home $part.tcl]
-    }
+    source [file join $nitile::home views.tcl]
 }
 
 package provide nitile 0.1

@@ -222,10 +222,9 @@ proc nitile::spec::check {spec leaves leafdir} {
 
     # ring
     set ring_net ""
-    if {[dict exists $spec ring]} {
+    if {[dict exists $spec ring] && [dict get $spec ring] ne "none"} {
         set ring [dict get $spec ring]
-        if {$ring eq "none"} {
-        } elseif {[catch {dict get $ring kind} kind]} {
+        if {[catch {dict get $ring kind} kind]} {
             lappend errors [list ring "neither none nor a dict with kind"]
         } elseif {$kind ne "ptap"} {
             lappend errors [list ring "unknown ring kind $kind"]
