@@ -6,6 +6,9 @@ namespace eval nitile::spec {
 
 # Specs and the leaf table are Tcl scripts whose value is a dict. They run
 # in a safe interpreter, so a spec can use dict create but not touch files.
+# The sandbox's dict create returns its arguments as a plain list, because
+# the real one keeps only the last value of a repeated key and we want the
+# checker to see every repeat.
 proc nitile::spec::evaluate {path} {
     if {![file readable $path]} {
         return -code error "cannot read $path"
@@ -14,19 +17,69 @@ proc nitile::spec::evaluate {path} {
     set text [read $channel]
     close $channel
     set sandbox [interp create -safe]
+    $sandbox eval {
+        rename ::tcl::dict::create {}
+        proc ::tcl::dict::create {args} {
+            if {[llength $args] % 2} {
+                return -code error {wrong # args: should be "dict create ?key value ...?"}
+            }
+            return $args
+        }
+    }
     set failed [catch {$sandbox eval $text} value]
     interp delete $sandbox
     if {$failed} {
         return -code error "$path does not evaluate: $value"
     }
-    if {[catch {dict size $value}]} {
+    if {[catch {llength $value} count] || $count % 2} {
         return -code error "$path is not a dict"
     }
     return $value
 }
 
+# The netlist writer takes device sizes from this table unchecked, so a
+# repeated leaf or field is refused here.
 proc nitile::spec::read_leaves {path} {
-    return [evaluate $path]
+    set leaves [evaluate $path]
+    set problems {}
+    foreach name [repeated $leaves] {
+        lappend problems "repeated leaf $name"
+    }
+    dict for {name leaf} $leaves {
+        if {[catch {llength $leaf} count] || $count % 2} {
+            lappend problems "leaf $name is not a dict"
+            continue
+        }
+        foreach field [repeated $leaf] {
+            lappend problems "$name has $field more than once"
+        }
+        if {[dict exists $leaf stripes]} {
+            foreach terminal [repeated [dict get $leaf stripes]] {
+                lappend problems "$name has stripes for $terminal more than once"
+            }
+        }
+    }
+    if {[llength $problems]} {
+        return -code error "$path: [join $problems {, }]"
+    }
+    return $leaves
+}
+
+# Keys given more than once in a list of key and value pairs. This must see
+# the list as written, before a dict operation drops the earlier values.
+proc nitile::spec::repeated {pairs} {
+    if {[catch {llength $pairs} count] || $count % 2} {
+        return {}
+    }
+    set seen {}
+    set repeats {}
+    foreach {key value} $pairs {
+        if {$key in $seen && $key ni $repeats} {
+            lappend repeats $key
+        }
+        lappend seen $key
+    }
+    return $repeats
 }
 
 proc nitile::spec::spice_name {name} {
@@ -41,11 +94,13 @@ proc nitile::spec::check {spec leaves leafdir} {
     variable sides
     set errors {}
 
+    # keys
+    foreach key [repeated $spec] {
+        lappend errors [list $key "repeated key"]
+    }
     if {[catch {dict size $spec}]} {
         return [list [list spec "not a dict"]]
     }
-
-    # keys
     dict for {key value} $spec {
         if {$key ni $required && $key ni $optional} {
             lappend errors [list $key "unknown key"]
@@ -85,6 +140,9 @@ proc nitile::spec::check {spec leaves leafdir} {
     set devices {}
     if {[dict exists $spec devices]} {
         set devices [dict get $spec devices]
+        foreach letter [repeated $devices] {
+            lappend errors [list devices "repeated letter $letter"]
+        }
         if {[catch {dict size $devices}]} {
             lappend errors [list devices "not a dict of letter and device"]
             set devices {}
@@ -94,6 +152,9 @@ proc nitile::spec::check {spec leaves leafdir} {
             if {![regexp {^[A-Z]$} $letter]} {
                 lappend errors [list devices "$letter is not one upper-case letter"]
                 continue
+            }
+            foreach field [repeated $device] {
+                lappend errors [list devices "$letter has $field more than once"]
             }
             if {[catch {dict size $device}]} {
                 lappend errors [list devices "$letter is not a dict"]
@@ -142,6 +203,11 @@ proc nitile::spec::check {spec leaves leafdir} {
             lappend errors [list pattern $error]
         }
     } elseif {$has_tiler && !$has_pattern} {
+        if {![catch {lrange [dict get $spec tiler] 1 end} options]} {
+            foreach option [repeated $options] {
+                lappend errors [list tiler "repeated option $option"]
+            }
+        }
         if {[catch {nitile::tilers::expand [dict get $spec tiler] $letters} pattern]} {
             lappend errors [list tiler $pattern]
             set pattern {}
@@ -193,6 +259,9 @@ proc nitile::spec::check {spec leaves leafdir} {
     set dummy_net ""
     if {[dict exists $spec dummies]} {
         set dummies [dict get $spec dummies]
+        foreach field [repeated $dummies] {
+            lappend errors [list dummies "repeated field $field"]
+        }
         if {[catch {dict size $dummies}]} {
             lappend errors [list dummies "not a dict"]
             set dummies {}
@@ -224,6 +293,9 @@ proc nitile::spec::check {spec leaves leafdir} {
     set ring_net ""
     if {[dict exists $spec ring] && [dict get $spec ring] ne "none"} {
         set ring [dict get $spec ring]
+        foreach field [repeated $ring] {
+            lappend errors [list ring "repeated field $field"]
+        }
         if {[catch {dict get $ring kind} kind]} {
             lappend errors [list ring "neither none nor a dict with kind"]
         } elseif {$kind ne "ptap"} {

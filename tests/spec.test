@@ -219,6 +219,66 @@ test spec-two-errors {an unknown key and a dummy count of 0} -body {
     errors_of two_errors
 } -result {{fingers {unknown key}} {dummies {bottom count 0 is below one}}}
 
+# repeated keys
+# A Tcl dict keeps only the last value of a repeated key, so these specs
+# pass any check that reads them only as dicts.
+test spec-repeat-key {tiler given twice at the top level} -body {
+    errors_of key_repeated
+} -result {{tiler {repeated key}}}
+
+test spec-repeat-device-terminal {S given twice in device A} -body {
+    errors_of device_terminal_repeated
+} -result {{devices {A has S more than once}}}
+
+test spec-repeat-device-terminal-nested {S given twice in a nested dict create} -body {
+    errors_of device_terminal_repeated_nested
+} -result {{devices {A has S more than once}}}
+
+test spec-repeat-letter {letter A given twice in devices} -body {
+    errors_of device_letter_repeated
+} -result {{devices {repeated letter A}}}
+
+test spec-repeat-ring {net given twice in the ring} -body {
+    errors_of ring_field_repeated
+} -result {{ring {repeated field net}}}
+
+test spec-repeat-dummies {left given twice in the dummies} -body {
+    errors_of dummy_field_repeated
+} -result {{dummies {repeated field left}}}
+
+test spec-repeat-tiler-option {columns given twice to the tiler} -body {
+    errors_of tiler_option_repeated
+} -result {{tiler {repeated option columns}}}
+
+test spec-repeat-among-errors {repeats are reported with the other errors} -body {
+    errors_of repeats_among_errors
+} -result {{ring {repeated key}} {devices {A has S more than once}} {dummies {bottom count 0 is below one}}}
+
+test spec-repeat-message {the printed error names the terminal} -body {
+    nitile::spec::format_errors [errors_of device_terminal_repeated]
+} -result {spec error: devices: A has S more than once}
+
+test spec-odd-dict-create {dict create with an odd count is still refused} -body {
+    case odd_dict_create
+} -returnCodes error -match glob -result {*odd_dict_create.tcl does not evaluate: wrong # args*}
+
+# leaf table
+test spec-leaves-leaf-repeated {nfet_rf declared twice} -body {
+    nitile::spec::read_leaves [file join $cases leaves_leaf_repeated.tcl]
+} -returnCodes error -match glob -result {*leaves_leaf_repeated.tcl: repeated leaf nfet_rf}
+
+test spec-leaves-field-repeated {w given twice in nfet_rf} -body {
+    nitile::spec::read_leaves [file join $cases leaves_field_repeated.tcl]
+} -returnCodes error -match glob -result {*leaves_field_repeated.tcl: nfet_rf has w more than once}
+
+test spec-leaves-stripe-repeated {D given twice in the stripes of nfet_rf} -body {
+    nitile::spec::read_leaves [file join $cases leaves_stripe_repeated.tcl]
+} -returnCodes error -match glob -result {*leaves_stripe_repeated.tcl: nfet_rf has stripes for D more than once}
+
+test spec-leaves-real {the committed leaf table has no repeats} -body {
+    dict get [nitile::spec::read_leaves [file join $leafdir leaves.tcl]] nfet_rf kind
+} -result {mos}
+
 # files that are not specs
 test spec-file-garbled {unbalanced braces} -body {
     case garbled_braces
@@ -237,35 +297,45 @@ test spec-check-not-dict {check on a value that is not a dict} -body {
 } -result {{spec {not a dict}}}
 
 # build refuses a failing spec
-# The build needs Magic and the sky130A PDK, so this test is skipped when
-# magic is not on PATH or PDK_ROOT is not set.
-testConstraint magic [expr {[auto_execok magic] ne ""}]
-testConstraint pdk [info exists env(PDK_ROOT)]
+# Magic runs on the spec with the sky130A magicrc. There is no constraint on
+# these tests, so a machine without Magic fails them rather than skipping.
+set pdk_root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
 
-test spec-build-writes-nothing {a failing spec stops the build before any view} -constraints {
-    magic pdk
-} -setup {
-    set build [makeDirectory build]
-    set stderr_path [makeFile {} magic.stderr]
+proc build_refusal {spec build stderr_path} {
+    set rc [file join $::pdk_root sky130A libs.tech magic sky130A.magicrc]
     set here [pwd]
-    cd $root
-} -body {
-    set rc [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    cd $::root
     catch {
-        exec env NITILE_SPEC=[file join $cases two_errors.tcl] NITILE_BUILD=$build \
+        exec env NITILE_SPEC=[file join $::cases $spec.tcl] NITILE_BUILD=$build \
             magic -dnull -noconsole -rcfile $rc nitile/build.tcl \
             < /dev/null > /dev/null 2> $stderr_path
     } output options
+    cd $here
     set status [dict get $options -errorcode]
     set refused [list [lindex $status 0] [expr {[lindex $status 2] ne "" && [lindex $status 2] != 0}]]
     set channel [open $stderr_path]
     set lines [split [string trim [read $channel]] \n]
     close $channel
-    list $refused [lsearch -all -inline -glob $lines {spec error:*}] [files_under $build]
+    return [list $refused [lsearch -all -inline -glob $lines {spec error:*}] [files_under $build]]
+}
+
+test spec-build-writes-nothing {a failing spec stops the build before any view} -setup {
+    set build [makeDirectory build]
+    set stderr_path [makeFile {} magic.stderr]
+} -body {
+    build_refusal two_errors $build $stderr_path
 } -cleanup {
-    cd $here
     removeDirectory build
 } -result {{CHILDSTATUS 1} {{spec error: fingers: unknown key} {spec error: dummies: bottom count 0 is below one}} {}}
+
+test spec-build-repeat-writes-nothing {a repeated key stops the build before any view} -setup {
+    set build [makeDirectory build]
+    set stderr_path [makeFile {} magic.stderr]
+} -body {
+    build_refusal key_repeated $build $stderr_path
+} -cleanup {
+    removeDirectory build
+} -result {{CHILDSTATUS 1} {{spec error: tiler: repeated key}} {}}
 
 cleanupTests
 file delete -force $scratch
