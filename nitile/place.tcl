@@ -1,6 +1,10 @@
 namespace eval nitile::place {
     # internal units of Magic on sky130A per um
     variable scale 200
+    # met2 rails of a cell without a ring, in um: the space to the track
+    # ends of the other nets and the rail width
+    variable rail_space 0.2
+    variable rail_width 0.3
 }
 
 proc nitile::place::internal {um} {
@@ -11,6 +15,8 @@ proc nitile::place::internal {um} {
 # Where every leaf and ring tile goes. All lengths are internal units.
 # Row 0 of the grid is the top row of the array.
 proc nitile::place::plan {spec leaves} {
+    variable rail_space
+    variable rail_width
     set unit [dict get $spec unit]
     set leaf [dict get $leaves $unit]
     set width [internal [dict get $leaf width]]
@@ -26,11 +32,23 @@ proc nitile::place::plan {spec leaves} {
         set edge [dict get $leaves ring_edge]
         set corner [dict get $leaves ring_corner]
         set margin [internal [dict get $edge height]]
+        set side_margin $margin
+    } else {
+        set side_margin [internal [expr {$rail_space + $rail_width}]]
     }
-    set x0 $margin
+    set x0 $side_margin
     set y0 $margin
     set x1 [expr {$x0 + $columns * $width}]
     set y1 [expr {$y0 + $rows * $height}]
+    set right [expr {$x1 + $side_margin}]
+    set top [expr {$y1 + $margin}]
+
+    # rails from the bottom of the array to the top edge, left one first
+    set rails {}
+    if {$ring eq "none"} {
+        set rail [internal $rail_width]
+        lappend rails [list 0 $y0 $rail $top] [list [expr {$right - $rail}] $y0 $right $top]
+    }
 
     set instances {}
     for {set row 0} {$row < $rows} {incr row} {
@@ -54,7 +72,7 @@ proc nitile::place::plan {spec leaves} {
     }
     return [dict create unit $unit grid $grid rows $rows columns $columns \
         width $width height $height array [list $x0 $y0 $x1 $y1] \
-        bbox [list 0 0 [expr {$x1 + $margin}] [expr {$y1 + $margin}]] \
+        bbox [list 0 0 $right $top] rails $rails \
         instances $instances ring $tiles sizes $sizes]
 }
 

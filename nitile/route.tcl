@@ -47,9 +47,14 @@ proc nitile::route::plan {spec leaves placement} {
     set columns [dict get $placement columns]
     set ports [nitile::netlist::ports $spec $leaves]
 
+    # the net whose tracks leave the array: onto the ring, or without a
+    # ring the dummy net onto the met2 rails
     set ring_net ""
+    set rail_net ""
     if {[dict get $spec ring] ne "none"} {
         set ring_net [dict get $spec ring net]
+    } else {
+        set rail_net [dict get $spec dummies net]
     }
     set body ""
     if {[dict exists $leaf body]} {
@@ -90,6 +95,9 @@ proc nitile::route::plan {spec leaves placement} {
                 set x1 $bx1
                 set margin [expr {($ax0 - $bx0) / 2}]
                 lappend vias [list $net $ty [expr {$ax0 - $margin}]] [list $net $ty [expr {$ax1 + $margin}]]
+            } elseif {$net eq $rail_net} {
+                set x0 $bx0
+                set x1 $bx1
             } else {
                 set x0 $ax0
                 set x1 $ax1
@@ -117,6 +125,9 @@ proc nitile::route::plan {spec leaves placement} {
             incr column
         }
     }
+    foreach rail [dict get $placement rails] {
+        lappend shapes [list m2 {*}$rail]
+    }
     foreach via $vias {
         lassign $via net ty x
         lappend shapes [list via1 [expr {$x - $via1}] [expr {$ty - $via1}] \
@@ -126,7 +137,7 @@ proc nitile::route::plan {spec leaves placement} {
     # one met3 strap per net, from its lowest track to the top edge
     set strap_nets {}
     foreach net $ports {
-        if {$net ne $ring_net && [dict exists $tracks $net]} {
+        if {$net ni [list $ring_net $rail_net] && [dict exists $tracks $net]} {
             lappend strap_nets $net
         }
     }
@@ -175,20 +186,25 @@ proc nitile::route::plan {spec leaves placement} {
         incr index
     }
 
-    # ports on the top edge, the ring net on the ring's top left corner
+    # ports on the top edge, the ring net on the ring's top left corner and
+    # the rail net on the top of the left rail
     set labels {}
     foreach net $ports {
         set number [expr {[lsearch $ports $net] + 1}]
         if {$net eq $ring_net} {
             set depth [expr {$ay0 - $by0}]
             lappend labels [list $net $number m1 $bx0 [expr {$by1 - $depth}] [expr {$bx0 + $depth}] $by1]
+        } elseif {$net eq $rail_net} {
+            lassign [lindex [dict get $placement rails] 0] x0 - x1 y1
+            lappend labels [list $net $number m2 $x0 [expr {$y1 - ($x1 - $x0)}] $x1 $y1]
         } else {
             set x [lindex $straps [lsearch $strap_nets $net]]
             lappend labels [list $net $number m3 [expr {$x - $strap}] [expr {$by1 - 2 * $strap}] \
                 [expr {$x + $strap}] $by1]
         }
     }
-    return [dict create shapes $shapes labels $labels ports $ports ring_net $ring_net]
+    return [dict create shapes $shapes labels $labels ports $ports ring_net $ring_net \
+        rail_net $rail_net]
 }
 
 # Magic: paints the routing into the edit cell. Tracks go first so that
@@ -210,7 +226,7 @@ proc nitile::route::draw {routing} {
         label $net FreeSans 0 0 0 0 c $layer
         port make $number
         port class inout
-        if {$net eq [dict get $routing ring_net]} {
+        if {$net in [list [dict get $routing ring_net] [dict get $routing rail_net]]} {
             port use ground
         } else {
             port use signal

@@ -124,4 +124,111 @@ test netlist-1.2 {lo_quad has four fingers of each device} -body {
     lmap name {M3 M4 M5 M6} {regexp -all -line "^X${name}_\\d+ " $text}
 } -result {4 4 4 4}
 
+# A mirror with its sources on the dummy net and no ring. Each test makes
+# its own plan, so that a routing error fails that test and not the file.
+set mirror [nitile::spec::evaluate [file join $root tests cases specs mirror_dummy_source.tcl]]
+
+proc mirror_plan {{ring none}} {
+    global leaves mirror
+    set spec $mirror
+    dict set spec ring $ring
+    set placement [nitile::place::plan $spec $leaves]
+    return [list $placement [nitile::route::plan $spec $leaves $placement]]
+}
+
+proc shapes_on {routing layer} {
+    set found {}
+    foreach shape [dict get $routing shapes] {
+        if {[lindex $shape 0] eq $layer} {
+            lappend found [lrange $shape 1 end]
+        }
+    }
+    return $found
+}
+
+test place-2.1 {without a ring the cell grows by a rail on the left and right only} -body {
+    lassign [mirror_plan] mirror_placement
+    list [dict get $mirror_placement array] [dict get $mirror_placement bbox] \
+        [dict get $mirror_placement rails]
+} -result {{100 0 3340 5400} {0 0 3440 5400} {{0 0 60 5400} {3380 0 3440 5400}}}
+
+test route-2.1 {without a ring the dummy net has no met3 strap and its port is on the left rail} -body {
+    lassign [mirror_plan] mirror_placement mirror_routing
+    set ports {}
+    foreach label [dict get $mirror_routing labels] {
+        lappend ports [lindex $label 0] [lindex $label 2]
+    }
+    list [llength [shapes_on $mirror_routing m3]] $ports \
+        [lrange [lindex [dict get $mirror_routing labels] 1] 3 end]
+} -result {2 {ref m3 VSS m2 out m3} {0 5340 60 5400}}
+
+# VSS is the only net of the dummy rows and the middle one of ref VSS out
+# in the other rows.
+test route-2.2 {every track of the dummy net runs onto both rails} -body {
+    lassign [mirror_plan] mirror_placement mirror_routing
+    set onto_rails {}
+    set inside 0
+    set rails {}
+    set stray {}
+    foreach shape [shapes_on $mirror_routing m2] {
+        lassign $shape x0 y0 x1 y1
+        if {$y1 - $y0 != 56} {
+            lappend rails $shape
+        } elseif {$x0 == 0 && $x1 == 3440} {
+            lappend onto_rails [expr {($y0 + $y1) / 2}]
+        } elseif {$x0 == 100 && $x1 == 3340} {
+            incr inside
+        } else {
+            lappend stray $shape
+        }
+    }
+    list [lsort -integer $onto_rails] $inside $rails $stray
+} -result {{150 1142 2042 2942 3842 4650} 8 {{0 0 60 5400} {3380 0 3440 5400}} {}}
+
+test route-2.3 {every other net keeps one strap to the top edge with a via2 on each of its tracks} -body {
+    lassign [mirror_plan] mirror_placement mirror_routing
+    set straps [shapes_on $mirror_routing m3]
+    set landed 0
+    foreach via [shapes_on $mirror_routing via2] {
+        foreach strap $straps {
+            if {[lindex $via 0] >= [lindex $strap 0] && [lindex $via 2] <= [lindex $strap 2]} {
+                incr landed
+            }
+        }
+    }
+    list [llength $straps] [lmap strap $straps {lindex $strap 3}] \
+        [llength [shapes_on $mirror_routing via2]] $landed
+} -result {2 {5400 5400} 8 8}
+
+# met2 spacing is 0.14 um, 28 internal units
+test route-2.4 {the tracks of the other nets end 0.2 um short of the rails} -body {
+    lassign [mirror_plan] mirror_placement mirror_routing
+    lassign [dict get $mirror_placement rails] left right
+    set gap ""
+    foreach shape [shapes_on $mirror_routing m2] {
+        lassign $shape x0 y0 x1 y1
+        if {$shape in [list $left $right] || ($x0 <= [lindex $left 2] && $x1 >= [lindex $right 0])} {
+            continue
+        }
+        foreach space [list [expr {$x0 - [lindex $left 2]}] [expr {[lindex $right 0] - $x1}]] {
+            if {$gap eq "" || $space < $gap} {
+                set gap $space
+            }
+        }
+    }
+    set gap
+} -result 40
+
+test route-2.5 {with a ring the mirror gets no rails and its dummy net lands on the ring} -body {
+    lassign [mirror_plan {kind ptap net VSS}] mirror_placement mirror_routing
+    set on_ring 0
+    foreach via [shapes_on $mirror_routing via1] {
+        if {([lindex $via 0] + [lindex $via 2]) / 2 in {60 3420}} {
+            incr on_ring
+        }
+    }
+    list [dict get $mirror_placement bbox] [dict get $mirror_placement rails] $on_ring \
+        [llength [shapes_on $mirror_routing m3]] [lindex [dict get $mirror_routing labels] 1]
+} -result {{0 0 3480 5640} {} 12 2 {VSS 2 m1 0 5520 120 5640}}
+
 cleanupTests
