@@ -8,6 +8,13 @@ set spec_path $env(NITILE_SPEC)
 set build [expr {[info exists env(NITILE_BUILD)] ? $env(NITILE_BUILD) : "build"}]
 set cell [file rootname [file tail $spec_path]]
 
+# Without its rc file Magic starts on its own minimal tech and writes
+# empty views, so a wrong PDK_ROOT must stop the build here.
+if {[tech name] ne "sky130A"} {
+    puts stderr "nitile: $cell: Magic runs tech [tech name], not sky130A"
+    exit 1
+}
+
 if {[catch {
     set leaves [nitile::spec::read_leaves leaves/leaves.tcl]
     set spec [nitile::spec::evaluate $spec_path]

@@ -21,7 +21,7 @@ proc nitile::views::write {cell netlist build} {
 
     foreach {name folder} [list $cell.mag mag $cell.gds gds $cell.lef lef $cell.spice netlist] {
         set from [file join $scratch $name]
-        if {![file exists $from]} {
+        if {![file exists $from] || [file size $from] == 0} {
             file delete -force $scratch
             error "Magic wrote no $name"
         }
