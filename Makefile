@@ -22,7 +22,11 @@ build/gds/%.gds: specs/%.tcl $(NITILE) $(LEAVES)
 leaves:
 	$(MAGIC) leaves/draw.tcl
 
-build/check/%/extracted: build/gds/%.gds checks/extract.tcl
+build/check/%/extracted: build/gds/%.gds checks/flatten.py checks/extract.tcl
+	rm -rf build/check/$*
+	mkdir -p build/check/$*
+	klayout -b -r checks/flatten.py -rd source=$< \
+		-rd target=build/check/$*/$*_flat.gds -rd name=$*_flat
 	CHECK_CELL=$* $(MAGIC) checks/extract.tcl > build/$*.extract.log 2>&1 \
 		|| { cat build/$*.extract.log; exit 1; }
 	touch $@
@@ -30,13 +34,15 @@ build/check/%/extracted: build/gds/%.gds checks/extract.tcl
 check: $(CELLS:%=check-%)
 
 $(CELLS:%=check-%): check-%: build/check/%/extracted
-	tclsh checks/centroid.tcl specs/$*.tcl build/check/$*/$*_flat.ext
-	tclsh checks/edges.tcl specs/$*.tcl build/mag/$*.mag build/check/$*/$*_flat.ext
-	tclsh checks/ring.tcl build/check/$*/$*_flat.mag
+	tclsh checks/centroid.tcl specs/$*.tcl build/check/$*/$*.mag build/check/$*/$*_flat.ext
+	tclsh checks/edges.tcl specs/$*.tcl build/check/$*/$*.mag build/check/$*/$*_flat.ext
+	$(if $(filter $*,$(RING_CELLS)),tclsh checks/ring.tcl build/check/$*/$*.mag \
+		build/check/$*/$*_flat.mag build/check/$*/$*_flat.ext)
 
 check-ring: $(RING_CELLS:%=build/check/%/extracted)
 	status=0; for cell in $(RING_CELLS); do \
-		tclsh checks/ring.tcl build/check/$$cell/$${cell}_flat.mag || status=1; \
+		tclsh checks/ring.tcl build/check/$$cell/$$cell.mag build/check/$$cell/$${cell}_flat.mag \
+			build/check/$$cell/$${cell}_flat.ext || status=1; \
 	done; exit $$status
 
 test: all

@@ -1,58 +1,149 @@
-# usage: tclsh checks/centroid.tcl SPEC FLAT.ext
-# Maps each transistor of the flat extraction to its spec device by its
-# nets and requires every matched set to share one centroid exactly.
+# usage: tclsh checks/centroid.tcl SPEC CELL.mag FLAT.ext
+# Maps each leaf of the array to its spec device by the nets of its gates
+# and requires every matched set to share one centroid exactly.
 set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
 source [file join $here layout.tcl]
-lappend auto_path [file join [file dirname $here] nitile]
+lappend auto_path [file join $root nitile]
 package require nitile
 
-if {[llength $argv] != 2} {
-    layout::fail centroid "usage: centroid.tcl SPEC FLAT.ext"
+if {[llength $argv] != 3} {
+    layout::fail centroid "usage: centroid.tcl SPEC CELL.mag FLAT.ext"
 }
-lassign $argv spec_path ext_path
+lassign $argv spec_path mag_path ext_path
 set cell [file rootname [file tail $spec_path]]
 if {[catch {
     set spec [nitile::spec::evaluate $spec_path]
-    set devices [layout::read_ext $ext_path]
+    set leaves [nitile::spec::read_leaves [file join $root leaves leaves.tcl]]
+    set errors [nitile::spec::check $spec $leaves [file join $root leaves]]
+    if {[llength $errors]} {
+        error [nitile::spec::format_errors $errors]
+    }
+    set unit [dict get $spec unit]
+    set leaf [dict get $leaves $unit]
+    foreach key {model w l gates terminals} {
+        if {![dict exists $leaf $key]} {
+            error "$unit declares no $key"
+        }
+    }
     set letters [dict get $spec devices]
     set dummy [dict get $spec dummies net]
+    set pattern [nitile::spec::pattern $spec]
+    set layout [layout::read_mag $mag_path]
+    set devices [layout::read_ext $ext_path]
 } message]} {
     layout::fail centroid $message
+}
+set uses [layout::leaf_uses $layout $unit $leaf]
+if {[llength $uses] == 0} {
+    layout::fail centroid "$cell: no $unit leaf in $mag_path"
 }
 if {[llength $devices] == 0} {
     layout::fail centroid "$cell: no devices in $ext_path"
 }
+if {[catch {layout::devices_by_leaf $devices $uses $leaf} by_leaf]} {
+    layout::fail centroid "$cell: $by_leaf"
+}
 
-# sums of the gate corners of each letter
+# Magic lists the left terminal first, so a mirrored leaf swaps the sides
+set want_model [dict get $leaf model]
+set want_w [layout::um [dict get $leaf w]]
+set want_l [layout::um [dict get $leaf l]]
+set sides {}
+foreach gate [dict get $leaf gates] {
+    lappend sides [lrange $gate 2 3]
+}
+set fingers [llength $sides]
+
+# each leaf is one device of the spec or a dummy
 set sums {}
 dict for {letter device} $letters {
     dict set sums $letter {0 0 0}
 }
-foreach unit $devices {
-    set nets [list [dict get $unit gate] [dict get $unit terminals] [dict get $unit body]]
-    set found ""
-    dict for {letter device} $letters {
-        set want [list [dict get $device G] \
-            [lsort [list [dict get $device D] [dict get $device S]]] [dict get $device B]]
-        if {$nets eq $want} {
-            set found $letter
-            break
-        }
+foreach use $uses {
+    set name [dict get $use name]
+    lassign [dict get $use transform] a b - d
+    if {$b != 0 || $d != 0} {
+        layout::fail centroid "$cell: $name is turned by a quarter turn, and the check knows the current direction of $unit only unturned"
     }
-    if {$found eq ""} {
-        set all [lsort -unique [concat {*}$nets]]
-        if {$all eq [list $dummy]} {
-            continue
+    set found {}
+    foreach device [dict get $by_leaf $name] {
+        set index [dict get $device gate_index]
+        set at "$name gate [expr {$index + 1}]"
+        set model [dict get $device model]
+        set w [dict get $device w]
+        set l [dict get $device l]
+        if {$model ne $want_model || $w != $want_w || $l != $want_l} {
+            layout::fail centroid "$cell: $at is $model W [layout::um_text $w] L [layout::um_text $l] um, and $unit declares $want_model W [layout::um_text $want_w] L [layout::um_text $want_l] um"
         }
-        layout::fail centroid "$cell: the device at [dict get $unit x] [dict get $unit y] nm has nets $nets, which no spec device has"
+        set terminals [dict get $device terminals]
+        if {[llength $terminals] != 2} {
+            layout::fail centroid "$cell: $at has [llength $terminals] source and drain terminals, not 2"
+        }
+        lassign [lindex $sides $index] left right
+        if {$a < 0} {
+            lassign [list $left $right] right left
+        }
+        set nets [dict create G [dict get $device gate] B [dict get $device body] \
+            $left [lindex $terminals 0] $right [lindex $terminals 1]]
+        set all [lsort -unique [dict values $nets]]
+
+        set match ""
+        set exchanged ""
+        dict for {letter spec_device} $letters {
+            set spec_nets [dict create D [dict get $spec_device D] G [dict get $spec_device G] \
+                S [dict get $spec_device S] B [dict get $spec_device B]]
+            if {[dict get $nets D] eq [dict get $spec_nets D] && [dict get $nets G] eq [dict get $spec_nets G]
+                    && [dict get $nets S] eq [dict get $spec_nets S] && [dict get $nets B] eq [dict get $spec_nets B]} {
+                set match $letter
+                break
+            }
+            if {[dict get $nets D] eq [dict get $spec_nets S] && [dict get $nets S] eq [dict get $spec_nets D]
+                    && [dict get $nets G] eq [dict get $spec_nets G] && [dict get $nets B] eq [dict get $spec_nets B]
+                    && $exchanged eq ""} {
+                set exchanged $letter
+            }
+        }
+        if {$match eq "" && $exchanged ne ""} {
+            set spec_device [dict get $letters $exchanged]
+            layout::fail centroid "$cell: $at has drain and source exchanged against $exchanged ([dict get $spec_device name]): D on [dict get $nets D], S on [dict get $nets S]"
+        }
+        if {$match eq "" && $all eq [list $dummy]} {
+            set match -
+        }
+        if {$match eq ""} {
+            layout::fail centroid "$cell: $at has D [dict get $nets D] G [dict get $nets G] S [dict get $nets S] B [dict get $nets B], which no spec device has"
+        }
+        lappend found $match
     }
-    lassign [dict get $sums $found] x y n
-    dict set sums $found [list [expr {$x + [dict get $unit x]}] [expr {$y + [dict get $unit y]}] [incr n]]
+    if {[llength $found] != $fingers} {
+        layout::fail centroid "$cell: $name holds [llength $found] of the $fingers gates of $unit"
+    }
+    set kinds [lsort -unique $found]
+    if {[llength $kinds] != 1} {
+        layout::fail centroid "$cell: the gates of $name belong to [join $kinds { and }]"
+    }
+    set letter [lindex $kinds 0]
+    if {$letter eq "-"} {
+        continue
+    }
+    foreach device [dict get $by_leaf $name] {
+        lassign [dict get $sums $letter] x y n
+        dict set sums $letter [list [expr {$x + [dict get $device x]}] \
+            [expr {$y + [dict get $device y]}] [incr n]]
+    }
 }
+
+# transistors of each device against the spec
+set wanted [nitile::pattern::sums $pattern]
+set counts {}
 dict for {letter sum} $sums {
-    if {[lindex $sum 2] == 0} {
-        layout::fail centroid "$cell: no device of $letter ([dict get $letters $letter name]) in the layout"
+    set count [lindex $sum 2]
+    set expected [expr {[lindex [dict get $wanted $letter] 2] * $fingers}]
+    if {$count != $expected} {
+        layout::fail centroid "$cell: $letter ([dict get $letters $letter name]) has $count transistors, and the spec gives $expected"
     }
+    lappend counts "$letter $count"
 }
 
 # exact comparison, sums cross-multiplied
@@ -84,13 +175,9 @@ foreach set $matched {
 if {[llength $failures]} {
     layout::fail centroid "$cell: centroids differ: [join $failures {; }]"
 }
-set counts {}
-dict for {letter sum} $sums {
-    lappend counts "$letter [lindex $sum 2]"
-}
 set centres {}
 foreach set $matched {
     lassign [dict get $sums [lindex $set 0]] x y n
     lappend centres [format "{%s} at %.3f %.3f um" $set [expr {$x / 1000.0 / $n}] [expr {$y / 1000.0 / $n}]]
 }
-puts "centroid: pass: $cell: units [join $counts {, }]; [join $centres {; }]"
+puts "centroid: pass: $cell: transistors [join $counts {, }]; [join $centres {; }]"

@@ -1,19 +1,24 @@
-# Run inside Magic with CHECK_CELL set: flattens build/mag/CELL.mag and
-# extracts the flat copy into build/check/CELL/ (CELL_flat.mag and .ext).
+# Run inside Magic with CHECK_CELL set, after checks/flatten.py has written
+# build/check/CELL/CELL_flat.gds. Both reads start from the GDS that make
+# wrote, so the checks judge the layout that signoff judges.
 set cell $env(CHECK_CELL)
 set out [file join build check $cell]
-file delete -force $out
-file mkdir $out
 
-path search [concat leaves [path search]]
 if {[catch {
-    load [file join build mag $cell] -silent
-    select top cell
-    # leaf port labels would name nets by the leaf's terminal names
-    flatten ${cell}_flat
+    cd $out
+    gds read [file join .. .. gds $cell.gds]
+    if {[cellname list exists $cell] eq 0} {
+        error "the GDS holds no cell $cell"
+    }
+    load $cell -silent
+    save $cell
+
+    gds read ${cell}_flat.gds
+    if {[cellname list exists ${cell}_flat] eq 0} {
+        error "the flat GDS holds no cell ${cell}_flat"
+    }
     load ${cell}_flat -silent
     select top cell
-    cd $out
     extract no all
     extract all
     save ${cell}_flat

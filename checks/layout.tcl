@@ -1,7 +1,13 @@
 # Readers for Magic's .mag and .ext files, shared by the layout checks.
 # Every length they return is in nm, so the checks compare integers.
 
-namespace eval layout {}
+namespace eval layout {
+    # a b d e of the eight orientations Magic writes
+    variable orientations {
+        {1 0 0 1} {-1 0 0 1} {1 0 0 -1} {-1 0 0 -1}
+        {0 1 1 0} {0 -1 1 0} {0 1 -1 0} {0 -1 -1 0}
+    }
+}
 
 proc layout::lines {path} {
     if {![file readable $path]} {
@@ -15,16 +21,31 @@ proc layout::lines {path} {
 
 proc layout::integers {values where} {
     foreach value $values {
-        if {![string is integer -strict $value]} {
+        if {![string is wide -strict $value]} {
             error "$where: $value is not an integer"
         }
     }
     return $values
 }
 
+# Four integers in file units as a box in nm. A box must have its lower
+# left corner first and, unless empty is allowed, some area.
+proc layout::box {values nm where line {empty 0}} {
+    lassign [integers $values $where] x0 y0 x1 y1
+    if {$x0 > $x1 || $y0 > $y1 || (!$empty && ($x0 == $x1 || $y0 == $y1))} {
+        error "$where: not a well-formed box: $line"
+    }
+    set box {}
+    foreach value [list $x0 $y0 $x1 $y1] {
+        lappend box [expr {round($value * $nm)}]
+    }
+    return $box
+}
+
 # A .mag file: its rectangles by layer, its cell uses and its labels.
 # Without a magscale line the file is in lambda (10 nm on sky130A).
 proc layout::read_mag {path} {
+    variable orientations
     set nm 10.0
     set layer ""
     set rects {}
@@ -48,7 +69,13 @@ proc layout::read_mag {path} {
             tech - timestamp {
             }
             magscale {
+                if {[llength $words] != 3} {
+                    error "$where: unparsed line: $line"
+                }
                 lassign [integers [lrange $words 1 2] $where] numerator denominator
+                if {$numerator <= 0 || $denominator <= 0} {
+                    error "$where: magscale must be two positive integers: $line"
+                }
                 set nm [expr {10.0 * $numerator / $denominator}]
             }
             << {
@@ -61,11 +88,7 @@ proc layout::read_mag {path} {
                 if {[llength $words] != 5 || $layer eq ""} {
                     error "$where: unparsed line: $line"
                 }
-                set box {}
-                foreach value [integers [lrange $words 1 4] $where] {
-                    lappend box [expr {round($value * $nm)}]
-                }
-                dict lappend rects $layer $box
+                dict lappend rects $layer [box [lrange $words 1 4] $nm $where $line]
             }
             use {
                 if {[llength $words] < 3} {
@@ -74,13 +97,16 @@ proc layout::read_mag {path} {
                 if {[llength $use]} {
                     lappend uses $use
                 }
-                set use [dict create cell [lindex $words 1] name [lindex $words 2]]
+                set use [dict create cell [lindex $words 1] name [lindex $words 2] line $number]
             }
             transform {
                 if {![llength $use] || [llength $words] != 7} {
                     error "$where: unparsed line: $line"
                 }
                 lassign [integers [lrange $words 1 6] $where] a b c d e f
+                if {[list $a $b $d $e] ni $orientations} {
+                    error "$where: not an orientation: $line"
+                }
                 dict set use transform [list $a $b [expr {round($c * $nm)}] \
                     $d $e [expr {round($f * $nm)}]]
             }
@@ -88,11 +114,7 @@ proc layout::read_mag {path} {
                 if {![llength $use] || [llength $words] != 5} {
                     error "$where: unparsed line: $line"
                 }
-                set box {}
-                foreach value [integers [lrange $words 1 4] $where] {
-                    lappend box [expr {round($value * $nm)}]
-                }
-                dict set use box $box
+                dict set use box [box [lrange $words 1 4] $nm $where $line 1]
             }
             flabel - rlabel {
                 lappend labels [lindex $words end]
@@ -118,10 +140,9 @@ proc layout::read_mag {path} {
     return [dict create rects $rects uses $uses labels $labels]
 }
 
-# The bounding box of a use in its parent's coordinates.
-proc layout::use_box {use} {
+# The box x0 y0 x1 y1 of the child's own coordinates, placed by a use.
+proc layout::place {use x0 y0 x1 y1} {
     lassign [dict get $use transform] a b c d e f
-    lassign [dict get $use box] x0 y0 x1 y1
     set xs {}
     set ys {}
     foreach {x y} [list $x0 $y0 $x1 $y1 $x0 $y1 $x1 $y0] {
@@ -133,14 +154,27 @@ proc layout::use_box {use} {
     return [list [lindex $xs 0] [lindex $ys 0] [lindex $xs end] [lindex $ys end]]
 }
 
-# The devices of a flat .ext file. Each is a dict of model, x and y (the
-# lower left corner Magic gives for the gate), gate, terminals (a sorted
-# list of the source and drain nets) and body.
+# The abutment box of a leaf use, from the leaf's declared size in um.
+# The box in the .mag is not used, because a cell read back from GDS has
+# its implants in it.
+proc layout::leaf_box {use leaf} {
+    return [place $use 0 0 [um [dict get $leaf width]] [um [dict get $leaf height]]]
+}
+
+proc layout::um {value} {
+    return [expr {round($value * 1000)}]
+}
+
+# The devices of a flat .ext file, in their order. Each is a dict of model,
+# x and y (the lower left corner Magic gives for the gate), w and l, gate,
+# body, terminals (the source and drain nets in Magic's order, which for a
+# vertical gate is left first) and line.
 proc layout::read_ext {path} {
     set known {timestamp version tech style resistclasses parameters node attr
         equiv cap merge substrate port killnode subcap}
     set scale ""
     set devices {}
+    set seen {}
     set number 0
     foreach line [lines $path] {
         incr number
@@ -152,9 +186,14 @@ proc layout::read_ext {path} {
             error "$where: unparsed line: $line"
         }
         if {$keyword eq "scale"} {
-            set values [integers [lrange $line 1 3] $where]
-            if {[llength $values] != 3} {
+            if {[llength $line] != 4} {
                 error "$where: unparsed line: $line"
+            }
+            set values [integers [lrange $line 1 3] $where]
+            foreach value $values {
+                if {$value <= 0} {
+                    error "$where: every scale factor must be positive: $line"
+                }
             }
             set scale [lindex $values 2]
             continue
@@ -177,22 +216,37 @@ proc layout::read_ext {path} {
         set model [lindex $line 2]
         lassign [integers [lrange $line 3 6] $where] x0 y0
         set index 7
-        while {[string match *=* [lindex $line $index]]} {
+        set parameters {}
+        while {[regexp {^([a-z]\w*)=(.*)$} [lindex $line $index] -> name value]} {
+            dict set parameters $name $value
             incr index
         }
         set rest [lrange $line $index end]
         if {[llength $rest] < 7 || ([llength $rest] - 1) % 3} {
             error "$where: unparsed device: $line"
         }
-        set body [lindex $rest 0]
-        set gate [lindex $rest 1]
+        set device [dict create model $model \
+            x [nm $x0 $scale $where] y [nm $y0 $scale $where] \
+            gate [lindex $rest 1] body [lindex $rest 0] line $number]
+        foreach name {w l} {
+            if {![dict exists $parameters $name]} {
+                error "$where: device without $name: $line"
+            }
+            dict set device $name [nm [integers [dict get $parameters $name] $where] $scale $where]
+        }
         set terminals {}
         foreach {name length attributes} [lrange $rest 4 end] {
             lappend terminals $name
         }
-        lappend devices [dict create model $model \
-            x [expr {$x0 * $scale / 100000}] y [expr {$y0 * $scale / 100000}] \
-            gate $gate terminals [lsort $terminals] body $body]
+        dict set device terminals $terminals
+
+        # Magic never gives two devices one corner
+        set key [dict get $device x],[dict get $device y]
+        if {[dict exists $seen $key]} {
+            error "$where: a second device at [dict get $device x] [dict get $device y] nm, first on line [dict get $seen $key]"
+        }
+        dict set seen $key $number
+        lappend devices $device
     }
     if {$scale eq ""} {
         error "$path has no scale line"
@@ -200,7 +254,83 @@ proc layout::read_ext {path} {
     return $devices
 }
 
+# A length of the .ext in nm. The scale line gives the unit in 1e-5 nm.
+proc layout::nm {value scale where} {
+    set product [expr {$value * $scale}]
+    if {$product % 100000} {
+        error "$where: $value at scale $scale is no whole number of nm"
+    }
+    return [expr {$product / 100000}]
+}
+
+# A um value for messages
+proc layout::um_text {nm} {
+    return [format %.3f [expr {$nm / 1000.0}]]
+}
+
 proc layout::fail {check message} {
     puts "$check: FAIL: $message"
     exit 1
+}
+
+# The uses of one leaf cell, each with its abutment box.
+proc layout::leaf_uses {layout cell leaf} {
+    set found {}
+    foreach use [dict get $layout uses] {
+        if {[dict get $use cell] eq $cell} {
+            dict set use placed [leaf_box $use $leaf]
+            lappend found $use
+        }
+    }
+    return $found
+}
+
+# Gives every device the leaf use it lies in and its gate in the leaf, by
+# the lower left corner of the gate as the leaf declares it and placed by
+# the use. Gates are drawn vertical, L along x and W along y. Returns a
+# dict of use name and its devices, each with gate_index set, or an error
+# that names the device.
+proc layout::devices_by_leaf {devices uses leaf} {
+    set gates {}
+    foreach gate [dict get $leaf gates] {
+        lassign $gate x y
+        lappend gates [list [um $x] [um $y] \
+            [expr {[um $x] + [um [dict get $leaf l]]}] [expr {[um $y] + [um [dict get $leaf w]]}]]
+    }
+    set by_leaf {}
+    foreach use $uses {
+        dict set by_leaf [dict get $use name] {}
+    }
+    foreach device $devices {
+        set x [dict get $device x]
+        set y [dict get $device y]
+        set owner ""
+        foreach use $uses {
+            lassign [dict get $use placed] x0 y0 x1 y1
+            if {$x >= $x0 && $x < $x1 && $y >= $y0 && $y < $y1} {
+                set owner $use
+                break
+            }
+        }
+        set at "the device at [um_text $x] [um_text $y] um (line [dict get $device line])"
+        if {$owner eq ""} {
+            error "$at lies in no leaf of the array"
+        }
+        set index ""
+        set number 0
+        foreach gate $gates {
+            lassign [place $owner {*}$gate] gx gy
+            if {$gx == $x && $gy == $y} {
+                set index $number
+                break
+            }
+            incr number
+        }
+        if {$index eq ""} {
+            error "$at lies in [dict get $owner name] where the leaf has no gate"
+        }
+        dict set device gate_index $index
+        dict lappend by_leaf [dict get $owner name] $device
+    }
+    return $by_leaf
 }

@@ -1,47 +1,68 @@
-# usage: tclsh checks/ring.tcl FLAT.mag
-# Puts the tap shapes on a grid compressed to their own edges and floods it
-# from outside. The ring is open when the flood reaches a transistor.
+# usage: tclsh checks/ring.tcl CELL.mag FLAT.mag FLAT.ext
+# Floods the cell from outside over a grid compressed to the edges of the
+# tap shapes, the array's leaves and the extracted devices. The ring is open
+# when the flood reaches a leaf of the array or a device.
 set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
 source [file join $here layout.tcl]
+lappend auto_path [file join $root nitile]
+package require nitile
 
 set taps {psubdiff psubdiffcont}
-set transistors {nmos pmos nmoslvt pmoslvt pmoshvt pmosmvt nnmos mvnmos mvpmos mvnnmos}
 
-if {[llength $argv] != 1} {
-    layout::fail ring "usage: ring.tcl FLAT.mag"
+if {[llength $argv] != 3} {
+    layout::fail ring "usage: ring.tcl CELL.mag FLAT.mag FLAT.ext"
 }
-set path [lindex $argv 0]
-set cell [file rootname [file tail $path]]
-if {[catch {layout::read_mag $path} layout]} {
-    layout::fail ring $layout
+lassign $argv mag_path flat_path ext_path
+set cell [file rootname [file tail $mag_path]]
+if {[catch {
+    set leaves [nitile::spec::read_leaves [file join $root leaves leaves.tcl]]
+    set layout [layout::read_mag $mag_path]
+    set flat [layout::read_mag $flat_path]
+    set devices [layout::read_ext $ext_path]
+} message]} {
+    layout::fail ring $message
 }
-if {[llength [dict get $layout uses]]} {
-    layout::fail ring "$cell: $path is not flat"
+if {[llength [dict get $flat uses]]} {
+    layout::fail ring "$cell: $flat_path is not flat"
 }
-set rects [dict get $layout rects]
+
+# The array's leaves are every use of a leaf that is not a tap. Their own
+# tap bars are not part of the ring and block nothing.
+set array_boxes {}
+foreach use [dict get $layout uses] {
+    set name [dict get $use cell]
+    if {[dict exists $leaves $name] && [dict get $leaves $name kind] ne "tap"} {
+        lappend array_boxes [layout::leaf_box $use [dict get $leaves $name]]
+    }
+}
+set rects [dict get $flat rects]
 set tap_boxes {}
-set device_boxes {}
 foreach layer $taps {
     if {[dict exists $rects $layer]} {
         lappend tap_boxes {*}[dict get $rects $layer]
     }
 }
-foreach layer $transistors {
-    if {[dict exists $rects $layer]} {
-        lappend device_boxes {*}[dict get $rects $layer]
-    }
+set device_boxes {}
+foreach device $devices {
+    set x [dict get $device x]
+    set y [dict get $device y]
+    lappend device_boxes [list $x $y [expr {$x + 1}] [expr {$y + 1}]]
+}
+if {[llength $array_boxes] == 0} {
+    layout::fail ring "$cell: no leaf of an array in $mag_path"
 }
 if {[llength $tap_boxes] == 0} {
-    layout::fail ring "$cell: no tap shapes in $path"
+    layout::fail ring "$cell: no tap shapes in $flat_path"
 }
 if {[llength $device_boxes] == 0} {
-    layout::fail ring "$cell: no transistors in $path"
+    layout::fail ring "$cell: no devices in $ext_path"
 }
 
 # compressed grid, with a free border one cell wide
 set xs {}
 set ys {}
-foreach box [concat $tap_boxes $device_boxes] {
+foreach box [concat $tap_boxes $array_boxes $device_boxes] {
     lassign $box x0 y0 x1 y1
     lappend xs $x0 $x1
     lappend ys $y0 $y1
@@ -59,11 +80,25 @@ proc cells {box xs ys} {
         [lsearch -sorted -integer $xs $x1] [lsearch -sorted -integer $ys $y1]]
 }
 
+foreach box $array_boxes {
+    lassign [cells $box $xs $ys] i0 j0 i1 j1
+    for {set i $i0} {$i < $i1} {incr i} {
+        for {set j $j0} {$j < $j1} {incr j} {
+            set target($i,$j) "the array"
+        }
+    }
+}
+foreach box $device_boxes {
+    lassign [cells $box $xs $ys] i0 j0
+    set target($i0,$j0) "the device at [layout::um_text [lindex $box 0]] [layout::um_text [lindex $box 1]] um"
+}
 foreach box $tap_boxes {
     lassign [cells $box $xs $ys] i0 j0 i1 j1
     for {set i $i0} {$i < $i1} {incr i} {
         for {set j $j0} {$j < $j1} {incr j} {
-            set blocked($i,$j) 1
+            if {![info exists target($i,$j)]} {
+                set blocked($i,$j) 1
+            }
         }
     }
 }
@@ -73,7 +108,8 @@ foreach box $tap_boxes {
 set reached(0,0) 1
 set queue [list 0 0]
 set head 0
-while {$head < [llength $queue]} {
+set open ""
+while {$head < [llength $queue] && $open eq ""} {
     set i [lindex $queue $head]
     set j [lindex $queue [expr {$head + 1}]]
     incr head 2
@@ -86,28 +122,16 @@ while {$head < [llength $queue]} {
         if {[info exists blocked($ni,$nj)] || [info exists reached($ni,$nj)]} {
             continue
         }
+        if {[info exists target($ni,$nj)]} {
+            set open [format "%s, through %s %s um" $target($ni,$nj) \
+                [layout::um_text [lindex $xs $i]] [layout::um_text [lindex $ys $j]]]
+            break
+        }
         set reached($ni,$nj) 1
         lappend queue $ni $nj
     }
 }
-
-set open 0
-foreach box $device_boxes {
-    lassign [cells $box $xs $ys] i0 j0 i1 j1
-    for {set i $i0} {$i < $i1 && !$open} {incr i} {
-        for {set j $j0} {$j < $j1} {incr j} {
-            if {[info exists reached($i,$j)]} {
-                set open 1
-                set where [format "%.3f %.3f um" [expr {[lindex $box 0] / 1000.0}] [expr {[lindex $box 1] / 1000.0}]]
-                break
-            }
-        }
-    }
-    if {$open} {
-        break
-    }
+if {$open ne ""} {
+    layout::fail ring "$cell: ring open, the outside reaches $open"
 }
-if {$open} {
-    layout::fail ring "$cell: ring open, the outside reaches the transistor at $where"
-}
-puts "ring: pass: $cell: ring closed around [llength $device_boxes] transistors ([llength $tap_boxes] tap shapes, $columns by $rows grid)"
+puts "ring: pass: $cell: ring closed around [llength $array_boxes] leaves and [llength $device_boxes] devices ([llength $tap_boxes] tap shapes, $columns by $rows grid)"

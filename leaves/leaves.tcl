@@ -5,6 +5,8 @@
 #          its via1 on; body abut: the body joins by abutment at the leaf's
 #          side edges, where the router may also land a via.
 # band:    y centre of the lowest track, track pitch and number of tracks.
+# gates:   lower left corner of each gate, where Magic puts the device, and
+#          the terminals on its left and right.
 dict create \
     nfet_rf {
         kind mos
@@ -15,6 +17,7 @@ dict create \
         stripes {D {1.35} G {0.46 2.24} S {0.92 1.78}}
         body {B abut}
         band {0.75 0.46 8}
+        gates {{1.06 0.85 S D} {1.49 0.85 D S}}
     } \
     ring_edge {
         kind tap

@@ -61,4 +61,29 @@ test build-mirror-dummy-source {a mirror with its sources on the dummy net and n
     file delete -force $work
 } -match glob -result {{drc PASS lvs PASS} {SIGNOFF PARTIAL mirror_dummy_source (not signed off): 2 passed; not run: *}}
 
+test build-mirror-dummy-source-checks {the same mirror passes the centroid and edge checks} -setup {
+    set work [exec mktemp -d]
+    foreach part {Makefile nitile leaves specs checks} {
+        file copy [file join $root $part] $work
+    }
+    file copy [file join $root tests cases specs mirror_dummy_source.tcl] [file join $work specs]
+} -body {
+    set cell mirror_dummy_source
+    lassign [run_in $work make build/check/$cell/extracted] status output
+    if {$status ne "0"} {
+        return "make: exit $status\n$output"
+    }
+    set folder [file join build check $cell]
+    set results {}
+    foreach check {centroid edges} {
+        lassign [run_in $work tclsh checks/$check.tcl specs/$cell.tcl \
+            $folder/$cell.mag $folder/${cell}_flat.ext] status output
+        lappend results "$status $output"
+    }
+    join $results \n
+} -cleanup {
+    file delete -force $work
+} -result {0 centroid: pass: mirror_dummy_source: transistors A 16, B 16; {A B} at 8.525 12.100 um
+0 edges: pass: mirror_dummy_source: 20 dummies around 6 by 6 leaves on a 2.700 by 4.500 um grid, one transform (1 0 0 1)}
+
 cleanupTests

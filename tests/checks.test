@@ -23,89 +23,122 @@ proc check {name args} {
     return "exit 0: $output"
 }
 
-proc centroid {spec ext} {
-    return [check centroid [case centroid $spec] [case centroid $ext]]
+proc centroid {spec mag ext} {
+    return [check centroid [case centroid $spec] [case centroid $mag] [case centroid $ext]]
 }
 
 proc edges {mag ext} {
     return [check edges [case edges grid.tcl] [case edges $mag] [case edges $ext]]
 }
 
-proc ring {mag} {
-    return [check ring [case ring $mag]]
+proc ring {flat {ext closed.ext} {mag array.mag}} {
+    return [check ring [case ring $mag] [case ring $flat] [case ring $ext]]
 }
 
 # centroid
 
 test centroid-pair-passes {A and B of pattern A B B A share one centroid} -body {
-    centroid pair.tcl pair.ext
-} -match glob -result {exit 0: centroid: pass: pair: *units A 2, B 2*}
+    centroid pair.tcl pair.mag pair.ext
+} -result {exit 0: centroid: pass: pair: transistors A 4, B 4; {A B} at 8.625 1.450 um}
 
-test centroid-pair-a-moved {one unit of A moved by one 5 nm grid step} -body {
-    centroid pair.tcl pair_a_moved.ext
-} -result {exit 1: centroid: FAIL: pair: centroids differ: A at 8.4125 1.4500 um and B at 8.4100 1.4500 um}
+test centroid-pair-a-moved {one leaf of A and its two gates moved by one 5 nm grid step} -body {
+    centroid pair.tcl pair_a_moved.mag pair_a_moved.ext
+} -result {exit 1: centroid: FAIL: pair: centroids differ: A at 8.6275 1.4500 um and B at 8.6250 1.4500 um}
 
-test centroid-pair-b-moved {one unit of B moved by one 5 nm grid step} -body {
-    centroid pair.tcl pair_b_moved.ext
-} -result {exit 1: centroid: FAIL: pair: centroids differ: A at 8.4100 1.4500 um and B at 8.4125 1.4500 um}
+test centroid-pair-b-moved {one leaf of B and its two gates moved by one 5 nm grid step} -body {
+    centroid pair.tcl pair_b_moved.mag pair_b_moved.ext
+} -result {exit 1: centroid: FAIL: pair: centroids differ: A at 8.6250 1.4500 um and B at 8.6275 1.4500 um}
+
+test centroid-gate-without-leaf {a gate moved by one grid step while its leaf stays} -body {
+    centroid pair.tcl pair.mag pair_a_moved.ext
+} -result {exit 1: centroid: FAIL: pair: the device at 12.465 1.450 um (line 21) lies in u_r0_c4 where the leaf has no gate}
 
 test centroid-quad-passes {four letters on one centroid} -body {
-    centroid quad.tcl quad.ext
-} -match glob -result {exit 0: centroid: pass: quad: *units A 2, B 2, C 2, D 2*}
+    centroid quad.tcl quad.mag quad.ext
+} -result {exit 0: centroid: pass: quad: transistors A 4, B 4, C 4, D 4; {A B C D} at 5.925 12.700 um}
 
 test centroid-quad-c-d-swapped {a C and a D unit trade places, so C and D move apart} -body {
-    centroid quad.tcl quad_c_d_swapped.ext
+    centroid quad.tcl quad.mag quad_c_d_swapped.ext
 } -match glob -result {exit 1: centroid: FAIL: quad: centroids differ: A at * um and C at * um; A at * um and D at * um}
 
 test centroid-unit-misrouted {a B unit with its drain on drain_p matches no spec device} -body {
-    centroid pair.tcl pair_unit_misrouted.ext
-} -result {exit 1: centroid: FAIL: pair: the device at 7060 1450 nm has nets gate_n {drain_p tail} VSS, which no spec device has}
+    centroid pair.tcl pair.mag pair_unit_misrouted.ext
+} -result {exit 1: centroid: FAIL: pair: u_r0_c2 gate 1 has D drain_p G gate_n S tail B VSS, which no spec device has}
 
 test centroid-dummy-drain-on-signal {a dummy with one terminal off VSS} -body {
-    centroid pair.tcl pair_dummy_drain_on_signal.ext
-} -result {exit 1: centroid: FAIL: pair: the device at 15160 1450 nm has nets VSS {VSS drain_p} VSS, which no spec device has}
+    centroid pair.tcl pair.mag pair_dummy_drain_on_signal.ext
+} -result {exit 1: centroid: FAIL: pair: u_r0_c5 gate 1 has D drain_p G VSS S VSS B VSS, which no spec device has}
 
 test centroid-letter-missing {every B unit tied off as a dummy} -body {
-    centroid pair.tcl pair_b_tied_off.ext
-} -result {exit 1: centroid: FAIL: pair: no device of B (M2) in the layout}
+    centroid pair.tcl pair.mag pair_b_tied_off.ext
+} -result {exit 1: centroid: FAIL: pair: B (M2) has 0 transistors, and the spec gives 4}
+
+test centroid-model-differs {one gate extracted as nfet_01v8_lvt} -body {
+    centroid pair.tcl pair.mag pair_model_lvt.ext
+} -result {exit 1: centroid: FAIL: pair: u_r0_c1 gate 2 is sky130_fd_pr__nfet_01v8_lvt W 3.000 L 0.150 um, and nfet_rf declares sky130_fd_pr__nfet_01v8 W 3.000 L 0.150 um}
+
+test centroid-gate-longer {one gate one grid step longer than the leaf declares} -body {
+    centroid pair.tcl pair.mag pair_gate_longer.ext
+} -result {exit 1: centroid: FAIL: pair: u_r0_c1 gate 2 is sky130_fd_pr__nfet_01v8 W 3.000 L 0.155 um, and nfet_rf declares sky130_fd_pr__nfet_01v8 W 3.000 L 0.150 um}
+
+test centroid-drain-source-exchanged {both gates of one A unit with drain and source exchanged} -body {
+    centroid pair.tcl pair.mag pair_drain_source_exchanged.ext
+} -result {exit 1: centroid: FAIL: pair: u_r0_c1 gate 1 has drain and source exchanged against A (M1): D on tail, S on drain_p}
+
+test centroid-device-lines-twice {every device line of pair.ext appears twice} -body {
+    centroid pair.tcl pair.mag pair_device_lines_twice.ext
+} -match glob -result {exit 1: centroid: FAIL: */pair_device_lines_twice.ext:15: a second device at 1660 1450 nm, first on line 14}
+
+test centroid-scale-zero {scale 1000 1 0} -body {
+    centroid pair.tcl pair.mag pair_scale_zero.ext
+} -match glob -result {exit 1: centroid: FAIL: */pair_scale_zero.ext:5: every scale factor must be positive: scale 1000 1 0}
 
 test centroid-no-devices {an .ext without device lines} -body {
-    centroid pair.tcl pair_no_devices.ext
+    centroid pair.tcl pair.mag pair_no_devices.ext
 } -match glob -result {exit 1: centroid: FAIL: pair: no devices in */pair_no_devices.ext}
 
 test centroid-ext-missing {} -body {
-    centroid pair.tcl pair_missing.ext
+    centroid pair.tcl pair.mag pair_missing.ext
 } -match glob -result {exit 1: centroid: FAIL: cannot read */pair_missing.ext}
 
+test centroid-mag-missing {} -body {
+    centroid pair.tcl pair_missing.mag pair.ext
+} -match glob -result {exit 1: centroid: FAIL: cannot read */pair_missing.mag}
+
 test centroid-ext-unparsed-line {an old-style fet line} -body {
-    centroid pair.tcl pair_unparsed_line.ext
-} -match glob -result {exit 1: centroid: FAIL: */pair_unparsed_line.ext:16: unparsed line: fet nfet *}
+    centroid pair.tcl pair.mag pair_unparsed_line.ext
+} -match glob -result {exit 1: centroid: FAIL: */pair_unparsed_line.ext:19: unparsed line: fet nfet *}
 
 test centroid-ext-short-device {a device line cut after its gate} -body {
-    centroid pair.tcl pair_short_device.ext
-} -match glob -result {exit 1: centroid: FAIL: */pair_short_device.ext:15: unparsed device: *}
+    centroid pair.tcl pair.mag pair_short_device.ext
+} -match glob -result {exit 1: centroid: FAIL: */pair_short_device.ext:17: unparsed device: *}
 
 test centroid-ext-bad-coordinate {} -body {
-    centroid pair.tcl pair_bad_coordinate.ext
-} -match glob -result {exit 1: centroid: FAIL: */pair_bad_coordinate.ext:15: 1412.5 is not an integer}
+    centroid pair.tcl pair.mag pair_bad_coordinate.ext
+} -match glob -result {exit 1: centroid: FAIL: */pair_bad_coordinate.ext:17: 1412.5 is not an integer}
 
 test centroid-spec-missing {} -body {
-    centroid missing.tcl pair.ext
+    centroid missing.tcl pair.mag pair.ext
 } -match glob -result {exit 1: centroid: FAIL: cannot read */missing.tcl}
 
+test centroid-spec-refused {a spec that the checker refuses, here S given twice in A} -body {
+    check centroid [file join $root tests cases specs device_terminal_repeated.tcl] \
+        [case centroid pair.mag] [case centroid pair.ext]
+} -match glob -result {exit 1: centroid: FAIL: spec error: devices: A has S more than once*}
+
 test centroid-matched-unknown-letter {a matched set naming C, which has no device} -body {
-    centroid pair_matched_unknown_letter.tcl pair.ext
-} -match glob -result {exit 1: centroid: FAIL: pair_matched_unknown_letter: *C*}
+    centroid pair_matched_unknown_letter.tcl pair.mag pair.ext
+} -result {exit 1: centroid: FAIL: spec error: matched: letter C of set {A C} is not in the pattern}
 
 test centroid-argument-count {} -body {
-    check centroid [case centroid pair.tcl]
-} -result {exit 1: centroid: FAIL: usage: centroid.tcl SPEC FLAT.ext}
+    check centroid [case centroid pair.tcl] [case centroid pair.ext]
+} -result {exit 1: centroid: FAIL: usage: centroid.tcl SPEC CELL.mag FLAT.ext}
 
 # edges
 
 test edges-grid-passes {4 by 4 leaves with a ring of 12 dummies} -body {
     edges grid.mag grid_flat.ext
-} -match glob -result {exit 0: edges: pass: grid: 12 dummies around 4 by 4 leaves*}
+} -result {exit 0: edges: pass: grid: 12 dummies around 4 by 4 leaves on a 2.700 by 4.500 um grid, one transform (1 0 0 1)}
 
 test edges-dummy-gate-on-signal {} -body {
     edges grid.mag grid_dummy_gate_on_signal_flat.ext
@@ -113,7 +146,19 @@ test edges-dummy-gate-on-signal {} -body {
 
 test edges-edge-leaf-removed {} -body {
     edges grid_edge_leaf_removed.mag grid_flat.ext
-} -result {exit 1: edges: FAIL: grid: no leaf at row 0, column 2}
+} -result {exit 1: edges: FAIL: grid: no leaf at row 0, column 2 of the 4 by 4 array}
+
+test edges-unit-moved {u_r1_c2 moved by one 5 nm grid step} -body {
+    edges grid_unit_moved.mag grid_flat.ext
+} -result {exit 1: edges: FAIL: grid: u_r1_c2 is off the grid by 0.005 um in x and 0.000 um in y, at 6.005 9.600 um}
+
+test edges-right-column-moved {the right dummy column moved by one 5 nm grid step} -body {
+    edges grid_right_column_moved.mag grid_flat.ext
+} -result {exit 1: edges: FAIL: grid: u_r0_c3 is off the grid by 0.005 um in x and 0.000 um in y, at 8.705 14.100 um}
+
+test edges-top-row-lifted {the top dummy row lifted by one leaf height} -body {
+    edges grid_top_row_lifted.mag grid_flat.ext
+} -result {exit 1: edges: FAIL: grid: u_r0_c0 at 0.600 18.600 um lies outside the 4 by 4 array, in row -1, column 0}
 
 test edges-edge-leaf-mirrored {u_r0_c1 mirrored in place} -body {
     edges grid_edge_leaf_mirrored.mag grid_flat.ext
@@ -149,7 +194,7 @@ test edges-ext-bad-coordinate {} -body {
 
 test edges-spec-no-bottom-count {} -body {
     check edges [case edges grid_no_bottom_count.tcl] [case edges grid.mag] [case edges grid_flat.ext]
-} -match glob -result {exit 1: edges: FAIL: grid_no_bottom_count: *bottom*}
+} -match glob -result {exit 1: edges: FAIL: spec error: dummies: no count for bottom*}
 
 test edges-argument-count {} -body {
     check edges [case edges grid.tcl] [case edges grid.mag]
@@ -157,38 +202,49 @@ test edges-argument-count {} -body {
 
 # ring
 
-test ring-closed-passes {psubdiff sides joined by psubdiffcont} -body {
+test ring-closed-passes {a 0.6 um ring of psubdiff around one leaf} -body {
     ring closed.mag
-} -match glob -result {exit 0: ring: pass: closed: ring closed around 1 transistors*}
+} -result {exit 0: ring: pass: array: ring closed around 1 leaves and 2 devices (5 tap shapes, 9 by 8 grid)}
 
-test ring-open-edge {upper right piece removed} -body {
+test ring-open-edge {a 5 nm gap in the right side} -body {
     ring open_edge.mag
-} -result {exit 1: ring: FAIL: open_edge: ring open, the outside reaches the transistor at 1.425 1.000 um}
+} -result {exit 1: ring: FAIL: array: ring open, the outside reaches the array, through 3.300 3.000 um}
+
+test ring-bottom-gap {a 5 nm gap in the bottom side, beside the leaf's own tap bar} -body {
+    ring bottom_gap.mag
+} -result {exit 1: ring: FAIL: array: ring open, the outside reaches the array, through 2.000 0.000 um}
 
 test ring-corner-touch {bottom and right sides meet only at a point} -body {
     ring corner_touch.mag
-} -result {exit 1: ring: FAIL: corner_touch: ring open, the outside reaches the transistor at 1.425 1.000 um}
+} -result {exit 1: ring: FAIL: array: ring open, the outside reaches the array, through 3.300 0.000 um}
 
-test ring-device-outside {a second nmos to the right of a closed ring} -body {
-    ring device_outside.mag
-} -result {exit 1: ring: FAIL: device_outside: ring open, the outside reaches the transistor at 3.525 1.000 um}
+test ring-device-outside {a third device 5 nm to the right of the ring} -body {
+    ring closed.mag device_outside.ext
+} -result {exit 1: ring: FAIL: array: ring open, the outside reaches the device at 3.905 2.500 um, through 3.900 1.451 um}
+
+test ring-rect-reversed {a rect with x0 above x1} -body {
+    ring rect_reversed.mag
+} -match glob -result {exit 1: ring: FAIL: */rect_reversed.mag:12: not a well-formed box: rect 780 120 660 1020}
+
+test ring-magscale-zero {magscale 1 0} -body {
+    ring magscale_zero.mag
+} -match glob -result {exit 1: ring: FAIL: */magscale_zero.mag:3: magscale must be two positive integers: magscale 1 0}
 
 test ring-no-taps {} -body {
     ring no_taps.mag
-} -match glob -result {exit 1: ring: FAIL: no_taps: no tap shapes in */no_taps.mag}
+} -match glob -result {exit 1: ring: FAIL: array: no tap shapes in */no_taps.mag}
 
-test ring-no-transistors {} -body {
-    ring no_transistors.mag
-} -match glob -result {exit 1: ring: FAIL: no_transistors: no transistors in */no_transistors.mag}
+test ring-no-devices {} -body {
+    ring closed.mag no_devices.ext
+} -match glob -result {exit 1: ring: FAIL: array: no devices in */no_devices.ext}
+
+test ring-no-leaves {a cell with no leaf of an array} -body {
+    ring closed.mag closed.ext no_leaves.mag
+} -match glob -result {exit 1: ring: FAIL: no_leaves: no leaf of an array in */no_leaves.mag}
 
 test ring-not-flat {} -body {
     ring not_flat.mag
-} -match glob -result {exit 1: ring: FAIL: *: */not_flat.mag is not flat}
-
-# Only the _flat that extract.tcl appends may be dropped from the name.
-test ring-cell-name {not_flat.mag is cell not_flat} -body {
-    ring not_flat.mag
-} -match glob -result {exit 1: ring: FAIL: not_flat: *}
+} -match glob -result {exit 1: ring: FAIL: array: */not_flat.mag is not flat}
 
 test ring-file-missing {} -body {
     ring missing.mag
@@ -196,25 +252,26 @@ test ring-file-missing {} -body {
 
 test ring-unparsed-line {} -body {
     ring unparsed_line.mag
-} -match glob -result {exit 1: ring: FAIL: */unparsed_line.mag:8: unparsed line: paint ndiff *}
+} -match glob -result {exit 1: ring: FAIL: */unparsed_line.mag:14: unparsed line: paint ndiff *}
 
 test ring-short-rect {a rect with three numbers} -body {
     ring short_rect.mag
-} -match glob -result {exit 1: ring: FAIL: */short_rect.mag:15: unparsed line: rect 0 34 34}
+} -match glob -result {exit 1: ring: FAIL: */short_rect.mag:14: unparsed line: rect 0 34 34}
 
 test ring-argument-count {} -body {
-    check ring
-} -result {exit 1: ring: FAIL: usage: ring.tcl FLAT.mag}
+    check ring [case ring array.mag] [case ring closed.mag]
+} -result {exit 1: ring: FAIL: usage: ring.tcl CELL.mag FLAT.mag FLAT.ext}
 
 # end to end
 
-# Builds and extracts gm_pair and lo_quad with Magic in a scratch copy of the
-# repository. It is skipped where magic or PDK_ROOT is missing.
-testConstraint magic [expr {[auto_execok magic] ne "" && [info exists ::env(PDK_ROOT)]
-    && [file isdirectory $::env(PDK_ROOT)]}]
+# Built cases copy the repository into a scratch folder, apply a patch of
+# tests/cases/checks/built or tests/cases/faults, build and extract one cell
+# with Magic, and run the checks on it. Without magic, klayout or the PDK
+# they fail.
+set pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
 
 proc make_in {directory args} {
-    if {[catch {exec make -C $directory {*}$args 2>@1} output options]} {
+    if {[catch {exec make -C $directory PDK_ROOT=$::pdk_root {*}$args 2>@1} output options]} {
         lassign [dict get $options -errorcode] kind - status
         if {$kind ne "CHILDSTATUS"} {
             set status "none"
@@ -224,28 +281,109 @@ proc make_in {directory args} {
     return [list 0 $output]
 }
 
-test checks-cut-tap-ring {make check passes, then the cut_tap_ring fault opens the ring} -constraints magic -setup {
+proc scratch_copy {} {
     set work [exec mktemp -d]
     foreach part {Makefile nitile leaves specs checks} {
-        file copy [file join $root $part] $work
+        file copy [file join $::root $part] $work
     }
-} -body {
+    return $work
+}
+
+# Gives "exit STATUS: OUTPUT" of each named check on the patched cell
+proc built {patch cell args} {
+    set work [scratch_copy]
+    try {
+        exec patch -d $work -p1 -s -i [file join $::cases built $patch.patch]
+        lassign [make_in $work build/check/$cell/extracted] status output
+        if {$status ne "0"} {
+            return "make: exit $status\n$output"
+        }
+        set folder [file join $work build check $cell]
+        set results {}
+        foreach name $args {
+            switch -- $name {
+                centroid - edges {
+                    set files [list [file join $work specs $cell.tcl] \
+                        [file join $folder $cell.mag] [file join $folder ${cell}_flat.ext]]
+                }
+                ring {
+                    set files [list [file join $folder $cell.mag] \
+                        [file join $folder ${cell}_flat.mag] [file join $folder ${cell}_flat.ext]]
+                }
+            }
+            lappend results [check $name {*}$files]
+        }
+        return [join $results \n]
+    } finally {
+        file delete -force $work
+    }
+}
+
+test built-ring-bottom-tile-moved {a bottom edge tile of gm_pair moved by one grid step} -body {
+    built ring_bottom_tile_moved gm_pair ring
+} -match glob -result {exit 1: ring: FAIL: gm_pair: ring open, the outside reaches the array, through * um}
+
+test built-ring-bottom-corner-removed {the bottom left corner tile of lo_quad removed} -body {
+    built ring_bottom_corner_removed lo_quad ring
+} -match glob -result {exit 1: ring: FAIL: lo_quad: ring open, the outside reaches the array, through * um}
+
+test built-scnmos-outside-ring {an scnmos device 0.1 um outside gm_pair's ring} -body {
+    built scnmos_outside_ring gm_pair ring centroid
+} -match glob -result {exit 1: ring: FAIL: gm_pair: ring open, the outside reaches the device at -0.475 2.000 um, through * um
+exit 1: centroid: FAIL: gm_pair: the device at -0.475 2.000 um (line *) lies in no leaf of the array}
+
+test built-units-rerouted {four M1 units of gm_pair rerouted as M2, centroids unchanged} -body {
+    built units_rerouted gm_pair centroid
+} -result {exit 1: centroid: FAIL: gm_pair: A (M1) has 8 transistors, and the spec gives 16}
+
+test built-units-tied-off {four M1 units of gm_pair tied to VSS, centroids unchanged} -body {
+    built units_tied_off gm_pair centroid
+} -result {exit 1: centroid: FAIL: gm_pair: A (M1) has 8 transistors, and the spec gives 16}
+
+test built-gate-longer {poly in the top cell makes one gate 0.155 um long} -body {
+    built gate_longer gm_pair centroid
+} -result {exit 1: centroid: FAIL: gm_pair: u_r1_c1 gate 1 is sky130_fd_pr__nfet_01v8 W 3.000 L 0.155 um, and nfet_rf declares sky130_fd_pr__nfet_01v8 W 3.000 L 0.150 um}
+
+test built-lvt-over-gate {nmoslvt in the top cell over one gate, seen only in the GDS} -body {
+    built lvt_over_gate gm_pair centroid
+} -match glob -result {exit 1: centroid: FAIL: gm_pair: u_r1_c1 gate * is sky130_fd_pr__nfet_01v8_lvt W 3.000 L 0.150 um, *}
+
+test built-drain-source-exchanged {one M1 unit routed with drain and source exchanged} -body {
+    built drain_source_exchanged gm_pair centroid
+} -match glob -result {exit 1: centroid: FAIL: gm_pair: u_r1_c1 gate * has drain and source exchanged against A (M1): D on tail, S on drain_p}
+
+test built-unit-moved {one M1 unit moved by one grid step} -body {
+    built unit_moved gm_pair edges centroid
+} -result {exit 1: edges: FAIL: gm_pair: u_r1_c1 is off the grid by 0.005 um in x and 0.000 um in y, at 3.305 9.600 um
+exit 1: centroid: FAIL: gm_pair: centroids differ: A at 14.0256 8.2000 um and B at 14.0250 8.2000 um}
+
+test built-top-row-lifted {the top dummy row lifted by one leaf height} -body {
+    built top_row_lifted gm_pair edges
+} -result {exit 1: edges: FAIL: gm_pair: u_r0_c0 at 0.600 18.600 um lies outside the 10 by 4 array, in row -1, column 0}
+
+test built-right-column-moved {the right dummy column moved by one grid step} -body {
+    built right_column_moved gm_pair edges
+} -result {exit 1: edges: FAIL: gm_pair: u_r0_c9 is off the grid by 0.005 um in x and 0.000 um in y, at 24.905 14.100 um}
+
+# make check passes on the cells as built, then each ring fault opens the ring
+test checks-make-check {make check on gm_pair and lo_quad} -body {
+    set work [scratch_copy]
     lassign [make_in $work check] status output
-    if {$status ne "0"} {
-        return "make check: exit $status\n$output"
-    }
-    exec patch -d $work -p1 -s -i [file join $root tests cases faults cut_tap_ring.patch]
-    lassign [make_in $work] status output
-    if {$status ne "0"} {
-        return "make with the fault: exit $status\n$output"
-    }
-    lassign [make_in $work check-ring] status output
-    if {$status eq "0" || ![string match "*ring open*" $output]} {
-        return "make check-ring with the fault: exit $status\n$output"
-    }
-    return "ring open"
-} -cleanup {
     file delete -force $work
-} -result {ring open}
+    list $status [regexp -all {: pass: } $output]
+} -result {0 6}
+
+foreach fault {cut_tap_ring cut_tap_ring_bottom} {
+    test checks-$fault "the $fault fault opens the ring" -body {
+        set work [scratch_copy]
+        exec patch -d $work -p1 -s -i [file join $root tests cases faults $fault.patch]
+        lassign [make_in $work check-ring] status output
+        file delete -force $work
+        if {$status eq "0" || ![string match "*ring open*" $output]} {
+            return "make check-ring with the fault: exit $status\n$output"
+        }
+        return "ring open"
+    } -result {ring open}
+}
 
 cleanupTests

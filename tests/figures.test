@@ -6,9 +6,6 @@ set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}
 file mkdir $scratch
 configure -tmpdir $scratch
 
-# Needs Magic and the PDK to build and extract; skipped without them.
-testConstraint magic [expr {[auto_execok magic] ne "" && [info exists ::env(PDK_ROOT)]}]
-
 # A hand calculation of the gm_pair centroid. Magic reports each gate by its
 # lower left corner: x at 1.06 and 1.49 um inside the leaf and y at the
 # diffusion edge, 0.85 um. Leaves are 2.70 by 4.50 um inside a 0.60 um ring,
@@ -17,7 +14,7 @@ testConstraint magic [expr {[auto_execok magic] ne "" && [info exists ::env(PDK_
 set hand_x [expr {0.60 + 2.70 * 4.5 + (1.06 + 1.49) / 2}]
 set hand_y [expr {(9.6 + 5.1) / 2 + 0.85}]
 
-test figures-1.1 {the centroid check reports the hand-calculated gm_pair centroid} -constraints magic -setup {
+test figures-1.1 {the centroid check reports the hand-calculated gm_pair centroid} -setup {
     set copy [makeDirectory figures_copy]
     foreach part {Makefile nitile leaves specs checks} {
         file copy [file join $root $part] $copy
