@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table follows every finding of the plan's design review (rows 1 to 12), the cases of the second review of the plan (rows 13 and 14) and what we found ourselves while building (row 15). A row whose part is not built yet names the part and the step of the order of work that will cover it, and the part stays on signoff/pending until then.
+This table follows every finding of the plan's design review (rows 1 to 12), the cases of the second review of the plan (rows 13 and 14), what we found ourselves while building (row 15), the review of the changed plan of the core (rows 16 to 20) and the probe of the layout checks, router and spec checker at review (rows 21 to 31). A row whose part is not built yet names the part and the step of the order of work that will cover it, and the part stays on signoff/pending until then.
 
 .. list-table::
    :header-rows: 1
@@ -87,3 +87,83 @@ This table follows every finding of the plan's design review (rows 1 to 12), the
      - medium
      - cross_quad puts A B C D over D C B A. The pattern maps onto itself under a half turn, so all four centroids coincide, and lo_quad matches all four devices as one set.
      - tests/pattern.test (both patterns), the spec checker's refusal of a set whose pattern centroids differ, and ``make check`` on lo_quad.
+   * - 16
+     - With IFP on the drains that carry M1's current while LOP is high, a correct mixer reads gain_sign near -0.97 and the crossed quad of the swap_lo_cross fault passes.
+     - high
+     - IFP is the output that rises when GP - GN and LOP - LON are both positive, the drains of M4 and M6.
+     - The gain_sign row on the schematic. Not built yet: rxfe.sch and the conv bench in step 4 (rxfe:spec:gain_sign).
+   * - 17
+     - At sf the study's point (LO common mode 1.3 V) gives IIP3 = -3.77 dBm, and no fixed LO common mode keeps 2 dB of margin at every corner.
+     - high
+     - The specification holds every row at sf and fs. The quad's gate bias follows the IF common mode.
+     - The corners sf and fs are in the copied specification. Not built yet: the quad bias in rxfe.sch, step 4.
+   * - 18
+     - The gm replica is an NMOS diode to VSS, so a sink leg of the bias mirror cannot feed it and VBRF would sit at 0 V.
+     - high
+     - The replica is fed by a PMOS leg or by IBIAS, and no reference inside rxfe is fed by an ideal source.
+     - The op bench's gm current and LVS of the bias cells. Not built yet: step 4 and 5.
+   * - 19
+     - The DAC's mid-code current lowers IIP3 by 1.2 to 1.7 dB, so a schematic gate without it overstates the margin.
+     - high
+     - The DAC is part of rxfe.sch from step 4, and every bench runs at mid code.
+     - The schematic rows at mid code. Not built yet: step 4.
+   * - 20
+     - With one-finger references, 2 of 16 tt mismatch samples gave IIP3 below -2 dBm while the specification judged IIP3 at nominal only.
+     - high
+     - References of at least four fingers in one common-centroid array with their mirrors. The specification adds iip3_mismatch.
+     - The iip3_mismatch row, on signoff/pending (rxfe:spec:iip3_mismatch). Not built yet: step 4.
+   * - 21
+     - The ring check passed a gap in the bottom side of the ring (a tile removed or moved by 10 nm, a corner removed, the whole side removed), because the body bars of the bottom dummy row form an unbroken tap wall inside the ring.
+     - high
+     - Tap shapes inside the array's leaves block nothing, and the ring is open when the flood from outside reaches a leaf of the array. The leaves' boxes come from the hierarchical cell and the sizes in leaves.tcl.
+     - tests/checks.test: ring-bottom-gap (a 5 nm gap beside the leaf's tap bar), built-ring-bottom-tile-moved (gm_pair, one tile moved by 5 nm) and built-ring-bottom-corner-removed (lo_quad). The signoff fault cut_tap_ring_bottom. Gaps at the other sides stay caught (ring-open-edge, ring-corner-touch, cut_tap_ring).
+   * - 22
+     - An nmos drawn as scnmos outside the ring passed, because the ring check took transistors from a hand-written list of layers.
+     - high
+     - The ring check takes the devices from the flat extraction, so every device that Magic extracts counts, whatever its layer.
+     - ring-device-outside (a device 5 nm outside the ring) and built-scnmos-outside-ring, which also fails the centroid check.
+   * - 23
+     - A .mag box with x0 > x1 was dropped silently, and ``magscale 1 0`` stopped the check with a bare Tcl error.
+     - medium
+     - The reader refuses a box that is not well formed and a magscale that is not two positive integers, naming the file and line.
+     - ring-rect-reversed and ring-magscale-zero.
+   * - 24
+     - Four M1 units of gm_pair placed symmetrically and rerouted as M2, or tied to VSS, passed, because the centroids still coincided.
+     - high
+     - Every device must have the transistors that its letters and the leaf's fingers give. Every leaf must hold all its gates, all on one device or all on the dummy net.
+     - built-units-rerouted and built-units-tied-off (A has 8 of 16 transistors), centroid-letter-missing.
+   * - 25
+     - A gate made longer by poly in the top cell, a model edited to nfet_01v8_lvt, and nmoslvt painted over a unit in the top cell all passed. The last is seen only in the GDS, because Magic keeps the leaf's nmos in a flattened .mag.
+     - high
+     - Every gate is compared with the model, W and L of leaves.tcl. The checks read an extraction of the GDS that make wrote, flattened in KLayout before Magic reads it.
+     - centroid-model-differs, centroid-gate-longer (L = 0.155 um, one grid step over), built-gate-longer and built-lvt-over-gate.
+   * - 26
+     - A unit with drain and source exchanged passed, because the check sorted D and S before matching.
+     - high
+     - leaves.tcl gives the terminal on the left and right of each gate. Magic lists the left terminal of a vertical gate first, so a gate whose nets match a device with D and S exchanged fails.
+     - centroid-drain-source-exchanged and built-drain-source-exchanged (one M1 unit routed with its drain on tail).
+   * - 27
+     - A flat .ext with every device line twice, and ``scale 1000 1 0`` (every centroid at the origin), passed.
+     - medium
+     - The reader refuses two devices at one corner and a scale factor that is not positive.
+     - centroid-device-lines-twice and centroid-scale-zero.
+   * - 28
+     - A whole dummy row or column off the pitch passed (the top row lifted by 4.5 um, the right column moved by 10 nm), because the grid was taken from the leaves' own coordinates.
+     - high
+     - Every leaf must sit at the array origin plus a whole number of pitches from leaves.tcl, and the spec's rows and columns must be filled exactly once.
+     - edges-right-column-moved, edges-top-row-lifted, built-right-column-moved (5 nm) and built-top-row-lifted.
+   * - 29
+     - A unit moved by one grid step was reported as a missing leaf elsewhere in its row.
+     - low
+     - The origin is the lowest corner on the grid phase that most leaves share, so the moved leaf is the one named.
+     - edges-unit-moved and built-unit-moved, which also fails the centroid check by 0.6 nm.
+   * - 30
+     - A mirror with its sources on the dummy net and no ring could not be routed (no place for the met3 strap of VSS), which every core cell of the next step needs.
+     - high
+     - Without a ring the dummy net runs out onto met2 rails at both sides of the array and needs no strap.
+     - tests/build.test builds tests/cases/specs/mirror_dummy_source.tcl and requires signoff's drc and lvs to pass and our centroid and edge checks to pass. tests/route.test route-2.1 to route-2.5.
+   * - 31
+     - A key given twice in a spec was collapsed to its last value, so ``S tgate_p S tail`` was accepted with S on tail.
+     - medium
+     - The spec sandbox's ``dict create`` keeps every pair, and the checker refuses a repeated key at the top level and in a device, ``devices``, ``dummies``, ``ring`` and the tiler options, naming it. leaves.tcl is held to the same rule, and the layout checks run the spec checker first.
+     - tests/spec.test: the spec-repeat and spec-leaves cases, and centroid-spec-refused.
