@@ -13,12 +13,7 @@ if {[llength $argv] != 3} {
 lassign $argv spec_path mag_path ext_path
 set cell [file rootname [file tail $spec_path]]
 if {[catch {
-    set spec [nitile::spec::evaluate $spec_path]
-    set leaves [nitile::spec::read_leaves [file join $root leaves leaves.tcl]]
-    set errors [nitile::spec::check $spec $leaves [file join $root leaves]]
-    if {[llength $errors]} {
-        error [nitile::spec::format_errors $errors]
-    }
+    lassign [layout::read_spec $spec_path $root] spec leaves
     set unit [dict get $spec unit]
     set leaf [dict get $leaves $unit]
     foreach key {model w l gates terminals} {

@@ -1,8 +1,4 @@
-# KLayout: klayout -b -r checks/flatten.py -rd source=CELL.gds -rd target=FLAT.gds -rd name=CELL_flat
-# Flattens the GDS that make wrote, so that layers drawn in the top cell over
-# a leaf (an implant, a longer poly) meet the leaf's shapes before Magic
-# reads them. Labels of the leaves are dropped first: each leaf repeats its
-# terminal names, and on the flat cell they would name the nets.
+# usage: klayout -b -r checks/flatten.py -rd source=CELL.gds -rd target=FLAT.gds -rd name=CELL_flat
 import sys
 
 import klayout.db as db
@@ -15,6 +11,8 @@ try:
         raise RuntimeError(f"{source} has {len(tops)} top cells")
     top = tops[0]
 
+    # Each leaf repeats its terminal labels (D G S B), which would name the
+    # flat nets, so only the top cell keeps its labels.
     for cell in layout.each_cell():
         if cell.cell_index() == top.cell_index():
             continue

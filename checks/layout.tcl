@@ -268,6 +268,18 @@ proc layout::um_text {nm} {
     return [format %.3f [expr {$nm / 1000.0}]]
 }
 
+# A spec and the leaf table, held to the spec checker. Needs the nitile
+# package loaded.
+proc layout::read_spec {path root} {
+    set spec [nitile::spec::evaluate $path]
+    set leaves [nitile::spec::read_leaves [file join $root leaves leaves.tcl]]
+    set errors [nitile::spec::check $spec $leaves [file join $root leaves]]
+    if {[llength $errors]} {
+        error [nitile::spec::format_errors $errors]
+    }
+    return [list $spec $leaves]
+}
+
 proc layout::fail {check message} {
     puts "$check: FAIL: $message"
     exit 1
