@@ -365,6 +365,37 @@ test built-right-column-moved {the right dummy column moved by one grid step} -b
     built right_column_moved gm_pair edges
 } -result {exit 1: edges: FAIL: gm_pair: u_r0_c9 is off the grid by 0.005 um in x and 0.000 um in y, at 24.905 14.100 um}
 
+# flattening and extraction
+
+proc flatten {source} {
+    set target [file join [exec mktemp -d] flat.gds]
+    set failed [catch {exec klayout -b -r [file join $::root checks flatten.py] \
+        -rd source=$source -rd target=$target -rd name=flat 2>@1} output]
+    file delete -force [file dirname $target]
+    return "$failed: $output"
+}
+
+test flatten-source-missing {} -body {
+    flatten [case extract missing.gds]
+} -match glob -result {1: flatten: *missing.gds*}
+
+test flatten-garbled {a text file in place of a GDS stream} -body {
+    flatten [case extract garbled.txt]
+} -match glob -result {1: flatten: *garbled.txt*}
+
+test extract-gds-missing {extract.tcl on a cell whose GDS was never written} -body {
+    set work [exec mktemp -d]
+    file mkdir [file join $work build check nosuch]
+    set here [pwd]
+    cd $work
+    set failed [catch {exec env CHECK_CELL=nosuch magic -dnull -noconsole \
+        -rcfile [file join $::pdk_root sky130A libs.tech magic sky130A.magicrc] \
+        [file join $::root checks extract.tcl] 2>@1} output]
+    cd $here
+    file delete -force $work
+    list $failed [regexp -inline {extract: nosuch: [^\n]*} $output]
+} -result {1 {{extract: nosuch: the GDS holds no cell nosuch}}}
+
 # make check passes on the cells as built, then each ring fault opens the ring
 test checks-make-check {make check on gm_pair and lo_quad} -body {
     set work [scratch_copy]
