@@ -42,8 +42,8 @@ if {[catch {layout::devices_by_leaf $devices $uses $leaf} by_leaf]} {
 
 # Magic lists the left terminal first, so a mirrored leaf swaps the sides
 set want_model [dict get $leaf model]
-set want_w [layout::um [dict get $leaf w]]
-set want_l [layout::um [dict get $leaf l]]
+set want_w [layout::from_um [dict get $leaf w]]
+set want_l [layout::from_um [dict get $leaf l]]
 set sides {}
 foreach gate [dict get $leaf gates] {
     lappend sides [lrange $gate 2 3]
@@ -82,20 +82,16 @@ foreach use $uses {
         set nets [dict create G [dict get $device gate] B [dict get $device body] \
             $left [lindex $terminals 0] $right [lindex $terminals 1]]
         set all [lsort -unique [dict values $nets]]
+        set got [lmap terminal {D G S B} {dict get $nets $terminal}]
 
         set match ""
         set exchanged ""
         dict for {letter spec_device} $letters {
-            set spec_nets [dict create D [dict get $spec_device D] G [dict get $spec_device G] \
-                S [dict get $spec_device S] B [dict get $spec_device B]]
-            if {[dict get $nets D] eq [dict get $spec_nets D] && [dict get $nets G] eq [dict get $spec_nets G]
-                    && [dict get $nets S] eq [dict get $spec_nets S] && [dict get $nets B] eq [dict get $spec_nets B]} {
+            if {$got eq [lmap terminal {D G S B} {dict get $spec_device $terminal}]} {
                 set match $letter
                 break
             }
-            if {[dict get $nets D] eq [dict get $spec_nets S] && [dict get $nets S] eq [dict get $spec_nets D]
-                    && [dict get $nets G] eq [dict get $spec_nets G] && [dict get $nets B] eq [dict get $spec_nets B]
-                    && $exchanged eq ""} {
+            if {$exchanged eq "" && $got eq [lmap terminal {S G D B} {dict get $spec_device $terminal}]} {
                 set exchanged $letter
             }
         }

@@ -31,8 +31,8 @@ if {[catch {
 }
 set columns [expr {[llength [lindex $pattern 0]] + $count(left) + $count(right)}]
 set rows [expr {[llength $pattern] + $count(top) + $count(bottom)}]
-set pitch_x [layout::um [dict get $leaf width]]
-set pitch_y [layout::um [dict get $leaf height]]
+set pitch_x [layout::from_um [dict get $leaf width]]
+set pitch_y [layout::from_um [dict get $leaf height]]
 
 set leaves_used [layout::leaf_uses $layout $unit $leaf]
 if {[llength $leaves_used] == 0} {

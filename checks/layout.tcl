@@ -97,7 +97,7 @@ proc layout::read_mag {path} {
                 if {[llength $use]} {
                     lappend uses $use
                 }
-                set use [dict create cell [lindex $words 1] name [lindex $words 2] line $number]
+                set use [dict create cell [lindex $words 1] name [lindex $words 2]]
             }
             transform {
                 if {![llength $use] || [llength $words] != 7} {
@@ -158,10 +158,10 @@ proc layout::place {use x0 y0 x1 y1} {
 # The box in the .mag is not used, because a cell read back from GDS has
 # its implants in it.
 proc layout::leaf_box {use leaf} {
-    return [place $use 0 0 [um [dict get $leaf width]] [um [dict get $leaf height]]]
+    return [place $use 0 0 [from_um [dict get $leaf width]] [from_um [dict get $leaf height]]]
 }
 
-proc layout::um {value} {
+proc layout::from_um {value} {
     return [expr {round($value * 1000)}]
 }
 
@@ -306,8 +306,8 @@ proc layout::devices_by_leaf {devices uses leaf} {
     set gates {}
     foreach gate [dict get $leaf gates] {
         lassign $gate x y
-        lappend gates [list [um $x] [um $y] \
-            [expr {[um $x] + [um [dict get $leaf l]]}] [expr {[um $y] + [um [dict get $leaf w]]}]]
+        lappend gates [list [from_um $x] [from_um $y] \
+            [expr {[from_um $x] + [from_um [dict get $leaf l]]}] [expr {[from_um $y] + [from_um [dict get $leaf w]]}]]
     }
     set by_leaf {}
     foreach use $uses {

@@ -310,6 +310,9 @@ proc built {patch cell args} {
                     set files [list [file join $folder $cell.mag] \
                         [file join $folder ${cell}_flat.mag] [file join $folder ${cell}_flat.ext]]
                 }
+                default {
+                    error "no check $name"
+                }
             }
             lappend results [check $name {*}$files]
         }
