@@ -99,4 +99,9 @@ proc draw_ring_tile {name length} {
 draw_nfet_rf
 draw_ring_tile ring_edge 0.45
 draw_ring_tile ring_corner 0.60
+
+# later leaves, one file each
+foreach file [lsort [glob -nocomplain leaves/draw_*.tcl]] {
+    source $file
+}
 quit -noprompt
