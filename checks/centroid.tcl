@@ -1,5 +1,5 @@
 # usage: tclsh checks/centroid.tcl SPEC CELL.mag FLAT.ext
-# Maps each leaf of the array to its spec device by the nets of its gates
+# Maps each leaf of the array to its spec device by the nets of its devices
 # and requires every matched set to share one centroid exactly.
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
@@ -16,7 +16,7 @@ if {[catch {
     lassign [layout::read_spec $spec_path $root] spec leaves
     set unit [dict get $spec unit]
     set leaf [dict get $leaves $unit]
-    foreach key {model w l gates terminals} {
+    foreach key {kind model w l corners terminals} {
         if {![dict exists $leaf $key]} {
             error "$unit declares no $key"
         }
@@ -40,15 +40,22 @@ if {[catch {layout::devices_by_leaf $devices $uses $leaf} by_leaf]} {
     layout::fail centroid "$cell: $by_leaf"
 }
 
-# Magic lists the left terminal first, so a mirrored leaf swaps the sides
+# Magic lists the left terminal of a gate first, so a mirrored MOS leaf
+# swaps the sides
+set kind [dict get $leaf kind]
 set want_model [dict get $leaf model]
 set want_w [layout::from_um [dict get $leaf w]]
 set want_l [layout::from_um [dict get $leaf l]]
-set sides {}
-foreach gate [dict get $leaf gates] {
-    lappend sides [lrange $gate 2 3]
+set ends {}
+foreach corner [dict get $leaf corners] {
+    lappend ends [lrange $corner 4 5]
 }
-set fingers [llength $sides]
+set fingers [llength $ends]
+set order [dict get $leaf terminals]
+lassign [lindex $ends 0] first second
+set swapped [lmap terminal $order {
+    expr {$terminal eq $first ? $second : $terminal eq $second ? $first : $terminal}
+}]
 
 # each leaf is one device of the spec or a dummy
 set sums {}
@@ -59,60 +66,75 @@ foreach use $uses {
     set name [dict get $use name]
     lassign [dict get $use transform] a b - d
     if {$b != 0 || $d != 0} {
-        layout::fail centroid "$cell: $name is turned by a quarter turn, and the check knows the current direction of $unit only unturned"
+        layout::fail centroid "$cell: $name is turned by a quarter turn, and the check knows the terminal order of $unit only unturned"
     }
     set found {}
     foreach device [dict get $by_leaf $name] {
-        set index [dict get $device gate_index]
-        set at "$name gate [expr {$index + 1}]"
+        set index [dict get $device corner_index]
+        set at "$name device [expr {$index + 1}]"
         set model [dict get $device model]
-        set w [dict get $device w]
         set l [dict get $device l]
-        if {$model ne $want_model || $w != $want_w || $l != $want_l} {
+
+        # a fixed-width resistor model gives no w
+        set w $want_w
+        if {[dict exists $device w]} {
+            set w [dict get $device w]
+        }
+        if {[dict get $device kind] ne $kind || $model ne $want_model || $w != $want_w || $l != $want_l} {
             layout::fail centroid "$cell: $at is $model W [layout::um_text $w] L [layout::um_text $l] um, and $unit declares $want_model W [layout::um_text $want_w] L [layout::um_text $want_l] um"
         }
         set terminals [dict get $device terminals]
         if {[llength $terminals] != 2} {
-            layout::fail centroid "$cell: $at has [llength $terminals] source and drain terminals, not 2"
+            layout::fail centroid "$cell: $at has [llength $terminals] end terminals, not 2"
         }
-        lassign [lindex $sides $index] left right
-        if {$a < 0} {
+        lassign [lindex $ends $index] left right
+        if {$a < 0 && $kind eq "mos"} {
             lassign [list $left $right] right left
         }
-        set nets [dict create G [dict get $device gate] B [dict get $device body] \
-            $left [lindex $terminals 0] $right [lindex $terminals 1]]
+        set nets [dict create $left [lindex $terminals 0] $right [lindex $terminals 1]]
+        if {$kind eq "mos"} {
+            dict set nets G [dict get $device gate]
+        }
+        if {"B" in $order} {
+            dict set nets B [dict get $device body]
+        }
         set all [lsort -unique [dict values $nets]]
-        set got [lmap terminal {D G S B} {dict get $nets $terminal}]
+        set got [lmap terminal $order {dict get $nets $terminal}]
 
         set match ""
         set exchanged ""
         dict for {letter spec_device} $letters {
-            if {$got eq [lmap terminal {D G S B} {dict get $spec_device $terminal}]} {
+            if {$got eq [lmap terminal $order {dict get $spec_device $terminal}]} {
                 set match $letter
                 break
             }
-            if {$exchanged eq "" && $got eq [lmap terminal {S G D B} {dict get $spec_device $terminal}]} {
+            if {$exchanged eq "" && $got eq [lmap terminal $swapped {dict get $spec_device $terminal}]} {
                 set exchanged $letter
             }
         }
         if {$match eq "" && $exchanged ne ""} {
             set spec_device [dict get $letters $exchanged]
-            layout::fail centroid "$cell: $at has drain and source exchanged against $exchanged ([dict get $spec_device name]): D on [dict get $nets D], S on [dict get $nets S]"
+            set pair [lmap terminal $order {
+                if {$terminal ni [list $first $second]} continue
+                list $terminal on [dict get $nets $terminal]
+            }]
+            layout::fail centroid "$cell: $at has [join [lmap item $pair {lindex $item 0}] { and }] exchanged against $exchanged ([dict get $spec_device name]): [join [lmap item $pair {join $item}] {, }]"
         }
         if {$match eq "" && $all eq [list $dummy]} {
             set match -
         }
         if {$match eq ""} {
-            layout::fail centroid "$cell: $at has D [dict get $nets D] G [dict get $nets G] S [dict get $nets S] B [dict get $nets B], which no spec device has"
+            set described [join [lmap terminal $order {list $terminal [dict get $nets $terminal]}]]
+            layout::fail centroid "$cell: $at has $described, which no spec device has"
         }
         lappend found $match
     }
     if {[llength $found] != $fingers} {
-        layout::fail centroid "$cell: $name holds [llength $found] of the $fingers gates of $unit"
+        layout::fail centroid "$cell: $name holds [llength $found] of the $fingers devices of $unit"
     }
     set kinds [lsort -unique $found]
     if {[llength $kinds] != 1} {
-        layout::fail centroid "$cell: the gates of $name belong to [join $kinds { and }]"
+        layout::fail centroid "$cell: the devices of $name belong to [join $kinds { and }]"
     }
     set letter [lindex $kinds 0]
     if {$letter eq "-"} {
@@ -125,14 +147,14 @@ foreach use $uses {
     }
 }
 
-# transistors of each device against the spec
+# units of each device against the spec
 set wanted [nitile::pattern::sums $pattern]
 set counts {}
 dict for {letter sum} $sums {
     set count [lindex $sum 2]
     set expected [expr {[lindex [dict get $wanted $letter] 2] * $fingers}]
     if {$count != $expected} {
-        layout::fail centroid "$cell: $letter ([dict get $letters $letter name]) has $count transistors, and the spec gives $expected"
+        layout::fail centroid "$cell: $letter ([dict get $letters $letter name]) has $count units, and the spec gives $expected"
     }
     lappend counts "$letter $count"
 }
@@ -171,4 +193,4 @@ foreach set $matched {
     lassign [dict get $sums [lindex $set 0]] x y n
     lappend centres [format "{%s} at %.3f %.3f um" $set [expr {$x / 1000.0 / $n}] [expr {$y / 1000.0 / $n}]]
 }
-puts "centroid: pass: $cell: transistors [join $counts {, }]; [join $centres {; }]"
+puts "centroid: pass: $cell: units [join $counts {, }]; [join $centres {; }]"

@@ -165,13 +165,15 @@ proc layout::from_um {value} {
     return [expr {round($value * 1000)}]
 }
 
-# The devices of a flat .ext file, in their order. Each is a dict of model,
-# x and y (the lower left corner Magic gives for the gate), w and l, gate,
-# body, terminals (the source and drain nets in Magic's order, which for a
-# vertical gate is left first) and line.
+# The devices of a flat .ext file, in their order. Each is a dict of kind
+# (mos, res or cap), model, x and y (the lower left corner Magic gives for
+# the gate, resistor body or MIM plate), w and l where the .ext gives them,
+# gate (MOS only), body, terminals (the two ends in Magic's order, which
+# for a vertical gate is left first) and line.
 proc layout::read_ext {path} {
     set known {timestamp version tech style resistclasses parameters node attr
         equiv cap merge substrate port killnode subcap}
+    set kinds {msubckt mos rsubckt res csubckt cap}
     set scale ""
     set devices {}
     set seen {}
@@ -210,9 +212,10 @@ proc layout::read_ext {path} {
         if {$scale eq ""} {
             error "$where: device before the scale line"
         }
-        if {[lindex $line 1] ne "msubckt"} {
+        if {![dict exists $kinds [lindex $line 1]]} {
             error "$where: unparsed device: $line"
         }
+        set kind [dict get $kinds [lindex $line 1]]
         set model [lindex $line 2]
         lassign [integers [lrange $line 3 6] $where] x0 y0
         set index 7
@@ -221,26 +224,39 @@ proc layout::read_ext {path} {
             dict set parameters $name $value
             incr index
         }
+
+        # substrate, then name, length and attributes of each terminal: a
+        # MOS gate and a resistor body come before the two ends
         set rest [lrange $line $index end]
-        if {[llength $rest] < 7 || ([llength $rest] - 1) % 3} {
+        set count [llength $rest]
+        if {$kind eq "mos"} {
+            set parsed [expr {$count >= 7 && ($count - 1) % 3 == 0}]
+        } else {
+            set parsed [expr {$count == ($kind eq "cap" ? 7 : 10)}]
+        }
+        if {!$parsed} {
             error "$where: unparsed device: $line"
         }
-        set device [dict create model $model \
+        set ends [expr {$kind eq "cap" ? 1 : 4}]
+        set device [dict create kind $kind model $model \
             x [nm $x0 $scale $where] y [nm $y0 $scale $where] \
-            gate [lindex $rest 1] body [lindex $rest 0] line $number]
+            gate [expr {$kind eq "mos" ? [lindex $rest 1] : ""}] \
+            body [lindex $rest 0] line $number]
+        set required [expr {$kind eq "res" ? {l} : {w l}}]
         foreach name {w l} {
-            if {![dict exists $parameters $name]} {
+            if {[dict exists $parameters $name]} {
+                dict set device $name [nm [integers [dict get $parameters $name] $where] $scale $where]
+            } elseif {$name in $required} {
                 error "$where: device without $name: $line"
             }
-            dict set device $name [nm [integers [dict get $parameters $name] $where] $scale $where]
         }
         set terminals {}
-        foreach {name length attributes} [lrange $rest 4 end] {
+        foreach {name length attributes} [lrange $rest $ends end] {
             lappend terminals $name
         }
         dict set device terminals $terminals
 
-        # Magic never gives two devices one corner
+    # Magic never gives two devices one corner
         set key [dict get $device x],[dict get $device y]
         if {[dict exists $seen $key]} {
             error "$where: a second device at [dict get $device x] [dict get $device y] nm, first on line [dict get $seen $key]"
@@ -297,17 +313,14 @@ proc layout::leaf_uses {layout cell leaf} {
     return $found
 }
 
-# Gives every device the leaf use it lies in and its gate in the leaf, by
-# the lower left corner of the gate as the leaf declares it and placed by
-# the use. Gates are drawn vertical, L along x and W along y. Returns a
-# dict of use name and its devices, each with gate_index set, or an error
-# that names the device.
+# Gives every device the leaf use it lies in and its place in the leaf, by
+# the lower left corner of the box that the leaf declares for it, placed by
+# the use. Returns a dict of use name and its devices, each with corner_index
+# set, or an error that names the device.
 proc layout::devices_by_leaf {devices uses leaf} {
-    set gates {}
-    foreach gate [dict get $leaf gates] {
-        lassign $gate x y
-        lappend gates [list [from_um $x] [from_um $y] \
-            [expr {[from_um $x] + [from_um [dict get $leaf l]]}] [expr {[from_um $y] + [from_um [dict get $leaf w]]}]]
+    set corners {}
+    foreach corner [dict get $leaf corners] {
+        lappend corners [lmap value [lrange $corner 0 3] {from_um $value}]
     }
     set by_leaf {}
     foreach use $uses {
@@ -330,18 +343,18 @@ proc layout::devices_by_leaf {devices uses leaf} {
         }
         set index ""
         set number 0
-        foreach gate $gates {
-            lassign [place $owner {*}$gate] gx gy
-            if {$gx == $x && $gy == $y} {
+        foreach corner $corners {
+            lassign [place $owner {*}$corner] cx cy
+            if {$cx == $x && $cy == $y} {
                 set index $number
                 break
             }
             incr number
         }
         if {$index eq ""} {
-            error "$at lies in [dict get $owner name] where the leaf has no gate"
+            error "$at lies in [dict get $owner name] where the leaf has no device"
         }
-        dict set device gate_index $index
+        dict set device corner_index $index
         dict lappend by_leaf [dict get $owner name] $device
     }
     return $by_leaf

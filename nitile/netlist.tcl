@@ -36,7 +36,11 @@ proc nitile::netlist::subcircuit {cell spec leaves source} {
     set sums [nitile::pattern::sums $pattern]
     set fingers [dict get $leaf fingers]
     set model [dict get $leaf model]
-    set size "W=[dict get $leaf w] L=[dict get $leaf l]"
+    if {[dict exists $leaf params]} {
+        set size [dict get $leaf params]
+    } else {
+        set size "W=[dict get $leaf w] L=[dict get $leaf l]"
+    }
 
     set lines [list "* $cell: written by nitile from $source" \
         ".subckt $cell [join [ports $spec $leaves]]"]

@@ -127,7 +127,7 @@ proc nitile::spec::check {spec leaves leafdir} {
             lappend errors [list unit "unknown leaf $unit"]
         } elseif {![file readable [file join $leafdir $unit.mag]]} {
             lappend errors [list unit "leaf file $unit.mag is missing"]
-        } elseif {[dict get $leaves $unit kind] ne "mos"} {
+        } elseif {[dict get $leaves $unit kind] ni {mos res cap}} {
             lappend errors [list unit "$unit is a [dict get $leaves $unit kind] leaf and cannot be tiled"]
         } else {
             set leaf [dict get $leaves $unit]

@@ -83,7 +83,7 @@ test build-mirror-dummy-source-checks {the same mirror passes the centroid and e
     join $results \n
 } -cleanup {
     file delete -force $work
-} -result {0 centroid: pass: mirror_dummy_source: transistors A 16, B 16; {A B} at 8.525 12.100 um
+} -result {0 centroid: pass: mirror_dummy_source: units A 16, B 16; {A B} at 8.525 12.100 um
 0 edges: pass: mirror_dummy_source: 20 dummies around 6 by 6 leaves on a 2.700 by 4.500 um grid, one transform (1 0 0 1)}
 
 cleanupTests

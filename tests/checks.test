@@ -39,7 +39,7 @@ proc ring {flat {ext closed.ext} {mag array.mag}} {
 
 test centroid-pair-passes {A and B of pattern A B B A share one centroid} -body {
     centroid pair.tcl pair.mag pair.ext
-} -result {exit 0: centroid: pass: pair: transistors A 4, B 4; {A B} at 8.625 1.450 um}
+} -result {exit 0: centroid: pass: pair: units A 4, B 4; {A B} at 8.625 1.450 um}
 
 test centroid-pair-a-moved {one leaf of A and its two gates moved by one 5 nm grid step} -body {
     centroid pair.tcl pair_a_moved.mag pair_a_moved.ext
@@ -51,11 +51,11 @@ test centroid-pair-b-moved {one leaf of B and its two gates moved by one 5 nm gr
 
 test centroid-gate-without-leaf {a gate moved by one grid step while its leaf stays} -body {
     centroid pair.tcl pair.mag pair_a_moved.ext
-} -result {exit 1: centroid: FAIL: pair: the device at 12.465 1.450 um (line 21) lies in u_r0_c4 where the leaf has no gate}
+} -result {exit 1: centroid: FAIL: pair: the device at 12.465 1.450 um (line 21) lies in u_r0_c4 where the leaf has no device}
 
 test centroid-quad-passes {four letters on one centroid} -body {
     centroid quad.tcl quad.mag quad.ext
-} -result {exit 0: centroid: pass: quad: transistors A 4, B 4, C 4, D 4; {A B C D} at 5.925 12.700 um}
+} -result {exit 0: centroid: pass: quad: units A 4, B 4, C 4, D 4; {A B C D} at 5.925 12.700 um}
 
 test centroid-quad-c-d-swapped {a C and a D unit trade places, so C and D move apart} -body {
     centroid quad.tcl quad.mag quad_c_d_swapped.ext
@@ -63,27 +63,27 @@ test centroid-quad-c-d-swapped {a C and a D unit trade places, so C and D move a
 
 test centroid-unit-misrouted {a B unit with its drain on drain_p matches no spec device} -body {
     centroid pair.tcl pair.mag pair_unit_misrouted.ext
-} -result {exit 1: centroid: FAIL: pair: u_r0_c2 gate 1 has D drain_p G gate_n S tail B VSS, which no spec device has}
+} -result {exit 1: centroid: FAIL: pair: u_r0_c2 device 1 has D drain_p G gate_n S tail B VSS, which no spec device has}
 
 test centroid-dummy-drain-on-signal {a dummy with one terminal off VSS} -body {
     centroid pair.tcl pair.mag pair_dummy_drain_on_signal.ext
-} -result {exit 1: centroid: FAIL: pair: u_r0_c5 gate 1 has D drain_p G VSS S VSS B VSS, which no spec device has}
+} -result {exit 1: centroid: FAIL: pair: u_r0_c5 device 1 has D drain_p G VSS S VSS B VSS, which no spec device has}
 
 test centroid-letter-missing {every B unit tied off as a dummy} -body {
     centroid pair.tcl pair.mag pair_b_tied_off.ext
-} -result {exit 1: centroid: FAIL: pair: B (M2) has 0 transistors, and the spec gives 4}
+} -result {exit 1: centroid: FAIL: pair: B (M2) has 0 units, and the spec gives 4}
 
 test centroid-model-differs {one gate extracted as nfet_01v8_lvt} -body {
     centroid pair.tcl pair.mag pair_model_lvt.ext
-} -result {exit 1: centroid: FAIL: pair: u_r0_c1 gate 2 is sky130_fd_pr__nfet_01v8_lvt W 3.000 L 0.150 um, and nfet_rf declares sky130_fd_pr__nfet_01v8 W 3.000 L 0.150 um}
+} -result {exit 1: centroid: FAIL: pair: u_r0_c1 device 2 is sky130_fd_pr__nfet_01v8_lvt W 3.000 L 0.150 um, and nfet_rf declares sky130_fd_pr__nfet_01v8 W 3.000 L 0.150 um}
 
 test centroid-gate-longer {one gate one grid step longer than the leaf declares} -body {
     centroid pair.tcl pair.mag pair_gate_longer.ext
-} -result {exit 1: centroid: FAIL: pair: u_r0_c1 gate 2 is sky130_fd_pr__nfet_01v8 W 3.000 L 0.155 um, and nfet_rf declares sky130_fd_pr__nfet_01v8 W 3.000 L 0.150 um}
+} -result {exit 1: centroid: FAIL: pair: u_r0_c1 device 2 is sky130_fd_pr__nfet_01v8 W 3.000 L 0.155 um, and nfet_rf declares sky130_fd_pr__nfet_01v8 W 3.000 L 0.150 um}
 
 test centroid-drain-source-exchanged {both gates of one A unit with drain and source exchanged} -body {
     centroid pair.tcl pair.mag pair_drain_source_exchanged.ext
-} -result {exit 1: centroid: FAIL: pair: u_r0_c1 gate 1 has drain and source exchanged against A (M1): D on tail, S on drain_p}
+} -result {exit 1: centroid: FAIL: pair: u_r0_c1 device 1 has D and S exchanged against A (M1): D on tail, S on drain_p}
 
 test centroid-device-lines-twice {every device line of pair.ext appears twice} -body {
     centroid pair.tcl pair.mag pair_device_lines_twice.ext
@@ -337,23 +337,23 @@ exit 1: centroid: FAIL: gm_pair: the device at -0.475 2.000 um (line *) lies in 
 
 test built-units-rerouted {four M1 units of gm_pair rerouted as M2, centroids unchanged} -body {
     built units_rerouted gm_pair centroid
-} -result {exit 1: centroid: FAIL: gm_pair: A (M1) has 8 transistors, and the spec gives 16}
+} -result {exit 1: centroid: FAIL: gm_pair: A (M1) has 8 units, and the spec gives 16}
 
 test built-units-tied-off {four M1 units of gm_pair tied to VSS, centroids unchanged} -body {
     built units_tied_off gm_pair centroid
-} -result {exit 1: centroid: FAIL: gm_pair: A (M1) has 8 transistors, and the spec gives 16}
+} -result {exit 1: centroid: FAIL: gm_pair: A (M1) has 8 units, and the spec gives 16}
 
 test built-gate-longer {poly in the top cell makes one gate 0.155 um long} -body {
     built gate_longer gm_pair centroid
-} -result {exit 1: centroid: FAIL: gm_pair: u_r1_c1 gate 1 is sky130_fd_pr__nfet_01v8 W 3.000 L 0.155 um, and nfet_rf declares sky130_fd_pr__nfet_01v8 W 3.000 L 0.150 um}
+} -result {exit 1: centroid: FAIL: gm_pair: u_r1_c1 device 1 is sky130_fd_pr__nfet_01v8 W 3.000 L 0.155 um, and nfet_rf declares sky130_fd_pr__nfet_01v8 W 3.000 L 0.150 um}
 
 test built-lvt-over-gate {nmoslvt in the top cell over one gate, seen only in the GDS} -body {
     built lvt_over_gate gm_pair centroid
-} -match glob -result {exit 1: centroid: FAIL: gm_pair: u_r1_c1 gate * is sky130_fd_pr__nfet_01v8_lvt W 3.000 L 0.150 um, *}
+} -match glob -result {exit 1: centroid: FAIL: gm_pair: u_r1_c1 device * is sky130_fd_pr__nfet_01v8_lvt W 3.000 L 0.150 um, *}
 
 test built-drain-source-exchanged {one M1 unit routed with drain and source exchanged} -body {
     built drain_source_exchanged gm_pair centroid
-} -match glob -result {exit 1: centroid: FAIL: gm_pair: u_r1_c1 gate * has drain and source exchanged against A (M1): D on tail, S on drain_p}
+} -match glob -result {exit 1: centroid: FAIL: gm_pair: u_r1_c1 device * has D and S exchanged against A (M1): D on tail, S on drain_p}
 
 test built-unit-moved {one M1 unit moved by one grid step} -body {
     built unit_moved gm_pair edges centroid
@@ -398,6 +398,28 @@ test extract-gds-missing {extract.tcl on a cell whose GDS was never written} -bo
     file delete -force $work
     list $failed [regexp -inline {extract: nosuch: [^\n]*} $output]
 } -result {1 {{extract: nosuch: the GDS holds no cell nosuch}}}
+
+# the .ext reader on resistor and MIM lines
+source [file join $root checks layout.tcl]
+
+proc read_devices {name} {
+    set devices [layout::read_ext [case ext $name]]
+    lmap device $devices {
+        dict remove $device line
+    }
+}
+
+test ext-res-cap {a MIM unit and a fixed-width resistor} -body {
+    read_devices res_cap.ext
+} -result {{kind cap model sky130_fd_pr__cap_mim_m3_1 x 11000 y 1000 gate {} body None w 4000 l 4000 terminals {c1_2200_200# m3_2000_0#}} {kind res model sky130_fd_pr__res_high_po_0p69 x 0 y 2000 gate {} body VSUBS l 4000 terminals {a_0_1200# a_0_0#}}}
+
+test ext-res-end-missing {a resistor line that lacks one end} -body {
+    list [catch {read_devices res_end_missing.ext} message] [string match "*res_end_missing.ext:7: unparsed device:*" $message]
+} -result {1 1}
+
+test ext-cap-without-w {a MIM line without w} -body {
+    list [catch {read_devices cap_without_w.ext} message] [string match "*cap_without_w.ext:6: device without w:*" $message]
+} -result {1 1}
 
 # make check passes on the cells as built, then each ring fault opens the ring
 test checks-make-check {make check on gm_pair and lo_quad} -body {
