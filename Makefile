@@ -3,7 +3,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 JOBS ?= $(shell nproc)
 
-CELLS := gm_pair lo_quad
+CELLS := gm_pair lo_quad band_switch match_cap bias_res
 RING_CELLS := gm_pair lo_quad
 NITILE := $(wildcard nitile/*.tcl)
 LEAVES := $(wildcard leaves/*.mag) leaves/leaves.tcl
