@@ -10,6 +10,9 @@ LEAVES := $(wildcard leaves/*.mag) leaves/leaves.tcl
 
 .PHONY: all check check-ring test leaves $(CELLS:%=check-%)
 
+# kept when only a test cell's checks are made
+.PRECIOUS: build/gds/%.gds
+
 all: $(CELLS:%=build/gds/%.gds)
 
 # mag, gds, lef and the reference netlist come out of one Magic run
@@ -51,3 +54,8 @@ test: all
 	signoff run signoff/rxfe.toml -j $(JOBS)
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+# band switch sizing study
+.PHONY: study-switch
+study-switch:
+	PDK_ROOT=$(PDK_ROOT) tclsh studies/band_switch/size.tcl -jobs $(JOBS)

@@ -122,8 +122,12 @@ for {set row 0} {$row < $rows} {incr row} {
                 continue
             }
             incr inside
-            set nets [lsort -unique [concat [dict get $device gate] \
-                [dict get $device terminals] [dict get $device body]]]
+            # a MIM's substrate node is no terminal of the leaf
+            set nets [concat [dict get $device gate] [dict get $device terminals]]
+            if {"B" in [dict get $leaf terminals]} {
+                lappend nets [dict get $device body]
+            }
+            set nets [lsort -unique $nets]
             if {$nets ne [list $dummy]} {
                 layout::fail edges "$cell: [dict get $use name] at row $row, column $column is on the edge and has a device on [join $nets { }], not a dummy on $dummy"
             }

@@ -141,6 +141,24 @@ proc nitile::route::plan {spec leaves placement} {
             lappend strap_nets $net
         }
     }
+
+    # A leaf whose plates fill its width on met3 (a MIM unit) declares the
+    # x centres where a strap may pass, and straps go only there.
+    set candidates {}
+    if {[dict exists $leaf straps]} {
+        for {set column 0} {$column < $columns} {incr column} {
+            foreach centre [dict get $leaf straps] {
+                set x [expr {$ax0 + $column * $width + [nitile::place::internal $centre]}]
+                if {$x >= $ax0 + $strap && $x <= $ax1 - $strap} {
+                    lappend candidates $x
+                }
+            }
+        }
+    } else {
+        for {set x [expr {$ax0 + $strap}]} {$x <= $ax1 - $strap} {incr x 10} {
+            lappend candidates $x
+        }
+    }
     set straps {}
     set count [llength $strap_nets]
     set index 0
@@ -154,7 +172,7 @@ proc nitile::route::plan {spec leaves placement} {
         }
         set ideal [expr {$ax0 + (2 * $index + 1) * ($ax1 - $ax0) / (2 * $count)}]
         set best ""
-        for {set x [expr {$ax0 + $strap}]} {$x <= $ax1 - $strap} {incr x 10} {
+        foreach x $candidates {
             set free 1
             foreach other $blocked {
                 if {abs($x - $other) < $clear1} {
@@ -203,8 +221,20 @@ proc nitile::route::plan {spec leaves placement} {
                 [expr {$x + $strap}] $by1]
         }
     }
+
+    # the ring or rail net is the ground, or the supply of an n-well leaf
+    set uses {}
+    foreach net $ports {
+        if {$net ni [list $ring_net $rail_net]} {
+            dict set uses $net signal
+        } elseif {[nitile::spec::in_nwell $leaf]} {
+            dict set uses $net power
+        } else {
+            dict set uses $net ground
+        }
+    }
     return [dict create shapes $shapes labels $labels ports $ports ring_net $ring_net \
-        rail_net $rail_net]
+        rail_net $rail_net uses $uses]
 }
 
 # Magic: paints the routing into the edit cell. Tracks go first so that
@@ -226,10 +256,6 @@ proc nitile::route::draw {routing} {
         label $net FreeSans 0 0 0 0 c $layer
         port make $number
         port class inout
-        if {$net in [list [dict get $routing ring_net] [dict get $routing rail_net]]} {
-            port use ground
-        } else {
-            port use signal
-        }
+        port use [dict get $routing uses $net]
     }
 }

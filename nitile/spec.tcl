@@ -58,6 +58,9 @@ proc nitile::spec::read_leaves {path} {
                 lappend problems "$name has stripes for $terminal more than once"
             }
         }
+        if {[dict exists $leaf well] && [dict get $leaf well] ne "n"} {
+            lappend problems "$name has well [dict get $leaf well], and only n is known"
+        }
     }
     if {[llength $problems]} {
         return -code error "$path: [join $problems {, }]"
@@ -80,6 +83,11 @@ proc nitile::spec::repeated {pairs} {
         lappend seen $key
     }
     return $repeats
+}
+
+# A leaf with well n sits in an n-well and its body is the supply.
+proc nitile::spec::in_nwell {leaf} {
+    return [expr {[dict exists $leaf well] && [dict get $leaf well] eq "n"}]
 }
 
 proc nitile::spec::spice_name {name} {
@@ -309,6 +317,12 @@ proc nitile::spec::check {spec leaves leafdir} {
                     lappend errors [list ring "unknown field $field"]
                 }
             }
+        }
+
+        # A p-tap beside the n-well breaks the well spacing rules and
+        # would tie nothing the leaf needs.
+        if {$kind eq "ptap" && $leaf ne "" && [in_nwell $leaf]} {
+            lappend errors [list ring "$unit sits in an n-well, and a p-tap ring cannot be drawn around it"]
         }
     }
 

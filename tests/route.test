@@ -231,4 +231,42 @@ test route-2.5 {with a ring the mirror gets no rails and its dummy net lands on 
         [llength [shapes_on $mirror_routing m3]] [lindex [dict get $mirror_routing labels] 1]
 } -result {{0 0 3480 5640} {} 12 2 {VSS 2 m1 0 5520 120 5640}}
 
+# An n-well leaf: its dummy net is the supply, so the rail port is power.
+set pfet_pair [nitile::spec::evaluate [file join $root tests cases specs pfet_pair.tcl]]
+
+proc pfet_plan {} {
+    global leaves pfet_pair
+    set placement [nitile::place::plan $pfet_pair $leaves]
+    return [list $placement [nitile::route::plan $pfet_pair $leaves $placement]]
+}
+
+test route-3.1 {the rail port of pfet_pair is power and the others are signals} -body {
+    lassign [pfet_plan] pfet_placement pfet_routing
+    list [dict get $pfet_routing rail_net] [dict get $pfet_routing uses] \
+        [lindex [dict get $pfet_routing labels] 1]
+} -result {VDD {ifp signal VDD power ifn signal} {VDD 2 m2 0 2640 60 2700}}
+
+test route-3.2 {the rail port of the nfet_rf mirror stays ground} -body {
+    lassign [mirror_plan] mirror_placement mirror_routing
+    dict get $mirror_routing uses
+} -result {ref signal VSS ground out signal}
+
+test route-3.3 {the ring port of gm_pair stays ground} -body {
+    dict get $routing(gm_pair) uses
+} -result {drain_p signal gate_p signal tail signal VSS ground drain_n signal gate_n signal}
+
+test route-3.4 {a leaf table without well gives the same cell a ground rail} -body {
+    set nowell $leaves
+    dict set nowell pfet [dict remove [dict get $leaves pfet] well]
+    set nowell_placement [nitile::place::plan $pfet_pair $nowell]
+    dict get [nitile::route::plan $pfet_pair $nowell $nowell_placement] uses VDD
+} -result ground
+
+test route-3.5 {pfet_pair gives both loads the same vias on each terminal} -body {
+    lassign [pfet_plan] placement(pfet_pair) routing(pfet_pair)
+    set spec(pfet_pair) $pfet_pair
+    set counts [via_counts pfet_pair]
+    lmap key {A,D B,D A,G B,G A,S B,S} {dict get $counts $key}
+} -result {4 4 8 8 8 8}
+
 cleanupTests

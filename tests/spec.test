@@ -279,6 +279,39 @@ test spec-leaves-real {the committed leaf table has no repeats} -body {
     dict get [nitile::spec::read_leaves [file join $leafdir leaves.tcl]] nfet_rf kind
 } -result {mos}
 
+# n-well leaves
+set pfet_cases [file join $root tests cases pfet]
+
+test spec-leaves-well-n {the committed pfet sits in an n-well and nfet_rf in none} -body {
+    list [dict get $leaves pfet well] [nitile::spec::in_nwell [dict get $leaves pfet]] \
+        [nitile::spec::in_nwell [dict get $leaves nfet_rf]]
+} -result {n 1 0}
+
+test spec-leaves-well-unknown {a well other than n is refused} -body {
+    nitile::spec::read_leaves [file join $pfet_cases leaves_well_unknown.tcl]
+} -returnCodes error -match glob -result {*leaves_well_unknown.tcl: pfet has well p, and only n is known}
+
+test spec-pfet-ring-none {pfet_pair without a ring passes} -body {
+    errors_of pfet_pair
+} -result {}
+
+test spec-pfet-ptap-ring {the same spec with a p-tap ring is refused on its ring key} -body {
+    nitile::spec::check [nitile::spec::evaluate [file join $pfet_cases pfet_pair_ptap_ring.tcl]] \
+        $leaves $leafdir
+} -result {{ring {pfet sits in an n-well, and a p-tap ring cannot be drawn around it}}}
+
+test spec-pfet-ptap-ring-among-errors {the well error comes with the ring's other errors} -body {
+    set spec [nitile::spec::evaluate [file join $pfet_cases pfet_pair_ptap_ring.tcl]]
+    dict set spec ring {kind ptap net VDD+}
+    nitile::spec::check $spec $leaves $leafdir
+} -result {{ring {the ring needs a net that is a SPICE name}} {ring {pfet sits in an n-well, and a p-tap ring cannot be drawn around it}}}
+
+test spec-nfet-ptap-ring {nfet_rf keeps its p-tap ring} -body {
+    set spec [case mirror_dummy_source]
+    dict set spec ring {kind ptap net VSS}
+    nitile::spec::check $spec $leaves $leafdir
+} -result {}
+
 # files that are not specs
 test spec-file-garbled {unbalanced braces} -body {
     case garbled_braces
