@@ -40,8 +40,9 @@ if {[catch {layout::devices_by_leaf $devices $uses $leaf} by_leaf]} {
     layout::fail centroid "$cell: $by_leaf"
 }
 
-# Magic lists the left terminal of a gate first, so a mirrored MOS leaf
-# swaps the sides
+# Magic lists the left terminal of a gate first and the top end of a
+# resistor body first. A MOS leaf mirrored left to right swaps the sides,
+# and so does a resistor leaf, which is drawn vertical, turned upside down.
 set kind [dict get $leaf kind]
 set want_model [dict get $leaf model]
 set want_w [layout::from_um [dict get $leaf w]]
@@ -64,7 +65,7 @@ dict for {letter device} $letters {
 }
 foreach use $uses {
     set name [dict get $use name]
-    lassign [dict get $use transform] a b - d
+    lassign [dict get $use transform] a b - d e
     if {$b != 0 || $d != 0} {
         layout::fail centroid "$cell: $name is turned by a quarter turn, and the check knows the terminal order of $unit only unturned"
     }
@@ -88,7 +89,7 @@ foreach use $uses {
             layout::fail centroid "$cell: $at has [llength $terminals] end terminals, not 2"
         }
         lassign [lindex $ends $index] left right
-        if {$a < 0 && $kind eq "mos"} {
+        if {($kind eq "mos" && $a < 0) || ($kind eq "res" && $e < 0)} {
             lassign [list $left $right] right left
         }
         set nets [dict create $left [lindex $terminals 0] $right [lindex $terminals 1]]
