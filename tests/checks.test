@@ -422,12 +422,12 @@ test ext-cap-without-w {a MIM line without w} -body {
 } -result {1 1}
 
 # make check passes on the cells as built, then each ring fault opens the ring
-test checks-make-check {make check on gm_pair and lo_quad} -body {
+test checks-make-check {make check on every cell: two checks each, and the ring check on gm_pair and lo_quad} -body {
     set work [scratch_copy]
     lassign [make_in $work check] status output
     file delete -force $work
     list $status [regexp -all {: pass: } $output]
-} -result {0 6}
+} -result {0 12}
 
 foreach fault {cut_tap_ring cut_tap_ring_bottom} {
     test checks-$fault "the $fault fault opens the ring" -body {
