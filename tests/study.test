@@ -8,6 +8,8 @@ set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}
 file mkdir $scratch
 configure -tmpdir $scratch
 source [file join $root studies band_switch study.tcl]
+lappend auto_path [file join $root nitile]
+package require nitile
 
 proc log {name} {
     return [study::read_log [file join $::cases $name]]
@@ -196,6 +198,27 @@ test study-short-run {12, 96 and 396 um end to end, both losses agree} -setup {
 } -cleanup {
     removeDirectory study_run
 } -result {{12 96 396} 1 1 1}
+
+# the cell takes the committed report's width: columns / 2 leaves of two
+# 3 um fingers for each switch
+test study-cell-width {band_switch is built at the width the report chose} -body {
+    set channel [open [file join $root studies band_switch report.md]]
+    set report [read $channel]
+    close $channel
+    if {![regexp {least on-state loss is [0-9.]+ dB at \*\*W = ([0-9]+) um\*\*} $report -> chosen]} {
+        return "report.md names no chosen width"
+    }
+    set spec [nitile::spec::evaluate [file join $root specs band_switch.tcl]]
+    lassign [dict get $spec tiler] tiler option columns
+    if {$tiler ne "abba" || $option ne "columns"} {
+        return "band_switch is tiled by [dict get $spec tiler], not {abba columns N}"
+    }
+    set width [expr {$columns / 2 * 2 * 3}]
+    if {$width != $chosen} {
+        return "report.md chose $chosen um, band_switch has $width um"
+    }
+    return "same width"
+} -result {same width}
 
 cleanupTests
 file delete -force $scratch
