@@ -41,7 +41,7 @@ proc nitile::place::plan {spec leaves} {
     set x1 [expr {$x0 + $columns * $width}]
     set y1 [expr {$y0 + $rows * $height}]
     set right [expr {$x1 + $side_margin}]
-    set top [expr {$y1 + $margin}]
+    set top [expr {$y1 + $margin + [nitile::route::bus_band $spec $leaves]}]
 
     # rails from the bottom of the array to the top edge, left one first
     set rails {}

@@ -7,6 +7,110 @@ namespace eval nitile::route {
     # least distance of a via2 from a via1 on its track, and of two straps
     variable clear1 60
     variable clear3 140
+
+    # Straps joined by met4 buses (spec key straps), full sizes. A strap is
+    # 1.6 um wide where the leaf leaves room, which holds four via2 cuts
+    # along a track. Buses are 3 um wide, the widest that met4.2's 0.3 um
+    # spacing still covers. At the kit's 6.8 mA per um of met4 that is
+    # 20 mA, far more than these cells carry, so resistance sets the width.
+    # The lowest bus sits 1.1 um above the array, so that a MIM strap
+    # widened under it keeps capm.11's 1.34 um from the capms of the top
+    # row, which end 0.25 um below the array's edge.
+    variable wide 320
+    variable space3 60
+    variable bus 600
+    variable bus_space 60
+    variable bus_gap 220
+    # via1 to via2 edge on one track, and the met3 and met4 margins of the
+    # via2 and via3 arrays
+    variable gap1 6
+    variable margin3 6
+    variable margin4 2
+}
+
+# Cuts of a via array whose Magic contact area is LENGTH long: Magic puts
+# 0.2 um cuts at a 0.4 um pitch, BORDER in from each end of the area.
+proc nitile::route::cuts {length border} {
+    return [expr {max(0, ($length - 2 * $border + 40) / 80)}]
+}
+
+# The shortest contact area that holds COUNT cuts.
+proc nitile::route::span {count border} {
+    return [expr {80 * $count - 40 + 2 * $border}]
+}
+
+# Nets that get straps: every port but the ring net, or without a ring
+# the dummy net, which runs onto the rails.
+proc nitile::route::strap_nets {spec leaves} {
+    if {[dict get $spec ring] ne "none"} {
+        set skip [dict get $spec ring net]
+    } else {
+        set skip [dict get $spec dummies net]
+    }
+    return [lsearch -all -inline -exact -not [nitile::netlist::ports $spec $leaves] $skip]
+}
+
+# Height of the bus band above the array or ring, 0 without the straps key.
+proc nitile::route::bus_band {spec leaves} {
+    variable bus
+    variable bus_space
+    variable bus_gap
+    if {![dict exists $spec straps]} {
+        return 0
+    }
+    set count [llength [strap_nets $spec $leaves]]
+    return [expr {$bus_gap + $count * $bus + ($count - 1) * $bus_space}]
+}
+
+# Every x, from the array's left edge, where a strap of half width HALF
+# may run. A leaf whose plates fill its width on met3 (a MIM unit) declares
+# the x centres where a strap may pass, and straps go only there.
+proc nitile::route::sites {leaf columns half} {
+    set width [nitile::place::internal [dict get $leaf width]]
+    set right [expr {$columns * $width}]
+    set sites {}
+    if {[dict exists $leaf straps]} {
+        for {set column 0} {$column < $columns} {incr column} {
+            foreach centre [dict get $leaf straps] {
+                set x [expr {$column * $width + [nitile::place::internal $centre]}]
+                if {$x >= $half && $x <= $right - $half} {
+                    lappend sites $x
+                }
+            }
+        }
+    } else {
+        for {set x $half} {$x <= $right - $half} {incr x 10} {
+            lappend sites $x
+        }
+    }
+    return [lsort -integer -unique $sites]
+}
+
+# Half width of a strap inside the array with buses: 0.4 um on declared
+# strap columns, the wide strap elsewhere.
+proc nitile::route::bus_strap_half {leaf} {
+    variable strap
+    variable wide
+    if {[dict exists $leaf straps]} {
+        return $strap
+    }
+    return [expr {$wide / 2}]
+}
+
+# How many straps with buses a row of COLUMNS leaves can hold, taking the
+# sites from the left at the least spacing of two wide straps.
+proc nitile::route::room {leaf columns} {
+    variable wide
+    variable space3
+    set count 0
+    set last ""
+    foreach x [sites $leaf $columns [bus_strap_half $leaf]] {
+        if {$last eq "" || $x - $last >= $wide + $space3} {
+            incr count
+            set last $x
+        }
+    }
+    return $count
 }
 
 # Nets on each terminal of each grid position: a device's nets, or the
@@ -134,87 +238,82 @@ proc nitile::route::plan {spec leaves placement} {
             [expr {$x + $via1}] [expr {$ty + $via1}]]
     }
 
-    # one met3 strap per net, from its lowest track to the top edge
+    # one met3 strap per net, from its lowest track to the top edge, or
+    # with the straps key several per net, joined by met4 buses
     set strap_nets {}
     foreach net $ports {
         if {$net ni [list $ring_net $rail_net] && [dict exists $tracks $net]} {
             lappend strap_nets $net
         }
     }
-
-    # A leaf whose plates fill its width on met3 (a MIM unit) declares the
-    # x centres where a strap may pass, and straps go only there.
-    set candidates {}
-    if {[dict exists $leaf straps]} {
-        for {set column 0} {$column < $columns} {incr column} {
-            foreach centre [dict get $leaf straps] {
-                set x [expr {$ax0 + $column * $width + [nitile::place::internal $centre]}]
-                if {$x >= $ax0 + $strap && $x <= $ax1 - $strap} {
-                    lappend candidates $x
-                }
-            }
-        }
+    if {[dict exists $spec straps]} {
+        set bused [bus_plan $spec $leaf $placement $strap_nets $tracks $vias]
+        lappend shapes {*}[dict get $bused shapes]
     } else {
-        for {set x [expr {$ax0 + $strap}]} {$x <= $ax1 - $strap} {incr x 10} {
-            lappend candidates $x
-        }
-    }
-    set straps {}
-    set count [llength $strap_nets]
-    set index 0
-    foreach net $strap_nets {
-        set blocked {}
-        foreach via $vias {
-            lassign $via via_net ty x
-            if {$via_net eq $net} {
-                lappend blocked $x
-            }
-        }
-        set ideal [expr {$ax0 + (2 * $index + 1) * ($ax1 - $ax0) / (2 * $count)}]
-        set best ""
-        foreach x $candidates {
-            set free 1
-            foreach other $blocked {
-                if {abs($x - $other) < $clear1} {
-                    set free 0
-                    break
+        set candidates [lmap x [sites $leaf $columns $strap] {expr {$ax0 + $x}}]
+        set straps {}
+        set count [llength $strap_nets]
+        set index 0
+        foreach net $strap_nets {
+            set blocked {}
+            foreach via $vias {
+                lassign $via via_net ty x
+                if {$via_net eq $net} {
+                    lappend blocked $x
                 }
             }
-            foreach other $straps {
-                if {abs($x - $other) < $clear3} {
-                    set free 0
-                    break
+            set ideal [expr {$ax0 + (2 * $index + 1) * ($ax1 - $ax0) / (2 * $count)}]
+            set best ""
+            foreach x $candidates {
+                set free 1
+                foreach other $blocked {
+                    if {abs($x - $other) < $clear1} {
+                        set free 0
+                        break
+                    }
+                }
+                foreach other $straps {
+                    if {abs($x - $other) < $clear3} {
+                        set free 0
+                        break
+                    }
+                }
+                if {$free && ($best eq "" || abs($x - $ideal) < abs($best - $ideal))} {
+                    set best $x
                 }
             }
-            if {$free && ($best eq "" || abs($x - $ideal) < abs($best - $ideal))} {
-                set best $x
+            if {$best eq ""} {
+                error "no place for the met3 strap of $net"
             }
+            lappend straps $best
+            set levels [lsort -integer [dict get $tracks $net]]
+            lappend shapes [list m3 [expr {$best - $strap}] [expr {[lindex $levels 0] - $strap}] \
+                [expr {$best + $strap}] $by1]
+            foreach ty $levels {
+                lappend shapes [list via2 [expr {$best - $via2}] [expr {$ty - $via2}] \
+                    [expr {$best + $via2}] [expr {$ty + $via2}]]
+            }
+            incr index
         }
-        if {$best eq ""} {
-            error "no place for the met3 strap of $net"
-        }
-        lappend straps $best
-        set levels [lsort -integer [dict get $tracks $net]]
-        lappend shapes [list m3 [expr {$best - $strap}] [expr {[lindex $levels 0] - $strap}] \
-            [expr {$best + $strap}] $by1]
-        foreach ty $levels {
-            lappend shapes [list via2 [expr {$best - $via2}] [expr {$ty - $via2}] \
-                [expr {$best + $via2}] [expr {$ty + $via2}]]
-        }
-        incr index
     }
 
-    # ports on the top edge, the ring net on the ring's top left corner and
-    # the rail net on the top of the left rail
+    # ports on the top edge, or on the middle of each bus; the ring net on
+    # the ring's top left corner and the rail net on the top of the left rail
     set labels {}
+    set depth [expr {$ay0 - $by0}]
+    set top [expr {$ay1 + $depth}]
     foreach net $ports {
         set number [expr {[lsearch $ports $net] + 1}]
         if {$net eq $ring_net} {
-            set depth [expr {$ay0 - $by0}]
-            lappend labels [list $net $number m1 $bx0 [expr {$by1 - $depth}] [expr {$bx0 + $depth}] $by1]
+            lappend labels [list $net $number m1 $bx0 [expr {$top - $depth}] [expr {$bx0 + $depth}] $top]
         } elseif {$net eq $rail_net} {
             lassign [lindex [dict get $placement rails] 0] x0 - x1 y1
             lappend labels [list $net $number m2 $x0 [expr {$y1 - ($x1 - $x0)}] $x1 $y1]
+        } elseif {[dict exists $spec straps]} {
+            lassign [dict get $bused buses $net] y0 y1
+            set middle [expr {($ax0 + $ax1) / 2}]
+            set half [expr {($y1 - $y0) / 2}]
+            lappend labels [list $net $number m4 [expr {$middle - $half}] $y0 [expr {$middle + $half}] $y1]
         } else {
             set x [lindex $straps [lsearch $strap_nets $net]]
             lappend labels [list $net $number m3 [expr {$x - $strap}] [expr {$by1 - 2 * $strap}] \
@@ -233,14 +332,162 @@ proc nitile::route::plan {spec leaves placement} {
             dict set uses $net ground
         }
     }
-    return [dict create shapes $shapes labels $labels ports $ports ring_net $ring_net \
+    set routing [dict create shapes $shapes labels $labels ports $ports ring_net $ring_net \
         rail_net $rail_net uses $uses]
+    if {[dict exists $spec straps]} {
+        dict set routing straps [dict get $bused straps]
+        dict set routing buses [dict get $bused buses]
+    }
+    return $routing
+}
+
+# Most via2 cuts, up to MOST, in a row along a track centred on X that
+# keeps clear of the via1 landings OTHERS of the same net on that track.
+proc nitile::route::via2_fit {x others most} {
+    variable via1
+    variable gap1
+    set fit $most
+    foreach other $others {
+        while {$fit > 0 && abs($x - $other) < [span $fit 8] / 2 + $via1 + $gap1} {
+            incr fit -1
+        }
+    }
+    return $fit
+}
+
+proc nitile::route::landed {landings net ty} {
+    if {[dict exists $landings $net,$ty]} {
+        return [dict get $landings $net,$ty]
+    }
+    return {}
+}
+
+# Straps and buses for the straps key: COUNT straps a net, spread evenly
+# along the array, each with via2 arrays onto its net's tracks and a via3
+# array onto the net's bus. Gives the shapes, the x of each net's straps
+# and the y span of each net's bus.
+proc nitile::route::bus_plan {spec leaf placement nets tracks vias} {
+    variable strap
+    variable via2
+    variable wide
+    variable space3
+    variable bus
+    variable bus_space
+    variable bus_gap
+    variable margin3
+    variable margin4
+
+    set count [dict get $spec straps count]
+    lassign [dict get $placement array] ax0 ay0 ax1 ay1
+    lassign [dict get $placement bbox] - by0
+    set half [bus_strap_half $leaf]
+    set wide_half [expr {$wide / 2}]
+    set candidates [lmap x [sites $leaf [dict get $placement columns] $half] {expr {$ax0 + $x}}]
+
+    # via1 landings of each net on each of its tracks
+    set landings {}
+    foreach via $vias {
+        lassign $via net ty x
+        dict lappend landings $net,$ty $x
+    }
+
+    # buses from the array or ring up, in port order
+    set shapes {}
+    set buses {}
+    set bottom [expr {$ay1 + ($ay0 - $by0) + $bus_gap}]
+    set y $bottom
+    foreach net $nets {
+        dict set buses $net [list $y [expr {$y + $bus}]]
+        lappend shapes [list m4 $ax0 $y $ax1 [expr {$y + $bus}]]
+        incr y [expr {$bus + $bus_space}]
+    }
+
+    set most [cuts [expr {2 * ($half - $margin3)}] 8]
+    set slots [expr {[llength $nets] * $count}]
+    set window [expr {($ax1 - $ax0) / (2 * $slots)}]
+    set placed {}
+    set straps {}
+    for {set slot 0} {$slot < $slots} {incr slot} {
+        set net [lindex $nets [expr {$slot % [llength $nets]}]]
+        set levels [lsort -integer [dict get $tracks $net]]
+        set ideal [expr {$ax0 + (2 * $slot + 1) * ($ax1 - $ax0) / (2 * $slots)}]
+
+        # Inside the slot's own window the site with the most via2 cuts
+        # wins, then the nearer one; past the window the nearest that
+        # takes any via2 at all.
+        set best ""
+        foreach pass {window beyond} {
+            foreach x $candidates {
+                set distance [expr {abs($x - $ideal)}]
+                if {($pass eq "window") != ($distance <= $window)} {
+                    continue
+                }
+                set free 1
+                foreach other $placed {
+                    if {abs($x - $other) < $wide + $space3} {
+                        set free 0
+                        break
+                    }
+                }
+                if {!$free} {
+                    continue
+                }
+                set fewest $most
+                foreach ty $levels {
+                    set fewest [expr {min($fewest, [via2_fit $x [landed $landings $net $ty] $most])}]
+                }
+                if {$fewest == 0} {
+                    continue
+                }
+                if {$pass eq "window"} {
+                    set better [expr {$best eq "" || $fewest > $best_cuts
+                        || ($fewest == $best_cuts && $distance < $best_distance)}]
+                } else {
+                    set better [expr {$best eq "" || $distance < $best_distance}]
+                }
+                if {$better} {
+                    set best $x
+                    set best_cuts $fewest
+                    set best_distance $distance
+                }
+            }
+            if {$best ne ""} {
+                break
+            }
+        }
+        if {$best eq ""} {
+            error "no place for met3 strap [expr {$slot / [llength $nets] + 1}] of $net"
+        }
+        lappend placed $best
+        dict lappend straps $net $best
+
+        # the strap, wide from the bottom of the bus band up to its own bus
+        lassign [dict get $buses $net] bus0 bus1
+        set foot [expr {[lindex $levels 0] - $strap}]
+        if {$half == $wide_half} {
+            lappend shapes [list m3 [expr {$best - $half}] $foot [expr {$best + $half}] $bus1]
+        } else {
+            lappend shapes [list m3 [expr {$best - $half}] $foot [expr {$best + $half}] $bottom] \
+                [list m3 [expr {$best - $wide_half}] $bottom [expr {$best + $wide_half}] $bus1]
+        }
+        foreach ty $levels {
+            set reach [expr {[span [via2_fit $best [landed $landings $net $ty] $most] 8] / 2}]
+            lappend shapes [list via2 [expr {$best - $reach}] [expr {$ty - $via2}] \
+                [expr {$best + $reach}] [expr {$ty + $via2}]]
+        }
+        set across [expr {[span [cuts [expr {$wide - 2 * $margin3}] 12] 12] / 2}]
+        set along [expr {[span [cuts [expr {$bus - 2 * $margin4}] 12] 12] / 2}]
+        set middle [expr {($bus0 + $bus1) / 2}]
+        lappend shapes [list via3 [expr {$best - $across}] [expr {$middle - $along}] \
+            [expr {$best + $across}] [expr {$middle + $along}]]
+    }
+    return [dict create shapes $shapes straps $straps buses $buses]
 }
 
 # Magic: paints the routing into the edit cell. Tracks go first so that
 # the vias compose with the metal under them.
 proc nitile::route::draw {routing} {
-    foreach layer {m2 via1 m3 via2} {
+    foreach layer {m2 via1 m3 via2 m4 via3} {
         foreach shape [dict get $routing shapes] {
             lassign $shape kind x0 y0 x1 y1
             if {$kind eq $layer} {

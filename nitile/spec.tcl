@@ -1,6 +1,6 @@
 namespace eval nitile::spec {
     variable required {unit devices dummies ring}
-    variable optional {pattern tiler matched}
+    variable optional {pattern tiler matched straps}
     variable sides {left right top bottom}
 }
 
@@ -265,6 +265,7 @@ proc nitile::spec::check {spec leaves leafdir} {
 
     # dummies
     set dummy_net ""
+    set dummies {}
     if {[dict exists $spec dummies]} {
         set dummies [dict get $spec dummies]
         foreach field [repeated $dummies] {
@@ -371,6 +372,83 @@ proc nitile::spec::check {spec leaves leafdir} {
             }
             incr row_index
         }
+    }
+
+    # straps and buses
+    if {[dict exists $spec straps]} {
+        set ring [expr {[dict exists $spec ring] ? [dict get $spec ring] : "none"}]
+        foreach error [strap_errors [dict get $spec straps] $leaf $pattern $devices $dummies \
+                $dummy_net $ring $ring_net] {
+            lappend errors [list straps $error]
+        }
+
+        # The room above counts sites only. Whether every strap also keeps
+        # clear of the via1s of its net shows when the router places them,
+        # which it can once the rest of the spec is good.
+        if {![llength $errors] && [catch {
+            nitile::route::plan $spec $leaves [nitile::place::plan $spec $leaves]
+        } message]} {
+            lappend errors [list straps "count [dict get $spec straps count]: $message"]
+        }
+    }
+    return $errors
+}
+
+# Errors of the straps key as plain messages. The room on the row is
+# judged only when the leaf, pattern and dummies are good.
+proc nitile::spec::strap_errors {straps leaf pattern devices dummies dummy_net ring ring_net} {
+    set errors {}
+    foreach option [repeated $straps] {
+        lappend errors "repeated option $option"
+    }
+    if {[catch {dict size $straps}]} {
+        return [concat $errors [list "not a dict of options"]]
+    }
+    dict for {option value} $straps {
+        if {$option ne "count"} {
+            lappend errors "unknown option $option"
+        }
+    }
+    if {![dict exists $straps count]} {
+        lappend errors "no count"
+        return $errors
+    }
+    set count [dict get $straps count]
+    if {![string is integer -strict $count] || $count < 1} {
+        lappend errors "count $count is not a positive integer"
+        return $errors
+    }
+    if {$leaf eq "" || ![llength $pattern] || $dummy_net eq ""
+            || ($ring ne "none" && $ring_net eq "")} {
+        return $errors
+    }
+
+    # nets that get straps: every device net and the dummy net, less the
+    # ring net or, without a ring, the dummy net
+    set nets [list $dummy_net]
+    dict for {letter device} $devices {
+        if {[catch {dict size $device}]} {
+            continue
+        }
+        dict for {field net} $device {
+            if {$field ne "name"} {
+                lappend nets $net
+            }
+        }
+    }
+    set skip [expr {$ring eq "none" ? $dummy_net : $ring_net}]
+    set nets [lsearch -all -inline -exact -not [lsort -unique $nets] $skip]
+
+    set columns [llength [lindex $pattern 0]]
+    foreach side {left right} {
+        if {[catch {incr columns [dict get $dummies $side]}]} {
+            return $errors
+        }
+    }
+    set room [nitile::route::room $leaf $columns]
+    set needed [expr {$count * [llength $nets]}]
+    if {$needed > $room} {
+        lappend errors "count $count needs $needed straps for [llength $nets] nets, and a row of $columns [dict get $leaf width] um leaves has room for $room"
     }
     return $errors
 }

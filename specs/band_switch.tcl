@@ -6,4 +6,5 @@ dict create \
     devices {A {name MSP D rfp G band S ap B VSS}
              B {name MSN D rfn G band S an B VSS}} \
     dummies {left 1 right 1 top 1 bottom 1 net VSS} \
-    ring    none
+    ring    none \
+    straps  {count 8}

@@ -5,4 +5,5 @@ dict create \
     devices {A {name RP P gp M vbrf B VSS}
              B {name RN P gn M vbrf B VSS}} \
     dummies {left 1 right 1 top 1 bottom 1 net VSS} \
-    ring    none
+    ring    none \
+    straps  {count 6}

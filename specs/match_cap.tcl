@@ -5,4 +5,5 @@ dict create \
     devices {A {name CP CT bp CB ap}
              B {name CN CT bn CB an}} \
     dummies {left 1 right 1 top 1 bottom 1 net VSS} \
-    ring    none
+    ring    none \
+    straps  {count 2}

@@ -118,6 +118,8 @@ test mim-leaf-strap-column {straps on the declared columns keep clear of the cap
 
 # router and netlist
 
+# Each strap is two met3 rects on one centre, 0.4 um wide through the
+# array and 1.6 um wide under the buses.
 test mim-route-straps-on-columns {every strap of match_cap runs on an inner leaf edge} -body {
     set placement [nitile::place::plan $spec $leaves]
     set routing [nitile::route::plan $spec $leaves $placement]
@@ -132,13 +134,13 @@ test mim-route-straps-on-columns {every strap of match_cap runs on an inner leaf
         }
     }
     set edges
-} -result {1 0 4 0 6 0 9 0}
+} -result {1 0 1 0 2 0 2 0 3 0 3 0 4 0 4 0 6 0 6 0 7 0 7 0 8 0 8 0 9 0 9 0}
 
 test mim-route-no-strap-column {a MIM leaf that offers no strap column cannot be routed} -body {
     set closed [dict replace $leaves cap_mim_unit [dict replace $leaf straps {}]]
     set placement [nitile::place::plan $spec $closed]
     list [catch {nitile::route::plan $spec $closed $placement} message] $message
-} -result {1 {no place for the met3 strap of bp}}
+} -result {1 {no place for met3 strap 1 of bp}}
 
 test mim-route-straps-garbled {a strap column that is no number stops the router} -body {
     set garbled [dict replace $leaves cap_mim_unit [dict replace $leaf straps {edge}]]

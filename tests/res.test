@@ -185,6 +185,44 @@ test res-netlist-per-side {each side of the bias_res netlist is within 5 % of 50
     file delete -force $work
 } -result {50.0 50.0}
 
+# The budget of the input match allows at most 5 ohm of wiring a side. A
+# side at the schematic's 50.02 ohm means that the wire resistance was not
+# extracted, so it fails too.
+test res-wiring-per-side {bias_res extracted with wire resistance stays within 55 ohm a side} -setup {
+    set work [scratch_copy]
+    file mkdir [file join $work doc review]
+    file copy [file join $root doc review bias_res_wiring.sp] [file join $work doc review]
+    file copy [case res bias_res_rc.toml] $work
+} -body {
+    foreach tool {make magic signoff ngspice} {
+        if {[auto_execok $tool] eq ""} {
+            return "$tool is not installed"
+        }
+    }
+    lassign [run_in $work make PDK_ROOT=$::pdk_root build/gds/bias_res.gds] status output
+    if {$status ne "0"} {
+        return "make: exit $status\n$output"
+    }
+    lassign [run_in $work signoff run bias_res_rc.toml --only pex -j 2] status output
+    if {$status ne "0" || ![regexp -line {^PASS\s+pex} $output]} {
+        return "signoff: exit $status\n$output"
+    }
+    lassign [run_in $work ngspice -b doc/review/bias_res_wiring.sp] status output
+    if {$status ne "0" || ![regexp {r_p = (\S+)} $output -> r_p] || ![regexp {r_n = (\S+)} $output -> r_n]} {
+        return "ngspice: exit $status\n$output"
+    }
+    set sides {}
+    foreach value [list $r_p $r_n] {
+        if {!($value > 50.5 && $value <= 55.0)} {
+            return "a side is $value ohm"
+        }
+        lappend sides [format %.1f $value]
+    }
+    return $sides
+} -cleanup {
+    file delete -force $work
+} -result {52.0 52.1}
+
 test res-signoff {bias_res passes signoff drc, lvs, pex and lef} -setup {
     set work [scratch_copy]
     file copy [case res bias_res.toml] $work

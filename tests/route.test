@@ -269,4 +269,234 @@ test route-3.5 {pfet_pair gives both loads the same vias on each terminal} -body
     lmap key {A,D B,D A,G B,G A,S B,S} {dict get $counts $key}
 } -result {4 4 8 8 8 8}
 
+# Straps joined by met4 buses (spec key straps). Each helper makes its own
+# plan, so that a routing error fails that test and not the file.
+proc spec_with {path args} {
+    set spec [dict remove [nitile::spec::evaluate [file join $::root {*}$path]] straps]
+    foreach {key value} $args {
+        dict set spec $key $value
+    }
+    return $spec
+}
+
+proc plan_of {spec} {
+    global leaves
+    set placement [nitile::place::plan $spec $leaves]
+    return [list $placement [nitile::route::plan $spec $leaves $placement]]
+}
+
+# the 36 columns of the band switch study, fixed here so that a new width
+# in specs/band_switch.tcl does not move these tests
+proc switch_spec {count} {
+    spec_with {specs band_switch.tcl} straps [list count $count] tiler {abba columns 36}
+}
+
+# CRC-32 of the placement and routing dicts that the router gave before it
+# had the straps key (commit 74646e2).
+test route-4.1 {without the straps key every plan is the one drawn before the key existed} -body {
+    set sums {}
+    foreach path {{specs gm_pair.tcl} {specs lo_quad.tcl} {specs match_cap.tcl} {specs bias_res.tcl}
+            {tests cases specs mirror_dummy_source.tcl} {tests cases specs pfet_pair.tcl}} {
+        lassign [plan_of [spec_with $path]] placement_now routing_now
+        lappend sums [zlib crc32 $placement_now] [zlib crc32 $routing_now]
+    }
+    set sums
+} -result {2704042877 3647223910 3513507416 2479400777 548896247 3827537007 3408282303 2453260509 1098950679 409224154 1550005232 2632558556}
+
+test route-4.2 {two straps a net put match_cap on eight of its nine inner leaf edges} -body {
+    lassign [plan_of [spec_with {specs match_cap.tcl} straps {count 2}]] placement_now routing_now
+    lassign [dict get $placement_now array] ax0
+    set width [dict get $placement_now width]
+    set edges {}
+    dict for {net xs} [dict get $routing_now straps] {
+        dict set edges $net [lmap x $xs {expr {($x - $ax0) % $width ? "off" : ($x - $ax0) / $width}}]
+    }
+    set edges
+} -result {bp {1 6} ap {2 7} bn {3 8} an {4 9}}
+
+# The largest departure of a gap between two straps of a net from the
+# array width over the count, in um.
+proc spread {placement routing} {
+    lassign [dict get $placement array] ax0 - ax1
+    set result {}
+    dict for {net xs} [dict get $routing straps] {
+        set xs [lsort -integer $xs]
+        set even [expr {double($ax1 - $ax0) / [llength $xs]}]
+        set worst 0
+        for {set index 1} {$index < [llength $xs]} {incr index} {
+            set gap [expr {[lindex $xs $index] - [lindex $xs $index-1]}]
+            set worst [expr {max($worst, abs($gap - $even))}]
+        }
+        lappend result $net [llength $xs] [format %.2f [expr {$worst / 200.0}]]
+    }
+    return $result
+}
+
+test route-4.3 {six straps a net spread evenly along bias_res} -body {
+    spread {*}[plan_of [spec_with {specs bias_res.tcl} straps {count 6}]]
+} -result {gp 6 0.28 vbrf 6 0.03 gn 6 0.03}
+
+test route-4.4 {eight straps a net spread evenly along the 36 columns of band_switch} -body {
+    spread {*}[plan_of [switch_spec 8]]
+} -result {rfp 8 0.57 band 8 1.52 ap 8 1.62 rfn 8 0.78 an 8 1.82}
+
+test route-4.5 {with a count of one the strap of each net sits in the middle of its share of the row} -body {
+    lassign [plan_of [spec_with {specs bias_res.tcl} straps {count 1}]] placement_now routing_now
+    lassign [dict get $placement_now array] ax0
+    dict map {net xs} [dict get $routing_now straps] {
+        format %.2f [expr {($xs - $ax0) / 200.0}]
+    }
+} -result {gp 16.35 vbrf 49.00 gn 81.65}
+
+# bias_res: the array ends at 29.4 um, the buses are 3 um wide with 0.3 um
+# between them, and the lowest is 1.1 um above the array
+test route-5.1 {one met4 bus a strap net, stacked in port order up to the top edge} -body {
+    lassign [plan_of [spec_with {specs bias_res.tcl} straps {count 6}]] placement_now routing_now
+    lassign [dict get $placement_now array] ax0 - ax1 ay1
+    set stacked {}
+    foreach shape [shapes_on $routing_now m4] {
+        lassign $shape x0 y0 x1 y1
+        lappend stacked [expr {$x0 == $ax0 && $x1 == $ax1}] [expr {$y0 / 200.0}] [expr {$y1 / 200.0}]
+    }
+    list [expr {$ay1 / 200.0}] [dict get $routing_now buses] $stacked [lindex [dict get $placement_now bbox] 3]
+} -result {29.4 {gp {6100 6700} vbrf {6760 7360} gn {7420 8020}} {1 30.5 33.5 1 33.8 36.8 1 37.1 40.1} 8020}
+
+test route-5.2 {the rails run up past the buses to the top edge} -body {
+    lassign [plan_of [spec_with {specs bias_res.tcl} straps {count 6}]] placement_now
+    dict get $placement_now rails
+} -result {{0 0 60 8020} {19740 0 19800 8020}}
+
+test route-5.3 {each strap net has its port as a met4 square in the middle of its own bus} -body {
+    lassign [plan_of [spec_with {specs bias_res.tcl} straps {count 6}]] placement_now routing_now
+    lassign [dict get $placement_now array] ax0 - ax1
+    set ports {}
+    foreach label [dict get $routing_now labels] {
+        lassign $label net number layer x0 y0 x1 y1
+        if {$layer eq "m4"} {
+            lappend ports $net $layer [expr {$x0 + $x1 == $ax0 + $ax1 && $x1 - $x0 == $y1 - $y0}] \
+                [expr {[list $y0 $y1] eq [dict get $routing_now buses $net]}]
+        } else {
+            lappend ports $net $layer [lrange $label 3 end]
+        }
+    }
+    set ports
+} -result {gp m4 1 1 vbrf m4 1 1 VSS m2 {0 7960 60 8020} gn m4 1 1}
+
+test route-5.4 {with a ring the buses sit above it and the ring port stays on its top left corner} -body {
+    lassign [plan_of [spec_with {specs gm_pair.tcl} straps {count 2}]] placement_now routing_now
+    lassign [dict get $placement_now array] - - - ay1
+    list [expr {$ay1 + 120}] [lindex [dict get $routing_now buses drain_p] 0] \
+        [lindex [dict get $routing_now labels] 3] [lindex [dict get $placement_now bbox] 3]
+} -result {3840 4060 {VSS 4 m1 0 3720 120 3840} 7300}
+
+test route-5.5 {a via3 array joins every strap to its own bus and no other} -body {
+    lassign [plan_of [switch_spec 8]] placement_now routing_now
+    set owner {}
+    dict for {net xs} [dict get $routing_now straps] {
+        foreach x $xs {
+            dict set owner $x $net
+        }
+    }
+    set joined {}
+    set sizes {}
+    foreach via [shapes_on $routing_now via3] {
+        lassign $via x0 y0 x1 y1
+        set net [dict get $owner [expr {($x0 + $x1) / 2}]]
+        lassign [dict get $routing_now buses $net] bus0 bus1
+        dict incr joined $net [expr {$y0 > $bus0 && $y1 < $bus1}]
+        lappend sizes [expr {$x1 - $x0}] [expr {$y1 - $y0}]
+    }
+    list $joined [lsort -unique $sizes]
+} -result {{rfp 8 band 8 ap 8 rfn 8 an 8} {304 544}}
+
+# A via2 row is 0.28 um tall on its track and holds N cuts in 80 N - 24
+# internal units. It is "short" when it comes within 0.03 um of a via1 on
+# its track (the via1s on a track are those of its net) and "wasted" when
+# it holds fewer than MOST cuts although one more would keep that clear.
+proc via2_summary {routing most} {
+    set landings {}
+    foreach via [shapes_on $routing via1] {
+        lassign $via x0 y0 x1 y1
+        dict lappend landings [expr {$y0 + $y1}] [expr {($x0 + $x1) / 2}]
+    }
+    set summary {}
+    foreach via [shapes_on $routing via2] {
+        lassign $via x0 y0 x1 y1
+        set cuts [nitile::route::cuts [expr {$x1 - $x0}] 8]
+        set near ""
+        if {[dict exists $landings [expr {$y0 + $y1}]]} {
+            foreach other [dict get $landings [expr {$y0 + $y1}]] {
+                set gap [expr {abs(($x0 + $x1) / 2 - $other) - ($x1 - $x0) / 2 - 26}]
+                if {$near eq "" || $gap < $near} {
+                    set near $gap
+                }
+            }
+        }
+        if {$near ne "" && $near < 6} {
+            set verdict short
+        } elseif {$cuts < $most && ($near eq "" || $near >= 46)} {
+            set verdict wasted
+        } else {
+            set verdict ok
+        }
+        dict incr summary "$cuts [expr {$y1 - $y0}] $verdict"
+    }
+    return [lsort -stride 2 $summary]
+}
+
+test route-6.1 {every via2 row of band_switch holds as many cuts as its strap and the via1s of its net allow} -body {
+    via2_summary [lindex [plan_of [switch_spec 8]] 1] 4
+} -result {{2 56 ok} 3 {3 56 ok} 8 {4 56 ok} 29}
+
+test route-6.2 {gm_pair keeps the rule on both rows of every net} -body {
+    via2_summary [lindex [plan_of [spec_with {specs gm_pair.tcl} straps {count 2}]] 1] 4
+} -result {{3 56 ok} 3 {4 56 ok} 17}
+
+test route-6.3 {a strap on a MIM strap column is 0.4 um wide and takes one via2 cut} -body {
+    via2_summary [lindex [plan_of [spec_with {specs match_cap.tcl} straps {count 2}]] 1] 1
+} -result {{1 56 ok} 8}
+
+test route-6.4 {the summary finds a row cut one short} -body {
+    lassign [plan_of [spec_with {specs bias_res.tcl} straps {count 6}]] - routing_now
+    set shapes {}
+    set done 0
+    foreach shape [dict get $routing_now shapes] {
+        if {!$done && [lindex $shape 0] eq "via2"} {
+            lassign $shape layer x0 y0 x1 y1
+            set shape [list via2 [expr {$x0 + 40}] $y0 [expr {$x1 - 40}] $y1]
+            set done 1
+        }
+        lappend shapes $shape
+    }
+    dict set routing_now shapes $shapes
+    via2_summary $routing_now 4
+} -result {{3 56 wasted} 1 {4 56 ok} 17}
+
+test route-6.5 {cut counts at the length limits} -body {
+    list [nitile::route::cuts 296 8] [nitile::route::cuts 295 8] [nitile::route::span 4 8] \
+        [nitile::route::cuts 304 12] [nitile::route::cuts 303 12] [nitile::route::span 4 12] \
+        [nitile::route::cuts 55 8] [nitile::route::cuts 56 8]
+} -result {4 3 296 4 3 304 0 1}
+
+# four cuts need 0.9 um from the via2 centre to a via1 centre, three 0.7 um
+test route-6.6 {via2 cuts left by a via1 just at and just past each limit, in both orders} -body {
+    list [nitile::route::via2_fit 0 {180} 4] [nitile::route::via2_fit 0 {179} 4] \
+        [nitile::route::via2_fit 0 {-140} 4] [nitile::route::via2_fit 0 {-139} 4] \
+        [nitile::route::via2_fit 0 {179 500} 4] [nitile::route::via2_fit 0 {500 179} 4] \
+        [nitile::route::via2_fit 0 {139 -179} 4] [nitile::route::via2_fit 0 {-179 139} 4] \
+        [nitile::route::via2_fit 0 {59} 4] [nitile::route::via2_fit 0 {} 4]
+} -result {4 3 3 2 3 3 2 2 0 4}
+
+test route-7.1 {a straps count that is no number stops the router} -body {
+    catch {plan_of [spec_with {specs bias_res.tcl} straps {count two}]}
+} -result 1
+
+test route-7.2 {straps without a count stop the router} -body {
+    catch {plan_of [spec_with {specs bias_res.tcl} straps {}]}
+} -result 1
+
+test route-7.3 {a count past the room of the row leaves a strap without a place} -body {
+    list [catch {plan_of [switch_spec 10]} message] $message
+} -result {1 {no place for met3 strap 10 of rfn}}
+
 cleanupTests

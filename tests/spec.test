@@ -370,5 +370,114 @@ test spec-build-repeat-writes-nothing {a repeated key stops the build before any
     removeDirectory build
 } -result {{CHILDSTATUS 1} {{spec error: tiler: repeated key}} {}}
 
+# straps and buses
+test spec-pass-rf-cells {match_cap, bias_res and band_switch pass with their straps} -body {
+    lmap cell {match_cap bias_res band_switch} {
+        nitile::spec::check [nitile::spec::evaluate [file join $root specs $cell.tcl]] $leaves $leafdir
+    }
+} -result {{} {} {}}
+
+# A spec of specs/ with its own straps key taken out and PAIRS added as
+# written, so that a repeat stays visible to the checker.
+proc spec_plus {cell args} {
+    set spec [dict remove [nitile::spec::evaluate [file join $::root specs $cell.tcl]] straps]
+    return [concat $spec $args]
+}
+
+proc strap_errors {cell args} {
+    nitile::spec::check [spec_plus $cell {*}$args] $::leaves $::leafdir
+}
+
+test spec-straps-one {a count of one passes} -body {
+    strap_errors bias_res straps {count 1}
+} -result {}
+
+test spec-straps-zero {a count of zero is refused} -body {
+    strap_errors bias_res straps {count 0}
+} -result {{straps {count 0 is not a positive integer}}}
+
+test spec-straps-negative {a negative count is refused} -body {
+    strap_errors bias_res straps {count -2}
+} -result {{straps {count -2 is not a positive integer}}}
+
+test spec-straps-fraction {a count that is no integer is refused} -body {
+    strap_errors bias_res straps {count 2.5}
+} -result {{straps {count 2.5 is not a positive integer}}}
+
+test spec-straps-word {a count that is a word is refused} -body {
+    strap_errors bias_res straps {count six}
+} -result {{straps {count six is not a positive integer}}}
+
+test spec-straps-unknown-option {an unknown option is named, with the count still judged} -body {
+    strap_errors bias_res straps {count 0 width 3}
+} -result {{straps {unknown option width}} {straps {count 0 is not a positive integer}}}
+
+test spec-straps-no-count {straps without a count} -body {
+    strap_errors bias_res straps {}
+} -result {{straps {no count}}}
+
+test spec-straps-garbled {an odd list of options} -body {
+    strap_errors bias_res straps {count}
+} -result {{straps {not a dict of options}}}
+
+test spec-straps-option-repeated {count given twice} -body {
+    strap_errors bias_res straps {count 2 count 3}
+} -result {{straps {repeated option count}}}
+
+test spec-straps-key-repeated {the straps key given twice} -body {
+    strap_errors bias_res straps {count 2} straps {count 3}
+} -result {{straps {repeated key}}}
+
+# The nine inner edges of the ten match_cap columns are the only strap
+# sites, and match_cap has four strap nets.
+test spec-straps-mim-at-limit {two straps for each of the four match_cap nets fit on nine edges} -body {
+    strap_errors match_cap straps {count 2}
+} -result {}
+
+test spec-straps-mim-over {three do not} -body {
+    strap_errors match_cap straps {count 3}
+} -result {{straps {count 3 needs 12 straps for 4 nets, and a row of 10 13.08 um leaves has room for 9}}}
+
+# 38 columns of 2.7 um hold 54 straps of 1.6 um at a 1.9 um pitch, and
+# band_switch has five strap nets. The 36 columns of the switch study are
+# set here, so that a new width in specs/band_switch.tcl does not move it.
+proc switch_errors {count} {
+    set spec [dict remove [nitile::spec::evaluate [file join $::root specs band_switch.tcl]] straps]
+    dict set spec tiler {abba columns 36}
+    dict set spec straps [list count $count]
+    nitile::spec::check $spec $::leaves $::leafdir
+}
+
+test spec-straps-free-at-limit {nine straps for each of five nets fit on band_switch at 36 columns} -body {
+    switch_errors 9
+} -result {}
+
+test spec-straps-free-placed {ten fit the sites, but the router finds no place for the last} -body {
+    switch_errors 10
+} -result {{straps {count 10: no place for met3 strap 10 of rfn}}}
+
+test spec-straps-free-over {eleven are past the sites} -body {
+    switch_errors 11
+} -result {{straps {count 11 needs 55 straps for 5 nets, and a row of 38 2.70 um leaves has room for 54}}}
+
+# gm_pair has six ports, and VSS, its ring and dummy net, gets no strap.
+test spec-straps-nets {the ring net gets no straps} -body {
+    list [strap_errors gm_pair straps {count 2}] [strap_errors gm_pair straps {count 3}]
+} -result {{} {{straps {count 3 needs 15 straps for 5 nets, and a row of 10 2.70 um leaves has room for 14}}}}
+
+test spec-straps-with-other-errors {straps errors come with the spec's other errors} -body {
+    nitile::spec::check [concat [spec_plus bias_res straps {count 0}] {columns 8}] $leaves $leafdir
+} -result {{columns {unknown key}} {straps {count 0 is not a positive integer}}}
+
+test spec-straps-bad-pattern {a pattern that fails leaves the room unjudged} -body {
+    set spec [dict remove [spec_plus bias_res straps {count 30}] tiler]
+    dict set spec pattern {{A B} {A}}
+    nitile::spec::check $spec $leaves $leafdir
+} -result {{pattern {row 1 has 1 letters and row 0 has 2}}}
+
+test spec-straps-message {the printed error names the key} -body {
+    nitile::spec::format_errors [strap_errors match_cap straps {count 3}]
+} -result {spec error: straps: count 3 needs 12 straps for 4 nets, and a row of 10 13.08 um leaves has room for 9}
+
 cleanupTests
 file delete -force $scratch

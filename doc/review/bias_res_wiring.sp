@@ -1,10 +1,10 @@
-* bias_res as extracted with wire resistance: resistance of each side at tt, 27 C
+* bias_res as extracted with wire resistance: resistance of each side and capacitance at GP, tt, 27 C
 .lib /opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice tt
 .include build/signoff/bias_res_rc/netlists/bias_res.spice
 .option temp=27
 
 X1 gp vbrf 0 gn bias_res
-VP gp 0 dc 10m
+VP gp 0 dc 10m ac 1
 VN gn 0 dc -10m
 VB vbrf 0 dc 0
 
@@ -22,5 +22,10 @@ alter VN dc=0
 op
 let r_gp_vbrf = v(gp) / -i(VP)
 print r_gp_vbrf
+
+* everything that GP sees at 2.45 GHz, with GN and VBRF at AC ground
+ac lin 1 2.45e9 2.45e9
+let c_gp_ff = imag(-i(VP)) / (2 * pi * real(frequency)) * 1e15
+print c_gp_ff
 .endc
 .end

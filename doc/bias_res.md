@@ -59,15 +59,19 @@ The track band holds five met2 tracks from y = 4.125 um on a 0.46 um pitch, over
 
 ## Wire resistance
 
-The resistance above is the schematic one. The routing adds to it, because each side reaches its six segments through one met3 strap, one via2 and a met2 track 0.28 um wide that runs the length of the 98 um row. signoff extracts wire resistance when the cell has `parasitics = "rc"` (tests/cases/res/bias_res_rc.toml), and doc/review/bias_res_wiring.sp simulates that netlist:
+The resistance above is the schematic one, and the routing adds to it. Each net but VSS gets six met3 straps spread evenly along the 98 um row (spec key `straps {count 6}`). A strap is 1.6 um wide and lands on its net's met2 track with a row of four via2 cuts. Above the array the straps of a net join on a met4 bus 3 um wide (gp nearest the array, then vbrf, then gn, 0.3 um apart), each through 4 x 7 via3 cuts, and the port is a 3 um square of the bus at the middle of the row. The cell is 10.7 um taller for the buses. signoff extracts wire resistance when the cell has `parasitics = "rc"` (tests/cases/res/bias_res_rc.toml), and doc/review/bias_res_wiring.sp simulates that netlist:
 
     make build/gds/bias_res.gds
-    signoff run tests/cases/res/bias_res_rc.toml --only pex -j 2
+    signoff run tests/cases/res/bias_res_rc.toml --only drc,lvs,pex,lef -j 2
     ngspice -b doc/review/bias_res_wiring.sp
 
-| figure | schematic | with wire resistance |
-|---|---|---|
-| R per side, differential drive (GP, GN) | 50.02, 50.02 ohm | 65.05, 64.16 ohm |
-| GP to VBRF, GN at VBRF | 50.02 ohm | 72.35 ohm |
+| figure | schematic | one strap a net | six straps a net and buses |
+|---|---|---|---|
+| R per side, differential drive (GP, GN) | 50.02, 50.02 ohm | 65.05, 64.16 ohm | 52.02, 52.10 ohm |
+| GP to VBRF, GN at VBRF | 50.02 ohm | 72.35 ohm | 52.42 ohm |
+| capacitance at GP, 2.45 GHz | | 41.7 fF | 107.7 fF |
+| cell | | 99.0 x 29.4 um | 99.0 x 40.1 um |
 
-By hand the GP side gets about 7 ohm from the track, 3.4 ohm from the single via2, 1.8 ohm from the strap and under 1 ohm from the via1 and met1 of the leaves, which agrees with the extraction. The VBRF part cancels for a differential signal. A side of 65 ohm is past the 60 ohm bound of the budget. The leaf cannot fix this, because the resistance is in the shared tracks, the via2 and the strap. It needs the router to draw wider tracks and straps with a via2 array for such a cell. With 0.6 um tracks alone (tried in a scratch copy with the band redrawn at a 0.74 um pitch) a side came to 60.7 ohm, since the via2 stayed a single cut. The pex netlist that the benches simulate by default carries capacitance only (`parasitics = "c"`), so the benches will not see this difference unless bias_res is extracted with wire resistance.
+A side now has 2.0 ohm of wiring, inside the 5 ohm that the 55 ohm aim leaves. With one strap the GP side had about 7 ohm from the track, 3.4 ohm from the single via2 and 1.8 ohm from the strap. Six straps cut each track's run to about 16 um between straps, and the via2 rows and the buses take a few tenths of an ohm. About 1.7 ohm stays even with twelve straps a net, which puts it in the leaves and their via1s. The count trades resistance against capacitance at the gate. In a scratch copy the side came to 52.9, 52.3, 52.0, 51.9 and 51.8 ohm with 3, 4, 6, 9 and 12 straps a net, while the capacitance at GP rose from 89.6 to 97.3, 107.7 and 143.8 fF (3, 4, 6 and 12 straps). Past six the resistance hardly moves, so we took six, which is also one strap for each segment of a side. Most of the added capacitance comes with the buses, since three straps a net already give 89.6 fF, and each strap beyond that adds about 2 fF. The match must absorb it together with the gate's.
+
+The figures come from commit 74646e2 with uncommitted changes, run on 2026-12-23 at 07:46 UTC with the commands above. The column for one strap a net is the same commit with the router as committed. The pex netlist that the benches simulate by default carries capacitance only (`parasitics = "c"`), so the benches will not see the wire resistance unless bias_res is extracted with it.
