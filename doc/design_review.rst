@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table follows every finding of the plan's design review (rows 1 to 12), the cases of the second review of the plan (rows 13 and 14), what we found ourselves while building (row 15), the review of the changed plan of the core (rows 16 to 20) and the probe of the layout checks, router and spec checker at review (rows 21 to 31). A row whose part is not built yet names the part and the step of the order of work that will cover it, and the part stays on signoff/pending until then.
+This table follows every finding of the plan's design review (rows 1 to 12), the cases of the second review of the plan (rows 13 and 14), what we found ourselves while building (row 15), the review of the changed plan of the core (rows 16 to 20), the probe of the layout checks, router and spec checker at review (rows 21 to 31) and what the band switch study and the input network cells found (rows 32 to 41). A row whose part is not built yet names the part and the step of the order of work that will cover it, and the part stays on signoff/pending until then.
 
 .. list-table::
    :header-rows: 1
@@ -56,12 +56,12 @@ This table follows every finding of the plan's design review (rows 1 to 12), the
      - The square-law Ron of a 5 um nfet at L = 0.15 um is a factor of 6.3 below the simulated one, so no tolerance could both pass it and catch a factor of 2.
      - medium
      - The ratio is reported as a finding. Ron is cross-checked by DC slope against the AC real part and by Ron x W across widths, within 10 %.
-     - The band switch study's tests. Not built yet: the next issue (nitile:study:band_switch_sizing).
+     - tests/study.test: study-ron-outside and study-ron-inside (10.1 and 9.9 %), study-ronw-outside and study-ronw-inside, and the short sweep. The ratio itself came out near 1.0, not 6 (row 32).
    * - 10
      - The S11 cross-check left out the switch, whose off-state capacitance moves the reflection by 0.02 to 0.04, and compared minima at a sweep end.
      - medium
      - The scikit-rf network includes the switch as Ron and Cp. Complex reflection within 0.02, minimum from a 1.5 to 3.5 GHz sweep, failing at a sweep end.
-     - The S11 cross-check and its sweep-end case. Not built yet: step 3 (nitile:independent:s11_vs_scikit_rf).
+     - The S11 cross-check and its sweep-end case. Not built yet: it comes with the S11 benches (nitile:independent:s11_vs_scikit_rf). The switch's Ron and pi-model Cp for it now come from the band switch study, 5.90 ohm and 118.6 fF a side on, 2.1 fF across and about 50 fF a side off, at 108 um.
    * - 11
      - With a 3 mA tail, 1 mA bleeders, R_L near 400 ohm and unity match gain the schematic reached only 5.1 to 6.3 dB at ss, and the DAC gave 18.6 mV at R_L of 150 ohm.
      - high
@@ -167,3 +167,53 @@ This table follows every finding of the plan's design review (rows 1 to 12), the
      - medium
      - The spec sandbox's ``dict create`` keeps every pair, and the checker refuses a repeated key at the top level and in a device, ``devices``, ``dummies``, ``ring`` and the tiler options, naming it. leaves.tcl is held to the same rule, and the layout checks run the spec checker first.
      - tests/spec.test: the spec-repeat and spec-leaves cases, and centroid-spec-refused.
+   * - 32
+     - The plan expected the simulated Ron of the switch to be about 6 times the square law L / (mu Cox W (VGS - VTH)), from velocity saturation and series resistance. The study finds 0.996 at every width with u0 binned for the 3 um finger as BSIM4 bins it (0.0263 m2/Vs), 1.95 with the unbinned u0 of the card that ngspice selects (0.0516), and about 6.2 with the unbinned u0 of the 3 to 5 um card (0.1635). At VDS near 0 velocity saturation plays no part.
+     - low
+     - The study reports the ratio with the binned u0, and names the unbinned figure beside it. No pass criterion depends on it, as row 9 intended. A hand calculation at 108 um (Cox from toxe, VTH = 0.731 V from the operating point) gives 5.93 ohm against the simulated 5.90 ohm.
+     - studies/band_switch/report.md and tests/study.test.
+   * - 33
+     - The router's single 0.28 um met2 track per net and one 0.4 um met3 strap put about 37 ohm in series with each 0.83 pF side of match_cap (Q near 1 at 5.5 GHz) and raised each 50 ohm side of bias_res to 65 ohm, past the 60 ohm that the match budget allows. The switch has a track about 100 um long against a channel resistance of 5.9 ohm. Found with signoff's extraction with wire resistance (``parasitics = "rc"``).
+     - high
+     - The spec key ``straps {count K}`` gives every signal net K straps with via2 arrays, joined by a 3 um met4 bus above the array that carries the port. With it bias_res extracts at 52.0 / 52.1 ohm a side, match_cap at 16.2 / 15.6 ohm (Q near 2 at 5.5 GHz) and band_switch at 11.10 ohm against 5.90 ohm as a schematic. match_cap and band_switch are still short of what the match needs: match_cap holds only two straps a net on 0.4 um columns with single via2 cuts, and most of band_switch's excess is inside the nfet_rf leaves (row 41).
+     - res-wiring-per-side in tests/res.test (52.0 / 52.1 ohm, fails outside 50.5 to 55 ohm), the route and spec tests of the straps key, and doc/review/band_switch_ron.sp and match_cap.sp with doc/match_cap.md. The effect on S11 is judged by the S11 benches, not built yet (rxfe:spec:s11_2g4).
+   * - 34
+     - BSIM4 is not symmetric about VDS = 0, so with the switch at exactly 0 V the two-port .sp and the scikit-rf pi model differ by up to 0.104 dB (396 um, on) and the off-state .sp figures scatter by about 0.06 dB from width to width.
+     - low
+     - Left as it is, inside the 0.2 dB agreement. The deck keeps 0 V DC across the switch rather than a bias that would hide it.
+     - study-short-run and the full report's cross-check table.
+   * - 35
+     - The reference netlist gives the nfet_rf fingers no AD, AS, PD or PS, so the study's Cp holds only the gate-edge sidewall junction. The extracted switch will have more shunt capacitance.
+     - medium
+     - The study states it. The S11 benches run on the extracted layout, which carries the diffusion areas.
+     - Not built yet: the S11 benches (rxfe:spec:s11_2g4).
+   * - 36
+     - Magic's extraction adds 8.8 fF per MIM unit between the plates (fringe from the met4 edge onto the met3 margin), so each match_cap side extracts at 878 fF against 826 fF in the model, and resonance with 1 nH moves from 5.54 to 5.37 GHz. The model's perimeter term probably covers that fringe already.
+     - medium
+     - Recorded in doc/match_cap.md. The S11 benches judge the extracted value.
+     - Not built yet: the S11 benches (rxfe:spec:s11_2g4, nitile:stretch:s11_5g).
+   * - 37
+     - A p-tap ring around a PMOS leaf cannot be drawn without breaking the n-well spacing rules, and the rail port of a PMOS array's dummy net was marked as ground.
+     - medium
+     - A leaf declares ``well n``. The spec checker refuses a p-tap ring around it, and the rail port of its dummy net is a power port.
+     - tests/spec.test (the pfet ring cases), tests/route.test and build-pfet-pair-port-use in tests/build.test.
+   * - 38
+     - A resistor array with its leaves turned upside down failed the centroid check as P and M exchanged, because the check swapped the ends only for a leaf mirrored left to right.
+     - low
+     - A resistor leaf turned upside down swaps its ends, and a MOS leaf mirrored left to right swaps its sides.
+     - tests/res.test (upside-down array, and one unit exchanged in it).
+   * - 39
+     - Every MIM dummy failed the edge check, because the check counted the device's substrate node (``None`` for a csubckt) among its nets.
+     - low
+     - The substrate node counts only for a leaf with a B terminal.
+     - tests/mim.test (the passing match_cap and mim_dummy_routed).
+   * - 40
+     - make deleted build/gds/CELL.gds as an intermediate file after ``make build/check/CELL/extracted`` for a test cell outside CELLS, and a following signoff run read no layout.
+     - low
+     - The Makefile keeps build/gds/%.gds (``.PRECIOUS``).
+     - build-pfet-pair-checks in tests/build.test.
+   * - 41
+     - In band_switch extracted with wire resistance, each nfet_rf finger sees about 97 ohm from the ap track to its source and 37 ohm to its drain, so the leaves add about 4.4 ohm to the switch and even perfect routing leaves Ron near 10.3 ohm against 5.90 ohm. A single nfet_rf extracted from its own .mag gives about 30 ohm a source. The difference is not explained yet. With capacitance-only extraction Ron is exactly 5.90 ohm.
+     - medium
+     - Not fixed. The leaf's source and drain contacts and the way the RC extraction splits them must be looked at before the switch is judged in the match.
+     - Not built yet: the S11 benches on the extracted switch (rxfe:spec:s11_2g4, nitile:stretch:s11_5g).

@@ -2,14 +2,19 @@
 
 nitile is a Tcl package that runs inside Magic 8.3 on SKY130A. It places hand-drawn leaf cells on a grid in matched patterns, puts dummies around the pattern and a p-tap ring around the dummies, routes every net on met2 tracks and met3 straps, and writes the SPICE netlist that LVS compares the layout against. We are proving it on `rxfe`, a 2.4 GHz receive front end: a double-balanced Gilbert-cell mixer with a switched-inductor input match and a 5-bit current-steering DAC that trims the output offset.
 
-The first cells are the two at the centre of the mixer.
+The cells built so far are the two at the centre of the mixer and the three of the input network.
 
 | cell | tiler | pattern | devices | size (um) |
 |---|---|---|---|---|
 | gm_pair | cross_quad, 8 columns | A B B A A B B A over B A A B B A A B | M1, M2: 16 fingers of 3 um each (48 um) | 28.2 x 19.2 |
 | lo_quad | cross_quad, 4 columns | A B C D over D C B A | M3 to M6: 4 fingers of 3 um each (12 um) | 17.4 x 19.2 |
+| band_switch | abba, 36 columns | A B B A repeated | MSP (rfp to ap), MSN (rfn to an), gate band: 36 fingers of 3 um each (108 um) | 103.6 x 30.8 |
+| match_cap | abba, 8 columns | A B B A A B B A | CP (ap to bp), CN (an to bn): four 10 x 10 um MIM units each (826 fF) | 131.8 x 59.3 |
+| bias_res | abba, 12 columns | A B B A repeated | RP (gp to vbrf), RN (gn to vbrf): six res_high_po segments each in parallel (50 ohm) | 99.0 x 40.1 |
 
-Both use the `nfet_rf` leaf (nfet_01v8, L = 0.15 um), have one row or column of dummies on every side and a p-tap ring on VSS. A cell is twice the 0.6 um ring plus its leaves, so gm_pair is 1.2 + 10 x 2.7 um wide and 1.2 + 4 x 4.5 um high. The area that signoff reports (553.35 and 343.29 um2) is 0.125 um larger on every side, where the p-implant around the ring reaches.
+gm_pair and lo_quad use the `nfet_rf` leaf (nfet_01v8, L = 0.15 um), have one row or column of dummies on every side and a p-tap ring on VSS. A cell is twice the 0.6 um ring plus its leaves, so gm_pair is 1.2 + 10 x 2.7 um wide and 1.2 + 4 x 4.5 um high. The area that signoff reports (553.35 and 343.29 um2) is 0.125 um larger on every side, where the p-implant around the ring reaches.
+
+The three input network cells have one row or column of VSS dummies on every side and no ring, so VSS runs out onto met2 rails at both sides. band_switch takes its width from the band switch study. match_cap has its bottom plates on the L1 side (ap, an), which is the lower-impedance node and takes the larger parasitic to substrate. bias_res sets 50 ohm a side at tt, inside the 60 ohm that the match's voltage gain budget allows (doc/bias_res.md). All three route their signal nets with several straps and met4 buses, because a single thin strap put tens of ohms in series with them (see Routing).
 
 ## Commands
 
@@ -21,13 +26,14 @@ Both use the `nfet_rf` leaf (nfet_01v8, L = 0.15 um), have one row or column of 
 | `make check` | the centroid and edge checks on every built cell, and the ring check on every cell with a ring |
 | `make check-ring` | the ring check alone; prints `ring open` when a ring has a gap |
 | `make test` | the tcltest suites, `make check`, `signoff run signoff/rxfe.toml`, then prints signoff/pending |
-| `make leaves` | redraws leaves/*.mag from leaves/draw.tcl |
+| `make leaves` | redraws leaves/*.mag from leaves/draw.tcl and leaves/draw_*.tcl |
+| `make study-switch` | the band switch sizing sweep, which rewrites studies/band_switch/report.md |
 
 ## Tools
 
-The project needs Magic 8.3 with the sky130A PDK under `$PDK_ROOT` (default /opt/pdk), KLayout (its `klayout -b` batch mode flattens GDS for the layout checks), tclsh 8.6 with tcltest, GNU make, patch, and the sign-off command `signoff`. `signoff run signoff/rxfe.toml` judges DRC, LVS, extraction, LEF, the specification rows and the planted faults. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. While rows of the specification are still unmet, the run ends in `SIGNOFF OPEN`, which means that everything that failed is on signoff/pending.
+The project needs Magic 8.3 with the sky130A PDK under `$PDK_ROOT` (default /opt/pdk), KLayout (its `klayout -b` batch mode flattens GDS for the layout checks), tclsh 8.6 with tcltest, GNU make, patch, ngspice, Python 3 with scikit-rf (for the band switch study), and the sign-off command `signoff`. `signoff run signoff/rxfe.toml` judges DRC, LVS, extraction, LEF, the specification rows and the planted faults. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. While rows of the specification are still unmet, the run ends in `SIGNOFF OPEN`, which means that everything that failed is on signoff/pending.
 
-`.ci/run` installs the Debian packages it uses, runs with an empty HOME, calls `make test` and prints signoff/pending.
+`.ci/run` installs the Debian packages and the Python package (scikit-rf) it uses, runs with an empty HOME, calls `make test` and prints signoff/pending.
 
 ## Placement spec
 
@@ -52,6 +58,7 @@ dict create \
 | matched | sets of letters whose centroids must coincide (default: one set of all letters) |
 | dummies | rows and columns of dummies on each side (at least one) and the net of all their terminals |
 | ring | `none`, or `{kind ptap net NET}` |
+| straps | optional, `{count K}`: K straps a signal net joined by met4 buses (see Routing) |
 
 The checker reads the whole spec before anything is drawn and reports every error at once, each with the key that caused it (for example `spec error: dummies: left count 0 is below one`). It refuses an unknown or missing key, a key given twice (at the top level or inside a device, `devices`, `dummies`, `ring` or the tiler's options), an unknown leaf or a leaf with no .mag file, a letter without a device and a device without a letter, rows of unequal length, a matched set whose centroids differ in the pattern, a dummy count below one, an unknown ring kind and a net that is not a SPICE name. Because the nfet_rf body joins by abutment, it also refuses a body net that differs from the dummy and ring nets, and a row with more nets than the leaf has tracks. When any error is found nothing is written. A good spec is written to build/ through a scratch folder, and each view is renamed into place only when all four exist.
 
@@ -59,11 +66,14 @@ The tilers only generate letters. For two devices cross_quad puts A B B A over B
 
 ## Leaves
 
-A leaf is drawn in Magic with box, paint, label and port commands (leaves/draw.tcl) and committed as its .mag file. No kit cell or device generator output is used. Its FIXED_BBOX is the abutment box, and every leaf abuts copies of itself and the ring tiles on all four sides without a DRC error. Terminals are met1 ports (`D G S B` for a MOS leaf, `T` for a tap). A MOS leaf holds a complete device with its own source and drain contacts and is symmetric about its vertical axis, so one transform serves every position.
+A leaf is drawn in Magic with box, paint, label and port commands (leaves/draw.tcl, and one leaves/draw_NAME.tcl for each leaf added later) and committed as its .mag file. No kit cell or device generator output is used. Its FIXED_BBOX is the abutment box, and every leaf abuts copies of itself and the ring tiles on all four sides without a DRC error. Terminals are met1 ports (`D G S B` for a MOS leaf, `P M B` for a resistor segment, `CT CB` for a MIM unit with the top plate first, `T` for a tap). A MOS leaf holds a complete device with its own source and drain contacts and is symmetric about its vertical axis, so one transform serves every position.
 
 | leaf | size (um) | contents |
 |---|---|---|
 | nfet_rf | 2.70 x 4.50 | two nfet_01v8 fingers, W = 3 um, L = 0.15 um, drain in the middle, a p-tap bar along the bottom |
+| pfet | 2.70 x 4.50 | two pfet_01v8 fingers, W = 3 um, L = 0.15 um, drain in the middle, an n-tap bar along the bottom, in an n-well that fills the leaf |
+| res_hipo | 7.00 x 9.80 | one res_high_po_5p73 segment, 5.73 x 3.95 um drawn (L = 4.11 um in the netlist), P on the top head and M on the bottom one, a p-tap bar along the bottom |
+| cap_mim_unit | 13.08 x 15.10 | one cap_mim_m3_1 of 10 x 10 um, top plate down through a met3 island and bottom plate through a met3 tab onto met1 strips above a five-track band |
 | ring_edge | 0.45 x 0.60 | p-tap with one contact, met1 over it |
 | ring_corner | 0.60 x 0.60 | p-tap with one contact, met1 over it |
 
@@ -71,11 +81,27 @@ leaves/leaves.tcl declares each leaf's model, size, the x centres of its termina
 
 In nfet_rf the body bar and the met1 strips on both side edges join the bodies of neighbouring leaves and the ring by abutment. Each terminal has vertical met1 strips over the band (G at both sides, S over both sources, D over the drain), and the router lands a via1 on them.
 
+pfet is the PMOS counterpart of nfet_rf, with the same strips, band and gate positions. Its n-well fills the abutment box, so an array shares one well, and the n-tap bar stops 0.18 um short of the left, right and bottom edges so that the well encloses it where the array ends. A leaf declared with `well n` cannot have a p-tap ring, and its dummy net is the supply, so the rail port is a power port. tests/cases/specs/pfet_pair.tcl, a pair of diode-connected loads, proves the leaf through signoff's drc and lvs and our checks in tests/build.test.
+
+res_hipo uses the 5.73 um wide res_high_po model, whose end resistance (68 ohm per end) has no voltage term, so short segments stay well defined. Neighbouring segments sit 1.27 um apart, so no implant has to merge across a leaf edge. In cap_mim_unit every met3 shape other than the plate must stay 1.34 um from the capm, so the capm sits 1.54 um inside both side edges. That leaves a clear met3 column on each side edge, which the leaf declares (`straps {0}`), and the router puts met3 straps only there.
+
+Resistor and MIM leaves also declare `params`, the instance parameters of the reference netlist, because Magic writes the resistor length 0.16 um longer than drawn (L=4.11) and the MIM as w=10 l=10. LVS compares them exactly.
+
 ## Routing
 
 Each row of leaves gets one met2 track for every net in the row, in port order, on a 0.46 um pitch across the band. A via1 joins every terminal strip to the track of its net, so every unit of a matched set has the same vias on each terminal. Each net except the ring net has one met3 strap that joins its tracks in every row and runs to the top edge of the cell, where its port is. The ring net's tracks run out over the ring's sides and land on it, and its port is on the ring's top left corner.
 
 A cell without a ring has no ring net, so its dummy net takes that role. Its track in every row runs past both sides of the array onto a vertical met2 rail, 0.3 um wide and 0.2 um clear of the other nets' track ends, and the cell is 0.5 um wider on each side. The dummy net gets no met3 strap, and its port is on the top of the left rail. This matters for mirrors, whose sources sit on the dummy net: in the dummy rows every strip of every leaf has a via1 on that net, which leaves no room for a via2. tests/cases/specs/mirror_dummy_source.tcl is such a mirror, and tests/build.test builds it and runs `signoff run --only drc,lvs` and our own checks on it.
+
+With the spec key `straps {count K}` every net except the ring or rail net gets K met3 straps instead of one, spread evenly along the array and joined above it by a met4 bus of that net. The buses are 3 um wide and 0.3 um apart (a wider bus needs 0.4 um by met4.2), stacked in port order from 1.1 um above the array, and each port is a 3 um square of its bus at the middle of the array. A strap is 1.6 um wide, or 0.4 um on the strap columns of a MIM leaf until it has cleared the array. It keeps clear of its own net's via1s, lands on each track of its net with as many via2 cuts as fit (up to four), and on its bus with 4 x 7 via3 cuts. The checker refuses an unknown option, a count that is not a positive integer, more straps than the row has sites, and, by running the router, a count that leaves a strap without a place. Without the key the router draws exactly what it drew before, as gm_pair and lo_quad do.
+
+| cell | straps a net | extracted with wire resistance | as a schematic |
+|---|---|---|---|
+| match_cap | 2 (the most its nine inner leaf edges hold) | 16.2 / 15.6 ohm in series with CP / CN at 5.5 GHz (36.4 / 38.2 with one strap) | 0.014 ohm |
+| bias_res | 6 | 52.0 / 52.1 ohm a side (65.1 / 64.2 with one strap) | 50.0 ohm |
+| band_switch | 8 | Ron of MSP 11.10 ohm (32.05 with one strap) | 5.90 ohm |
+
+These figures come from signoff's extraction with `parasitics = "rc"` (tests/cases/signoff/band_switch_rc.toml, tests/cases/res/bias_res_rc.toml and tests/cases/mim/match_cap.toml with that line added) and the decks in doc/review, run on 2026-12-23 at commit 74646e2 with the routing changes then uncommitted. The band_switch figure was run again at commit cf7028f (`signoff run tests/cases/signoff/band_switch_rc.toml --only pex`, then `ngspice -b doc/review/band_switch_ron.sp`) and gave 11.10 ohm. match_cap and band_switch are still short of what the match needs. The rest of match_cap's resistance is in its narrow strap columns and single via2 cuts, and most of band_switch's is inside the nfet_rf leaves (doc/match_cap.md and the review table).
 
 ## Layout checks
 
@@ -83,17 +109,32 @@ Three checks read the built layout, never the spec's claims about it, and they r
 
 | check | reads | passes when |
 |---|---|---|
-| checks/centroid.tcl | spec, CELL.mag, flat .ext | every gate lies at a gate position that leaves.tcl declares for its leaf, with the leaf's model, W and L; every leaf holds all its gates, mapped by their nets to one spec device or all on the dummy net; each device has the transistors that its letters and the leaf's fingers give; each matched set has one centroid, compared in integer nm with the sums cross-multiplied |
-| checks/edges.tcl | spec, CELL.mag, flat .ext | every leaf has one transform and sits on the grid of the leaf pitch from the array origin, the spec's rows and columns are filled exactly once, and every position of the outer dummy rows and columns holds a leaf whose transistors have every terminal on the dummy net |
+| checks/centroid.tcl | spec, CELL.mag, flat .ext | every device (a gate, a resistor body or a MIM plate) lies at a corner that leaves.tcl declares for its leaf, with the leaf's kind, model, W and L; every leaf holds all its devices, mapped by their nets to one spec device or all on the dummy net; each spec device has the units that its letters and the leaf's fingers give; each matched set has one centroid, compared in integer nm with the sums cross-multiplied |
+| checks/edges.tcl | spec, CELL.mag, flat .ext | every leaf has one transform and sits on the grid of the leaf pitch from the array origin, the spec's rows and columns are filled exactly once, and every position of the outer dummy rows and columns holds a leaf whose devices have every terminal on the dummy net |
 | checks/ring.tcl | CELL.mag, flat .mag, flat .ext | a flood from outside over the tap shapes reaches neither a leaf of the array nor any extracted device |
 
-The centroid check also judges the current direction. leaves.tcl gives, for each gate of a MOS leaf, the terminal on its left and on its right, and Magic lists the left terminal of a vertical gate first. A gate whose nets match a spec device with drain and source exchanged fails, although LVS cannot tell the two apart. The ring check counts only the tap shapes outside the array's leaves, so the body bars of a dummy row cannot close a gap in the ring. The edge check takes the array origin as the lowest corner on the grid phase that most leaves share, so the leaf that moved is the one it names.
+The centroid check also judges the current direction. leaves.tcl gives, for each device of a leaf, the box Magic reports it by and the two end terminals in the order Magic lists them: for a vertical gate the left terminal first, for a resistor the top end, for a MIM the top plate. A device whose nets match a spec device with its ends exchanged (D and S, P and M, CT and CB) fails, although LVS cannot tell the two apart for a MOS or a resistor. A MOS leaf mirrored left to right and a resistor leaf turned upside down exchange their ends, and the check allows for that. The ring check counts only the tap shapes outside the array's leaves, so the body bars of a dummy row cannot close a gap in the ring. The edge check takes the array origin as the lowest corner on the grid phase that most leaves share, so the leaf that moved is the one it names.
 
 A check that cannot read its input, meets a line it cannot parse (a box with its corners reversed, a zero scale, two devices at one corner) or finds no devices fails. LVS is signoff's own `lvs` check, and we write none of our own.
 
+## Band switch study
+
+The switch MS shorts L1 of each RF input in the 5 GHz band. A wide switch has a low Ron but a large parasitic capacitance, so `make study-switch` (studies/band_switch/size.tcl) sweeps MS from 12 to 396 um in 12 steps, each width built of nfet_rf fingers (W/3 fingers of 3 um, L = 0.15 um) as the layout builds it. Every width runs in its own ngspice session with one thread, in build/study/band_switch/WIDTH/, up to the core count in parallel. Each run measures Ron from the DC slope at VGS = 1.8 V, Cp on and off as a pi model from the Y matrix at 1 GHz, and the insertion loss of L1 (4.04 nH with 7.77 ohm, Q = 8 at 2.45 GHz) in parallel with MS between 50 ohm ports, at 5.5 GHz with MS on and at 2.45 GHz with it off. studies/band_switch/loss.py computes the same loss again with scikit-rf from the measured Ron and Cp.
+
+The run fails when a cross-check misses or when the least on-state loss lies at a sweep end.
+
+| cross-check | agreement |
+|---|---|
+| Ron, DC slope against Re Z at 10 MHz | 10 % at every width |
+| Ron x W | every width within 10 % of the median |
+| Cp, pi model against the BSIM4 operating-point capacitances | 20 % |
+| loss, .sp against scikit-rf | 0.2 dB at every width, both states |
+
+studies/band_switch/report.md is generated by the run and names its commit, date and command. It gives the least on-state loss (0.657 dB) at 108 um, and band_switch is built at that width (a test compares the two). The full sweep takes about 40 s on 8 cores and is run outside CI with its report committed. CI runs the short form (12, 96 and 396 um, in tests/study.test), which exercises both loss computations and the cross-checks in under a minute.
+
 ## Tests
 
-`tclsh tests/all.tcl` runs every tests/*.test in its own tclsh and prints `tcltest: N passed, N failed`. Test inputs we write are in tests/cases/. The checks have small hand-written .mag and .ext cases in tests/cases/checks/centroid, edges and ring, and built cases in tests/cases/checks/built. Each built case is a patch, marked as a deliberate test bug in its first lines, that the test applies to a scratch copy of the repository before it builds and extracts one cell and runs the checks. Most are one grid step past the limit (a unit, a column or a ring tile moved by 5 nm, a gate 0.155 um long). A failing test that is listed in tests/misses.txt with its reason is a known miss: it is printed and does not fail the run. Tests that need Magic, KLayout or signoff fail when the tool is missing, and are never skipped.
+`tclsh tests/all.tcl` runs every tests/*.test in its own tclsh and prints `tcltest: N passed, N failed`. Test inputs we write are in tests/cases/. The checks have small hand-written .mag and .ext cases in tests/cases/checks/centroid, edges and ring, and built cases in tests/cases/checks/built. Each built case is a patch, marked as a deliberate test bug in its first lines, that the test applies to a scratch copy of the repository before it builds and extracts one cell and runs the checks. Most are one grid step past the limit (a unit, a column or a ring tile moved by 5 nm, a gate 0.155 um long, a resistor body 3.955 um long, a capm 10.005 um wide). tests/res.test and tests/mim.test hold the built cases of bias_res and match_cap, and tests/build.test those of the pfet_pair test cell. tests/study.test tests the band switch study's ngspice reader, cross-checks and optimum picker on hand-written logs in tests/cases/study, and runs the short sweep. A failing test that is listed in tests/misses.txt with its reason is a known miss: it is printed and does not fail the run. Tests that need Magic, KLayout, ngspice, scikit-rf or signoff fail when the tool is missing, and are never skipped.
 
 The planted faults are patches in tests/cases/faults/. signoff applies each to a copy, runs `make`, and requires `make check-ring` to fail and print `ring open`.
 

@@ -11,7 +11,7 @@ The cell is one abba row of 12 `res_hipo` leaves (A B B A three times) between o
 | vbrf | M of every segment (VBRF) |
 | VSS | substrate and every dummy terminal, on the left met2 rail |
 
-The cell is 99.0 x 29.4 um (14 x 3 leaves of 7.00 x 9.80 um, and 0.5 um for the rail on each side).
+The cell is 99.0 x 40.1 um: 14 x 3 leaves of 7.00 x 9.80 um, 0.5 um for the rail on each side, and 10.7 um above the array for the met4 buses of the six straps a net (see Wire resistance).
 
 ## Choice of segment
 
