@@ -31,5 +31,45 @@ test figures-1.2 {the hand calculation itself} -body {
     list [format %.3f $hand_x] [format %.3f $hand_y]
 } -result {14.025 8.200}
 
+# The band switch's Ron at 108 um by the square law, with u0 binned by hand
+# at the drawn L = 0.15 um and W = 3 um from the tt card ngspice selects
+# (u0 0.0516079, lu0 -3.7039e-9, wu0 -4.53733e-8, pu0 7.24587e-15, toxe
+# 4.148e-9, epsrox 3.9) and VTH = 0.731 V from the report. The drawn sizes
+# leave out the model's length and width offsets, so we allow 10 %.
+proc square_law_ron {width} {
+    set l 0.15e-6
+    set w 3e-6
+    set u0 [expr {0.0516079 - 3.7039e-9 / $l - 4.53733e-8 / $w + 7.24587e-15 / ($l * $w)}]
+    set cox [expr {3.9 * 8.8541878128e-12 / 4.148e-9}]
+    return [expr {$l / ($u0 * $cox * $width * 1e-6 * (1.8 - 0.731))}]
+}
+
+proc report_ron {width} {
+    set channel [open [file join $::root studies band_switch report.md]]
+    set text [read $channel]
+    close $channel
+    foreach line [split $text \n] {
+        set cells [lmap cell [split [string trim $line |] |] {string trim [string map {** ""} $cell]}]
+        if {[lindex $cells 0] eq $width} {
+            return [lindex $cells 1]
+        }
+    }
+    error "report.md has no row for $width um"
+}
+
+test figures-2.1 {the study's Ron at 108 um agrees with the square law by hand within 10 %} -body {
+    set hand [square_law_ron 108]
+    set simulated [report_ron 108]
+    set ratio [expr {$simulated / $hand}]
+    list [format %.2f $hand] [expr {$ratio > 0.9 && $ratio < 1.1}]
+} -result {5.60 1}
+
+# bias_res by hand from the 5p73 card: one end of 68.05 ohm plus 56.46 ohm
+# per um of the 4.11 um netlist length, six segments in parallel. The
+# netlist simulation in tests/res.test must give 50 ohm within 5 %.
+test figures-2.2 {bias_res, 50 ohm a side by hand} -body {
+    format %.2f [expr {(68.05 + 56.46 * 4.11) / 6}]
+} -result {50.02}
+
 cleanupTests
 file delete -force $scratch
