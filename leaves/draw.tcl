@@ -25,42 +25,18 @@ proc new_cell {name} {
     snap internal
 }
 
-# nfet_rf: two fingers of nfet_01v8, W = 3 um each, L = 0.15 um, source
-# outside and drain in the middle. The p-tap bar at the bottom and the met1
-# strips at both side edges carry the body, so copies joined on any side
-# short their bodies together and nothing else.
-proc draw_nfet_rf {} {
-    new_cell nfet_rf
-    set width 2.70
-    set height 4.50
-
-    # body tap bar and side strips
-    rect psd 0 0 $width 0.43
-    rect psc 0.14 0.13 [expr {$width - 0.14}] 0.30
-    rect li 0 0 $width 0.30
-    rect mcon 0.20 0.13 [expr {$width - 0.20}] 0.30
+# The parts nfet_rf and pfet share: body met1 along the bottom and both
+# side edges, the two gates with their bar and end contacts, the terminal
+# strips on met1 and the ports.
+proc draw_finger_pair {width height} {
     rect m1 0 0 $width 0.36
     rect m1 0 0 0.17 $height
     rect m1 [expr {$width - 0.17}] 0 $width $height
 
-    # channel
-    rect ndiff 0.77 0.85 1.93 3.85
+    # gates
     rect poly 1.06 0.72 1.21 4.27
     rect poly 1.49 0.72 1.64 4.27
     rect poly 0.295 4.00 2.405 4.27
-
-    # source and drain columns
-    foreach {x0 x1} {0.835 1.005 1.695 1.865} {
-        rect ndc $x0 0.91 $x1 3.79
-        rect li $x0 0.53 $x1 3.87
-        rect mcon $x0 0.91 $x1 3.79
-    }
-    rect ndc 1.265 0.95 1.435 3.79
-    rect li 1.265 0.87 1.435 3.87
-    rect mcon 1.265 0.95 1.435 3.79
-    rect li 0.835 0.53 1.865 0.70
-
-    # gate contacts at both ends of the poly bar
     foreach {x0 x1} {0.375 0.545 2.155 2.325} {
         rect pc $x0 4.05 $x1 4.22
         rect li $x0 3.96 $x1 4.31
@@ -77,6 +53,36 @@ proc draw_nfet_rf {} {
     pin S 3 m1 0.79 2.00 1.05 2.26
     pin B 4 m1 0 0 $width 0.36
     abutment_box $width $height
+}
+
+# nfet_rf: two fingers of nfet_01v8, W = 3 um each, L = 0.15 um, source
+# outside and drain in the middle. The p-tap bar at the bottom and the met1
+# strips at both side edges carry the body, so copies joined on any side
+# short their bodies together and nothing else.
+proc draw_nfet_rf {} {
+    new_cell nfet_rf
+    set width 2.70
+    set height 4.50
+
+    # body tap bar
+    rect psd 0 0 $width 0.43
+    rect psc 0.14 0.13 [expr {$width - 0.14}] 0.30
+    rect li 0 0 $width 0.30
+    rect mcon 0.20 0.13 [expr {$width - 0.20}] 0.30
+
+    # channel, source and drain columns
+    rect ndiff 0.77 0.85 1.93 3.85
+    foreach {x0 x1} {0.835 1.005 1.695 1.865} {
+        rect ndc $x0 0.91 $x1 3.79
+        rect li $x0 0.53 $x1 3.87
+        rect mcon $x0 0.91 $x1 3.79
+    }
+    rect ndc 1.265 0.95 1.435 3.79
+    rect li 1.265 0.87 1.435 3.87
+    rect mcon 1.265 0.95 1.435 3.79
+    rect li 0.835 0.53 1.865 0.70
+
+    draw_finger_pair $width $height
     save leaves/nfet_rf
 }
 
