@@ -71,5 +71,34 @@ test figures-2.2 {bias_res, 50 ohm a side by hand} -body {
     format %.2f [expr {(68.05 + 56.46 * 4.11) / 6}]
 } -result {50.02}
 
+# One match_cap unit by hand from the kit's cap_mim_m3_1 figures (2 fF per
+# um2 and 0.19 fF per um of perimeter) against ngspice on the model
+test figures-2.3 {a 10 x 10 um MIM unit, 207.6 fF by hand, simulated within 2 %} -setup {
+    set deck [makeFile {* one cap_mim_m3_1 unit at 5.5 GHz
+.lib /opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice tt
+XC top 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+VS top 0 dc 0 ac 1
+.control
+set num_threads=1
+ac lin 1 5.5e9 5.5e9
+let c_ff = -imag(i(vs)) / (2 * pi * 5.5e9) * 1e15
+print c_ff
+.endc
+.end
+} mim_unit.sp]
+} -body {
+    if {[auto_execok ngspice] eq ""} {
+        return "ngspice is not installed"
+    }
+    set hand [expr {2.0 * 10 * 10 + 0.19 * 4 * 10}]
+    set output [exec ngspice -b $deck 2>@1]
+    if {![regexp {c_ff\s*=\s*([-0-9.eE+]+)} $output -> simulated]} {
+        return "no c_ff in the ngspice output"
+    }
+    list [format %.1f $hand] [expr {abs($simulated / $hand - 1) < 0.02}]
+} -cleanup {
+    removeFile mim_unit.sp
+} -result {207.6 1}
+
 cleanupTests
 file delete -force $scratch
