@@ -58,6 +58,14 @@ proc nitile::spec::read_leaves {path} {
                 lappend problems "$name has stripes for $terminal more than once"
             }
         }
+        if {[dict exists $leaf straps]} {
+            foreach centre [dict get $leaf straps] {
+                if {![string is double -strict $centre] || $centre < 0
+                        || ![dict exists $leaf width] || $centre > [dict get $leaf width]} {
+                    lappend problems "$name has strap column $centre, which is no number within its width"
+                }
+            }
+        }
         if {[dict exists $leaf well] && [dict get $leaf well] ne "n"} {
             lappend problems "$name has well [dict get $leaf well], and only n is known"
         }

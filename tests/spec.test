@@ -287,6 +287,10 @@ test spec-leaves-well-n {the committed pfet sits in an n-well and nfet_rf in non
         [nitile::spec::in_nwell [dict get $leaves nfet_rf]]
 } -result {n 1 0}
 
+test spec-leaves-strap-outside {strap columns one grid step past the right edge and not a number} -body {
+    nitile::spec::read_leaves [file join $root tests cases mim leaves_strap_outside.tcl]
+} -returnCodes error -match glob -result {*leaves_strap_outside.tcl: cap_mim_unit has strap column 13.085, which is no number within its width, cap_mim_unit has strap column edge, which is no number within its width}
+
 test spec-leaves-well-unknown {a well other than n is refused} -body {
     nitile::spec::read_leaves [file join $pfet_cases leaves_well_unknown.tcl]
 } -returnCodes error -match glob -result {*leaves_well_unknown.tcl: pfet has well p, and only n is known}
