@@ -59,3 +59,28 @@ test: all
 .PHONY: study-switch
 study-switch:
 	PDK_ROOT=$(PDK_ROOT) tclsh studies/band_switch/size.tcl -jobs $(JOBS)
+
+# xschem symbols of the tiled cells and the front end schematic. xschem writes
+# into $HOME/.xschem, so it gets a HOME under build/ (CI runs with none).
+SCHEMATIC_CELLS := band_switch match_cap bias_res gm_pair lo_quad
+XSCHEM := HOME=$(CURDIR)/build/xschem/home PDK_ROOT=$(PDK_ROOT) xschem -q -x -r \
+	--rcfile rxfe/xschemrc --tcl 'set undo_type memory'
+
+.PHONY: schematic
+all: schematic
+schematic: $(CELLS:%=build/sym/%.sym) build/netlist/rxfe.spice
+
+build/sym/%.sym: build/gds/%.gds nitile/symbol.tcl
+	tclsh nitile/symbol.tcl build/netlist/$*.spice $@
+
+# xschem exits 0 when a symbol is missing or garbled, so its log is read too
+build/netlist/rxfe.spice: rxfe/rxfe.sch rxfe/xschemrc $(SCHEMATIC_CELLS:%=build/sym/%.sym)
+	@mkdir -p build/xschem/home/.xschem build/netlist
+	rm -f build/xschem/rxfe.spice
+	$(XSCHEM) -n -s -o build/xschem -N rxfe.spice $< > build/rxfe.xschem.log 2>&1 \
+		|| { cat build/rxfe.xschem.log; exit 1; }
+	@! grep -E 'Warning|Error|not found|IS MISSING|malformed|unable to open' \
+		build/rxfe.xschem.log build/xschem/rxfe.spice
+	@test "$$(grep -ci '^\.subckt' build/xschem/rxfe.spice)" = 1 \
+		|| { echo "build/xschem/rxfe.spice holds more than the rxfe subcircuit"; exit 1; }
+	mv build/xschem/rxfe.spice $@

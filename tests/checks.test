@@ -83,7 +83,7 @@ test centroid-gate-longer {one gate one grid step longer than the leaf declares}
 
 test centroid-drain-source-exchanged {both gates of one A unit with drain and source exchanged} -body {
     centroid pair.tcl pair.mag pair_drain_source_exchanged.ext
-} -result {exit 1: centroid: FAIL: pair: u_r0_c1 device 1 has D and S exchanged against A (M1): D on tail, S on drain_p}
+} -result {exit 1: centroid: FAIL: pair: u_r0_c1 device 1 has D and S exchanged against A (M1): D on VSS, S on drain_p}
 
 test centroid-device-lines-twice {every device line of pair.ext appears twice} -body {
     centroid pair.tcl pair.mag pair_device_lines_twice.ext
@@ -353,7 +353,7 @@ test built-lvt-over-gate {nmoslvt in the top cell over one gate, seen only in th
 
 test built-drain-source-exchanged {one M1 unit routed with drain and source exchanged} -body {
     built drain_source_exchanged gm_pair centroid
-} -match glob -result {exit 1: centroid: FAIL: gm_pair: u_r1_c1 device * has D and S exchanged against A (M1): D on tail, S on drain_p}
+} -match glob -result {exit 1: centroid: FAIL: gm_pair: u_r1_c1 device * has D and S exchanged against A (M1): D on VSS, S on drain_p}
 
 test built-unit-moved {one M1 unit moved by one grid step} -body {
     built unit_moved gm_pair edges centroid

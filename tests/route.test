@@ -61,7 +61,7 @@ test route-1.2 {every lo_quad device has the same vias on each terminal} -body {
         }
     }
     set result
-} -result {2 2 2 2 4 4 4 4 4 4 4 4}
+} -result {6 6 6 6 12 12 12 12 12 12 12 12}
 
 test route-1.3 {one met3 strap and one port for each net but the ring net} -body {
     set straps 0
@@ -75,7 +75,7 @@ test route-1.3 {one met3 strap and one port for each net but the ring net} -body
         lappend ports [lindex $label 0] [lindex $label 2]
     }
     list $straps $ports
-} -result {5 {drain_p m3 gate_p m3 tail m3 VSS m1 drain_n m3 gate_n m3}}
+} -result {4 {drain_p m3 gate_p m3 VSS m1 drain_n m3 gate_n m3}}
 
 test route-1.4 {a via2 joins the strap of each net to its track in every row} -body {
     set via2 0
@@ -117,12 +117,12 @@ test netlist-1.1 {the reference netlist repeats instances and leaves dummies out
     set devices [regexp -all -line {^XM[12]_\d+ } $text]
     list $devices [regexp {m=} $text] [lindex [split $text \n] 1] \
         [lindex [split $text \n] 2]
-} -result {32 0 {.subckt gm_pair drain_p gate_p tail VSS drain_n gate_n} {XM1_1 drain_p gate_p tail VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15}}
+} -result {32 0 {.subckt gm_pair drain_p gate_p VSS drain_n gate_n} {XM1_1 drain_p gate_p VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15}}
 
-test netlist-1.2 {lo_quad has four fingers of each device} -body {
+test netlist-1.2 {lo_quad has twelve fingers of each device} -body {
     set text [nitile::netlist::subcircuit lo_quad $spec(lo_quad) $leaves specs/lo_quad.tcl]
     lmap name {M3 M4 M5 M6} {regexp -all -line "^X${name}_\\d+ " $text}
-} -result {4 4 4 4}
+} -result {12 12 12 12}
 
 # A mirror with its sources on the dummy net and no ring. Each test makes
 # its own plan, so that a routing error fails that test and not the file.
@@ -253,7 +253,7 @@ test route-3.2 {the rail port of the nfet_rf mirror stays ground} -body {
 
 test route-3.3 {the ring port of gm_pair stays ground} -body {
     dict get $routing(gm_pair) uses
-} -result {drain_p signal gate_p signal tail signal VSS ground drain_n signal gate_n signal}
+} -result {drain_p signal gate_p signal VSS ground drain_n signal gate_n signal}
 
 test route-3.4 {a leaf table without well gives the same cell a ground rail} -body {
     set nowell $leaves
@@ -295,7 +295,7 @@ proc switch_spec {count} {
 # had the straps key (commit 74646e2).
 test route-4.1 {without the straps key every plan is the one drawn before the key existed} -body {
     set sums {}
-    foreach path {{specs gm_pair.tcl} {specs lo_quad.tcl} {specs match_cap.tcl} {specs bias_res.tcl}
+    foreach path {{tests cases specs gm_pair_tail.tcl} {tests cases specs lo_quad_four.tcl} {specs match_cap.tcl} {specs bias_res.tcl}
             {tests cases specs mirror_dummy_source.tcl} {tests cases specs pfet_pair.tcl}} {
         lassign [plan_of [spec_with $path]] placement_now routing_now
         lappend sums [zlib crc32 $placement_now] [zlib crc32 $routing_now]
@@ -383,7 +383,7 @@ test route-5.3 {each strap net has its port as a met4 square in the middle of it
 } -result {gp m4 1 1 vbrf m4 1 1 VSS m2 {0 7960 60 8020} gn m4 1 1}
 
 test route-5.4 {with a ring the buses sit above it and the ring port stays on its top left corner} -body {
-    lassign [plan_of [spec_with {specs gm_pair.tcl} straps {count 2}]] placement_now routing_now
+    lassign [plan_of [spec_with {tests cases specs gm_pair_tail.tcl} straps {count 2}]] placement_now routing_now
     lassign [dict get $placement_now array] - - - ay1
     list [expr {$ay1 + 120}] [lindex [dict get $routing_now buses drain_p] 0] \
         [lindex [dict get $routing_now labels] 3] [lindex [dict get $placement_now bbox] 3]
@@ -449,7 +449,7 @@ test route-6.1 {every via2 row of band_switch holds as many cuts as its strap an
 } -result {{2 56 ok} 3 {3 56 ok} 8 {4 56 ok} 29}
 
 test route-6.2 {gm_pair keeps the rule on both rows of every net} -body {
-    via2_summary [lindex [plan_of [spec_with {specs gm_pair.tcl} straps {count 2}]] 1] 4
+    via2_summary [lindex [plan_of [spec_with {tests cases specs gm_pair_tail.tcl} straps {count 2}]] 1] 4
 } -result {{3 56 ok} 3 {4 56 ok} 17}
 
 test route-6.3 {a strap on a MIM strap column is 0.4 um wide and takes one via2 cut} -body {

@@ -466,8 +466,8 @@ test spec-straps-free-over {eleven are past the sites} -body {
 
 # gm_pair has six ports, and VSS, its ring and dummy net, gets no strap.
 test spec-straps-nets {the ring net gets no straps} -body {
-    list [strap_errors gm_pair straps {count 2}] [strap_errors gm_pair straps {count 3}]
-} -result {{} {{straps {count 3 needs 15 straps for 5 nets, and a row of 10 2.70 um leaves has room for 14}}}}
+    list [strap_errors gm_pair straps {count 3}] [strap_errors gm_pair straps {count 4}]
+} -result {{} {{straps {count 4 needs 16 straps for 4 nets, and a row of 10 2.70 um leaves has room for 14}}}}
 
 test spec-straps-with-other-errors {straps errors come with the spec's other errors} -body {
     nitile::spec::check [concat [spec_plus bias_res straps {count 0}] {columns 8}] $leaves $leafdir
