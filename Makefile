@@ -52,6 +52,8 @@ test: all
 	tclsh tests/all.tcl
 	$(MAKE) check
 	signoff run signoff/rxfe.toml -j $(JOBS)
+	python3 crosscheck/gain.py build/signoff/rxfe/spec/op/tt/run.log \
+		build/signoff/rxfe/spec/conv/tt/run.log
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

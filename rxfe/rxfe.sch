@@ -82,7 +82,7 @@ C {devices/lab_pin.sym} 800 -50 0 1 {name=l30 sig_type=std_logic lab=LGN}
 N 800 30 800 50 {lab=LON}
 C {devices/lab_pin.sym} 800 50 0 1 {name=l31 sig_type=std_logic lab=LON}
 C {sky130_fd_pr/res_high_po_0p35.sym} 600 200 0 0 {name=RLP
-L=18
+L=4
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -93,7 +93,7 @@ C {devices/lab_pin.sym} 600 250 0 1 {name=l33 sig_type=std_logic lab=LGP}
 N 580 200 560 200 {lab=VSS}
 C {devices/lab_pin.sym} 560 200 0 0 {name=l34 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 800 200 0 0 {name=RLN
-L=18
+L=4
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -125,7 +125,7 @@ N 800 430 800 450 {lab=IFN}
 C {devices/lab_pin.sym} 800 450 0 1 {name=l42 sig_type=std_logic lab=IFN}
 N 780 400 760 400 {lab=VSS}
 C {devices/lab_pin.sym} 760 400 0 0 {name=l43 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet3_01v8.sym} 1000 200 0 0 {name=MLS[3:0]
+C {sky130_fd_pr/nfet3_01v8.sym} 1000 200 0 0 {name=MLS[7:0]
 W=3
 L=0.15
 body=VSS
@@ -139,7 +139,7 @@ N 1020 170 1020 150 {lab=VLOB}
 C {devices/lab_pin.sym} 1020 150 0 1 {name=l45 sig_type=std_logic lab=VLOB}
 N 1020 230 1020 250 {lab=CMS}
 C {devices/lab_pin.sym} 1020 250 0 1 {name=l46 sig_type=std_logic lab=CMS}
-C {sky130_fd_pr/pfet3_01v8.sym} 1000 0 0 0 {name=MPL[0:0]
+C {sky130_fd_pr/pfet3_01v8.sym} 1000 0 0 0 {name=MPL[2:0]
 W=1
 L=2
 body=VDD
@@ -197,7 +197,7 @@ C {devices/lab_pin.sym} -260 710 0 1 {name=l57 sig_type=std_logic lab=VDD}
 N -260 790 -260 810 {lab=DN}
 C {devices/lab_pin.sym} -260 810 0 1 {name=l58 sig_type=std_logic lab=DN}
 T {replica} -100 620 0 0 0.6 0.6 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 40 760 0 0 {name=MPR[12:0]
+C {sky130_fd_pr/pfet3_01v8.sym} 40 760 0 0 {name=MPR[11:0]
 W=3
 L=0.3
 body=VDD
@@ -211,7 +211,7 @@ N 60 730 60 710 {lab=VDD}
 C {devices/lab_pin.sym} 60 710 0 1 {name=l60 sig_type=std_logic lab=VDD}
 N 60 790 60 810 {lab=VBRF}
 C {devices/lab_pin.sym} 60 810 0 1 {name=l61 sig_type=std_logic lab=VBRF}
-C {sky130_fd_pr/nfet3_01v8.sym} 40 960 0 0 {name=MREP[3:0]
+C {sky130_fd_pr/nfet3_01v8.sym} 40 960 0 0 {name=MREP[5:0]
 W=3
 L=0.15
 body=VSS
@@ -221,10 +221,24 @@ model=nfet_01v8
 spiceprefix=X}
 N 20 960 0 960 {lab=VBRF}
 C {devices/lab_pin.sym} 0 960 0 0 {name=l62 sig_type=std_logic lab=VBRF}
-N 60 930 60 910 {lab=VBRF}
-C {devices/lab_pin.sym} 60 910 0 1 {name=l63 sig_type=std_logic lab=VBRF}
+N 60 930 60 910 {lab=RPX}
+C {devices/lab_pin.sym} 60 910 0 1 {name=l63 sig_type=std_logic lab=RPX}
 N 60 990 60 1010 {lab=VSS}
 C {devices/lab_pin.sym} 60 1010 0 1 {name=l64 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet3_01v8.sym} 240 960 0 0 {name=MRQ[11:0]
+W=3
+L=0.15
+body=VSS
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+N 220 960 200 960 {lab=VLOB}
+C {devices/lab_pin.sym} 200 960 0 0 {name=l900 sig_type=std_logic lab=VLOB}
+N 260 930 260 910 {lab=VBRF}
+C {devices/lab_pin.sym} 260 910 0 1 {name=l901 sig_type=std_logic lab=VBRF}
+N 260 990 260 1010 {lab=RPX}
+C {devices/lab_pin.sym} 260 1010 0 1 {name=l902 sig_type=std_logic lab=RPX}
 T {loads} 300 620 0 0 0.6 0.6 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 440 760 0 0 {name=MVR[3:0]
 W=3
@@ -268,7 +282,7 @@ N 940 730 940 710 {lab=VDD}
 C {devices/lab_pin.sym} 940 710 0 1 {name=l72 sig_type=std_logic lab=VDD}
 N 940 790 940 810 {lab=IFN}
 C {devices/lab_pin.sym} 940 810 0 1 {name=l73 sig_type=std_logic lab=IFN}
-C {sky130_fd_pr/pfet3_01v8.sym} 1160 760 0 0 {name=MDP[5:0]
+C {sky130_fd_pr/pfet3_01v8.sym} 1160 760 0 0 {name=MDP[4:0]
 W=3
 L=0.15
 body=VDD
@@ -282,7 +296,7 @@ N 1180 730 1180 710 {lab=VDD}
 C {devices/lab_pin.sym} 1180 710 0 1 {name=l75 sig_type=std_logic lab=VDD}
 N 1180 790 1180 810 {lab=IFP}
 C {devices/lab_pin.sym} 1180 810 0 1 {name=l76 sig_type=std_logic lab=IFP}
-C {sky130_fd_pr/pfet3_01v8.sym} 1400 760 0 0 {name=MDN[5:0]
+C {sky130_fd_pr/pfet3_01v8.sym} 1400 760 0 0 {name=MDN[4:0]
 W=3
 L=0.15
 body=VDD

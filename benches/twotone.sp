@@ -1,0 +1,39 @@
+* twotone: input IP3 per tone, tones at fLO + 30 and fLO + 40 MHz
+
+.include fixture.inc
+
+* -20 dBm a tone available from the 100 ohm differential source, at least
+* 20 dB below the IIP3 it reads. Below about -25 dBm a floor in the IM3
+* bins that grows 1:1 with the input hides the third-order products.
+.param ptone = -20
+.param atone = {sqrt(800*1e-3*pwr(10, ptone/10))}
+VSP1 sp sp2 sin(0 {atone/2} {flo + 30e6})
+VSP2 sp2 0 sin(0 {atone/2} {flo + 40e6})
+VSN1 sn sn2 sin(0 {-atone/2} {flo + 30e6})
+VSN2 sn2 0 sin(0 {-atone/2} {flo + 40e6})
+
+.control
+set num_threads=1
+tran 12.20703125p 200n 100n 10p
+linearize v(ifp) v(ifn)
+let sif = v(ifp) - v(ifn)
+set fftvecs = ( sif )
+.endc
+
+.include window.inc
+
+.control
+* available power a tone from its differential EMF A: A^2 / (8 x 100 ohm)
+let atone = 2 * @vsp1[sin][1]
+let ptone = 10 * log10(atone^2 / 0.8)
+* fundamentals on bins 3 and 4, IM3 on 2 (2 f1 - f2) and 5 (2 f2 - f1)
+let iip3_low = ptone + db(mag(wsif[3]) / mag(wsif[2])) / 2
+let iip3_high = ptone + db(mag(wsif[4]) / mag(wsif[5])) / 2
+let iip3_dbm = iip3_low
+if iip3_high < iip3_low
+  let iip3_dbm = iip3_high
+end
+print ptone iip3_low iip3_high iip3_dbm
+.endc
+
+.end

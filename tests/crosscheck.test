@@ -1,0 +1,65 @@
+# Gain cross-check reader, crosscheck/gain.py
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases crosscheck]
+
+# Gives {STATUS FIRST-LINE} of one run of the reader
+proc gain {op conv} {
+    global root cases
+    set status [catch {exec python3 [file join $root crosscheck gain.py] \
+        [file join $cases $op] [file join $cases $conv] 2>@1} output]
+    return [list $status [lindex [split $output \n] 0]]
+}
+
+# (2/pi) gm R_L of op.out is 10.547 dB
+test gain-pass {the bench and the hand figure agree} -body {
+    gain op.out conv.out
+} -result {0 {gain cross-check: PASS: core_gain_db 10.28 dB, (2/pi) gm R_L 10.55 dB (gm 13.961 mS, R_L 378.9 ohm), difference -0.27 dB (limit 1.5 dB)}}
+
+test gain-high-past {core gain 1.501 dB above the hand figure} -body {
+    lindex [gain op.out conv_12.048.out] 0
+} -result 1
+
+test gain-high-inside {core gain 1.499 dB above the hand figure} -body {
+    lindex [gain op.out conv_12.046.out] 0
+} -result 0
+
+test gain-low-past {core gain 1.501 dB below the hand figure} -body {
+    lindex [gain op.out conv_9.046.out] 0
+} -result 1
+
+test gain-low-inside {core gain 1.499 dB below the hand figure} -body {
+    lindex [gain op.out conv_9.048.out] 0
+} -result 0
+
+test gain-missing-figure {an op log without rout_ohm} -body {
+    gain op_no_rout.out conv.out
+} -match glob -result {1 {gain cross-check: FAIL: */op_no_rout.out: no rout_ohm}}
+
+test gain-garbled {a garbled gm_ms} -body {
+    gain op_garbled.out conv.out
+} -match glob -result {1 {gain cross-check: FAIL: */op_garbled.out: gm_ms = 1.39.61e+01 is no number}}
+
+test gain-twice {gm_ms printed twice} -body {
+    gain op_twice.out conv.out
+} -match glob -result {1 {gain cross-check: FAIL: */op_twice.out: gm_ms is printed twice}}
+
+test gain-negative {a negative gm} -body {
+    gain op_negative.out conv.out
+} -match glob -result {1 {gain cross-check: FAIL: gm_ms -13.961 and rout_ohm 378.93 must be positive}}
+
+test gain-empty {an empty op log} -body {
+    gain op_empty.out conv.out
+} -match glob -result {1 {gain cross-check: FAIL: */op_empty.out: no gm_ms, rout_ohm}}
+
+test gain-absent {no op log at all} -body {
+    gain op_absent.out conv.out
+} -match glob -result {1 {gain cross-check: FAIL: */op_absent.out: No such file or directory}}
+
+test gain-conv-missing {a conv log without core_gain_db} -body {
+    gain op.out op.out
+} -match glob -result {1 {gain cross-check: FAIL: */op.out: no core_gain_db}}
+
+cleanupTests
