@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table follows every finding of the plan's design review (rows 1 to 12), the cases of the second review of the plan (rows 13 and 14), what we found ourselves while building (row 15), the review of the changed plan of the core (rows 16 to 20), the probe of the layout checks, router and spec checker at review (rows 21 to 31) and what the band switch study and the input network cells found (rows 32 to 41). A row whose part is not built yet names the part and the step of the order of work that will cover it, and the part stays on signoff/pending until then.
+This table follows every finding of the plan's design review (rows 1 to 12), the cases of the second review of the plan (rows 13 and 14), what we found ourselves while building (row 15), the review of the changed plan of the core (rows 16 to 20), the probe of the layout checks, router and spec checker at review (rows 21 to 31), what the band switch study and the input network cells found (rows 32 to 41) and what the front end schematic found (rows 42 to 45). A row whose part is not built yet names the part and the step of the order of work that will cover it, and the part stays on signoff/pending until then.
 
 .. list-table::
    :header-rows: 1
@@ -16,12 +16,12 @@ This table follows every finding of the plan's design review (rows 1 to 12), the
      - ngspice ``fft`` zero-pads a window to the next power of two and applies a Hanning window, so a 1 V tone reads 0.69 and a -40 dBc product one bin away reads -8.6 dBc. IIP3 would come out 15 dB low.
      - high
      - Every window is linearized to exactly 2^k points with the last point dropped, and ``specwindow=none`` is set.
-     - The FFT self-test on ideal sources (a tone within 0.01 dB, a -40 dBc product within 0.1 dB). Not built yet: comes with the benches in step 3 (nitile:independent:fft_self_test).
+     - tests/fft.test runs the benches' window (benches/window.inc) on ideal sources: a 1 V tone reads within 0.01 dB on the IF bin and on the LO bin with conv's 5 ps steps, and a -40 dBc product one bin away within 0.1 dB. A window one point too long is refused. With 10 ps steps linearize read the 2.45 GHz tone 0.017 dB low, so conv steps at 5 ps.
    * - 2
      - The first bench plan cost about 265 min on 2 cores against a 60 min CI.
      - high
      - 100 ns windows at 10 ps, three VLOAD points in one run, five IIP2 samples, 40 min for signoff, ``minutes`` set per bench from a measured table.
-     - The run table comes with the benches in step 3. CI time on a clean clone is measured from this landing on.
+     - doc/run_table.md: 25 runs of 200 ns (five corners of op, conv and twotone and ten twotone samples) add up to 34.7 min of run time with eight runs sharing eight cores, and 5 ps against 10 ps moves no figure by more than 0.015 dB. CI time on a clean clone is in the closing note of this landing.
    * - 3
      - No fault caught a wrongly crossed LO quad, because gain is a magnitude.
      - high
@@ -66,22 +66,22 @@ This table follows every finding of the plan's design review (rows 1 to 12), the
      - With a 3 mA tail, 1 mA bleeders, R_L near 400 ohm and unity match gain the schematic reached only 5.1 to 6.3 dB at ss, and the DAC gave 18.6 mV at R_L of 150 ohm.
      - high
      - At least 2 dB of gain margin at ss and ff on the schematic before layout, IIP3 at ff of 0 dBm or more, and a DAC full scale of at least 25 mV at the lowest R_L.
-     - The schematic three-corner check in step 3 and the trim bench in step 4.
+     - The schematic rows at all five corners in the signoff run of commit 1645a9e (2026-12-23, ``signoff run signoff/rxfe.toml -j 8``): gain 8.66 to 9.33 dB (least margin 2.66 dB at ff) and IIP3 1.31 to 2.95 dBm (least margin 3.31 dB at ss), doc/front_end.md. The DAC's full scale is not measured yet: the trim bench comes in step 6 (rxfe:spec:dac_correction_up and down).
    * - 12
      - One transient at 1 us and 5 ps took about 14.5 min on a 454-finger deck.
      - high
      - 3 min per run, about 400 ns at 10 ps, remeasured as the netlist grows.
-     - The run table and ``minutes`` per bench. Not built yet: step 3.
+     - doc/run_table.md and ``minutes = 5`` per bench. The schematic runs take 58 to 126 s each under full load. The extracted netlist will be remeasured in step 5.
    * - 13
      - A bare voltage on VLOAD sets the VLOAD device's current while mirrors set the load current, so the share of 70 to 90 % moves with the corner. The plan names no source for VLOAD and leaves it out of fixture.inc, so a deck could retune it per corner.
      - high
      - VLOAD comes from a PMOS reference in fal_load fed by a third tail_mirror sink leg. Only the loadbias bench overrides it, and every other bias setting is in fixture.inc, equal for every binding bench and corner.
-     - The case held for the plan, though by less than its square-law estimate. doc/review/vload_corners.sp (pfet_01v8, W = 20 um, L = 0.5 um, VSG = 1.3 V, VSD = 0.8 V) gave 145.1 uA at tt, 130.0 uA at ss and 161.4 uA at ff (0.90 and 1.11 of tt; commit 2bfc614, 2026-12-23, ``sed s/CORNER/$c/ doc/review/vload_corners.sp`` run with ``ngspice -b`` for c in tt, ss, ff). The same deck at tt with VSG = VSD = 1.8 V gives 0.86 mA, as in the plan's own run, and at VSG = 1.2 V it gives 78 uA against the plan's 89 uA. An 80 % share at tt becomes 72 % at ss and 89 % at ff, and the diode current goes from 20 % to 28 % and 11 %. Not built yet: fal_load and tail_mirror in step 3 (nitile:case:vload_reference).
+     - The case held for the plan, though by less than its square-law estimate. doc/review/vload_corners.sp (pfet_01v8, W = 20 um, L = 0.5 um, VSG = 1.3 V, VSD = 0.8 V) gave 145.1 uA at tt, 130.0 uA at ss and 161.4 uA at ff (0.90 and 1.11 of tt; commit 2bfc614, 2026-12-23, ``sed s/CORNER/$c/ doc/review/vload_corners.sp`` run with ``ngspice -b`` for c in tt, ss, ff). The same deck at tt with VSG = VSD = 1.8 V gives 0.86 mA, as in the plan's own run, and at VSG = 1.2 V it gives 78 uA against the plan's 89 uA. An 80 % share at tt becomes 72 % at ss and 89 % at ff, and the diode current goes from 20 % to 28 % and 11 %. rxfe.sch now takes VLOAD from the reference MVR on the sink leg MNV, and fixture.inc leaves the VLOAD pin alone for every binding bench. The cells fal_load and tail_mirror are not tiled yet (nitile:case:vload_reference).
    * - 14
      - core_current is taken from an operating point with the LO at its common mode, while its row says LO on. With the LO running, the quad source nodes (the gm drains) rise by about 0.2 V and the gm pair conducts more, so 4.8 mA in op could exceed 5 mA in use.
      - high
      - op takes core_ma as the mean current into the supply and bias pins over a whole coherent window with the LO running and the DAC at mid code. The operating point serves gm_ms and rout_ohm only.
-     - Not built yet: the op bench in step 3 (nitile:case:core_current_lo_running). Nothing was simulated for it.
+     - benches/op.sp takes core_ma as the mean current into VDD and IBIAS over the 100 ns window with the LO running and the DAC at mid code, and takes gm_ms and rout_ohm from the operating point only. core_ma is 3.01 to 3.17 mA over the five corners in the signoff run of commit 1645a9e (2026-12-23, ``signoff run signoff/rxfe.toml -j 8``).
    * - 15
      - The plan's four-device cross_quad pattern, A B C D over C D A B, puts A and C at one centroid and B and D at another, one column apart, so the quad is common-centroid only in pairs.
      - medium
@@ -91,27 +91,27 @@ This table follows every finding of the plan's design review (rows 1 to 12), the
      - With IFP on the drains that carry M1's current while LOP is high, a correct mixer reads gain_sign near -0.97 and the crossed quad of the swap_lo_cross fault passes.
      - high
      - IFP is the output that rises when GP - GN and LOP - LON are both positive, the drains of M4 and M6.
-     - The gain_sign row on the schematic. Not built yet: rxfe.sch and the conv bench in step 4 (rxfe:spec:gain_sign).
+     - The gain_sign row on the schematic: 0.963 to 0.970 at the five corners in the signoff run of commit 1645a9e (2026-12-23, ``signoff run signoff/rxfe.toml -j 8``). The swap_lo_cross faults come with the top layout (nitile:fault:swap_lo_cross_lvs, nitile:fault:swap_lo_cross_sign).
    * - 17
      - At sf the study's point (LO common mode 1.3 V) gives IIP3 = -3.77 dBm, and no fixed LO common mode keeps 2 dB of margin at every corner.
      - high
      - The specification holds every row at sf and fs. The quad's gate bias follows the IF common mode.
-     - The corners sf and fs are in the copied specification. Not built yet: the quad bias in rxfe.sch, step 4.
+     - Every row on the schematic at sf and fs. The LO is AC-coupled and its gate bias VLOB is the IF common mode plus one NMOS gate-source voltage (doc/front_end.md), which holds the quad's drain-source voltage at 0.18 to 0.21 V over the five corners. IIP3 is 2.19 dBm at sf and 2.22 dBm at fs in the signoff run of commit 1645a9e (2026-12-23, ``signoff run signoff/rxfe.toml -j 8``).
    * - 18
      - The gm replica is an NMOS diode to VSS, so a sink leg of the bias mirror cannot feed it and VBRF would sit at 0 V.
      - high
      - The replica is fed by a PMOS leg or by IBIAS, and no reference inside rxfe is fed by an ideal source.
-     - The op bench's gm current and LVS of the bias cells. Not built yet: step 4 and 5.
+     - rxfe.sch feeds the replica from MPR, a PMOS leg of the bleeder reference, and no reference inside rxfe is fed by an ideal source. The op bench's gm current (m1_ma) is 1.155 to 1.206 mA over the corners. LVS of the bias cells comes with their layout in step 5.
    * - 19
      - The DAC's mid-code current lowers IIP3 by 1.2 to 1.7 dB, so a schematic gate without it overstates the margin.
      - high
      - The DAC is part of rxfe.sch from step 4, and every bench runs at mid code.
-     - The schematic rows at mid code. Not built yet: step 4.
+     - Every bench runs at mid code (D4 high, code 16) from fixture.inc, and the rows on the schematic hold with it (doc/front_end.md).
    * - 20
      - With one-finger references, 2 of 16 tt mismatch samples gave IIP3 below -2 dBm while the specification judged IIP3 at nominal only.
      - high
      - References of at least four fingers in one common-centroid array with their mirrors. The specification adds iip3_mismatch.
-     - The iip3_mismatch row, on signoff/pending (rxfe:spec:iip3_mismatch). Not built yet: step 4.
+     - rxfe.sch gives every reference at least four fingers (MNR 4, MBR 4, MVR 4, MDR 11, the replica 6 under 12). The iip3_mismatch row on the schematic: 1.78 to 3.16 dBm over the ten samples in the signoff run of commit 1645a9e (2026-12-23, ``signoff run signoff/rxfe.toml -j 8``). The common-centroid arrays come with the bias cells' layout in step 5.
    * - 21
      - The ring check passed a gap in the bottom side of the ring (a tile removed or moved by 10 nm, a corner removed, the whole side removed), because the body bars of the bottom dummy row form an unbroken tap wall inside the ring.
      - high
@@ -217,3 +217,23 @@ This table follows every finding of the plan's design review (rows 1 to 12), the
      - medium
      - Not fixed. The leaf's source and drain contacts and the way the RC extraction splits them must be looked at before the switch is judged in the match.
      - Not built yet: the S11 benches on the extracted switch (rxfe:spec:s11_2g4, nitile:stretch:s11_5g).
+   * - 42
+     - The kit's nfet_01v8 and pfet_01v8 pick a model bin whose parameters ngspice refuses (negative Vsat, Pclm or Dsub) for some sizes given as one instance with nf > 1, for example pfet W = 4 um, L = 2 um, nf = 4 and nfet W = 12 um, L = 1 um, nf = 4. The same fingers as separate instances simulate.
+     - medium
+     - rxfe.sch gives every finger its own instance (xschem vector names such as M7[19:0]) and never uses nf or mult. tests/symbol.test refuses nf, m, mult or MF other than 1 in the rxfe netlist.
+     - tests/symbol.test.
+   * - 43
+     - With the LO coupled through capacitors, a slow gate bias network (20 kohm to the gates, one DAC unit feeding the level shifter) was still settling in the window. The drifting gain spread each tone into its neighbouring bins, which read as an IM3 product growing 1:1 with the input and made IIP3 depend on the tone level.
+     - high
+     - 5 kohm gate resistors and three units in MPL. twotone drives -20 dBm a tone, and every IIP3 it reads is more than 20 dB above that.
+     - The iip3 and iip3_mismatch rows on the schematic (doc/front_end.md). The slowest case left is fs, where MPL runs short of headroom.
+   * - 44
+     - linearize interpolates straight between the simulator's points, so from 10 ps steps a 2.45 GHz tone reads 0.017 dB low, past the FFT self-test's 0.01 dB.
+     - low
+     - conv, the only bench that reads RF bins, steps at 5 ps. op and twotone read IF bins and a mean, and step at 10 ps.
+     - tests/fft.test with conv's transient line.
+   * - 45
+     - With R_L between 347 and 407 ohm at the operating point, 31 DAC units of 1.77 uA give only about 19 to 22 mV of full-scale offset against the 20 mV of the trim rows.
+     - medium
+     - Not fixed. The trim bench must measure it with the LO running, and the unit current may have to grow by about 20 %.
+     - Not built yet: the trim bench in step 6 (rxfe:spec:dac_correction_up, rxfe:spec:dac_correction_down).

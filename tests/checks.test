@@ -83,7 +83,7 @@ test centroid-gate-longer {one gate one grid step longer than the leaf declares}
 
 test centroid-drain-source-exchanged {both gates of one A unit with drain and source exchanged} -body {
     centroid pair.tcl pair.mag pair_drain_source_exchanged.ext
-} -result {exit 1: centroid: FAIL: pair: u_r0_c1 device 1 has D and S exchanged against A (M1): D on VSS, S on drain_p}
+} -result {exit 1: centroid: FAIL: pair: u_r0_c1 device 1 has D and S exchanged against A (M1): D on tail, S on drain_p}
 
 test centroid-device-lines-twice {every device line of pair.ext appears twice} -body {
     centroid pair.tcl pair.mag pair_device_lines_twice.ext
@@ -337,11 +337,11 @@ exit 1: centroid: FAIL: gm_pair: the device at -0.475 2.000 um (line *) lies in 
 
 test built-units-rerouted {four M1 units of gm_pair rerouted as M2, centroids unchanged} -body {
     built units_rerouted gm_pair centroid
-} -result {exit 1: centroid: FAIL: gm_pair: A (M1) has 8 units, and the spec gives 16}
+} -result {exit 1: centroid: FAIL: gm_pair: A (M1) has 16 units, and the spec gives 24}
 
 test built-units-tied-off {four M1 units of gm_pair tied to VSS, centroids unchanged} -body {
     built units_tied_off gm_pair centroid
-} -result {exit 1: centroid: FAIL: gm_pair: A (M1) has 8 units, and the spec gives 16}
+} -result {exit 1: centroid: FAIL: gm_pair: A (M1) has 16 units, and the spec gives 24}
 
 test built-gate-longer {poly in the top cell makes one gate 0.155 um long} -body {
     built gate_longer gm_pair centroid
@@ -358,11 +358,11 @@ test built-drain-source-exchanged {one M1 unit routed with drain and source exch
 test built-unit-moved {one M1 unit moved by one grid step} -body {
     built unit_moved gm_pair edges centroid
 } -result {exit 1: edges: FAIL: gm_pair: u_r1_c1 is off the grid by 0.005 um in x and 0.000 um in y, at 3.305 9.600 um
-exit 1: centroid: FAIL: gm_pair: centroids differ: A at 14.0256 8.2000 um and B at 14.0250 8.2000 um}
+exit 1: centroid: FAIL: gm_pair: centroids differ: A at 19.4254 8.2000 um and B at 19.4250 8.2000 um}
 
 test built-top-row-lifted {the top dummy row lifted by one leaf height} -body {
     built top_row_lifted gm_pair edges
-} -result {exit 1: edges: FAIL: gm_pair: u_r0_c0 at 0.600 18.600 um lies outside the 10 by 4 array, in row -1, column 0}
+} -result {exit 1: edges: FAIL: gm_pair: u_r0_c0 at 0.600 18.600 um lies outside the 14 by 4 array, in row -1, column 0}
 
 test built-right-column-moved {the right dummy column moved by one grid step} -body {
     built right_column_moved gm_pair edges

@@ -9,9 +9,9 @@ configure -tmpdir $scratch
 # A hand calculation of the gm_pair centroid. Magic reports each gate by its
 # lower left corner: x at 1.06 and 1.49 um inside the leaf and y at the
 # diffusion edge, 0.85 um. Leaves are 2.70 by 4.50 um inside a 0.60 um ring,
-# M1 and M2 sit in grid columns 1 to 8 (mean 4.5) and grid rows 1 and 2 of
+# M1 and M2 sit in grid columns 1 to 12 (mean 6.5) and grid rows 1 and 2 of
 # four, whose lower edges are 9.6 and 5.1 um.
-set hand_x [expr {0.60 + 2.70 * 4.5 + (1.06 + 1.49) / 2}]
+set hand_x [expr {0.60 + 2.70 * 6.5 + (1.06 + 1.49) / 2}]
 set hand_y [expr {(9.6 + 5.1) / 2 + 0.85}]
 
 test figures-1.1 {the centroid check reports the hand-calculated gm_pair centroid} -setup {
@@ -29,7 +29,7 @@ test figures-1.1 {the centroid check reports the hand-calculated gm_pair centroi
 
 test figures-1.2 {the hand calculation itself} -body {
     list [format %.3f $hand_x] [format %.3f $hand_y]
-} -result {14.025 8.200}
+} -result {19.425 8.200}
 
 # The band switch's Ron at 108 um by the square law, with u0 binned by hand
 # at the drawn L = 0.15 um and W = 3 um from the tt card ngspice selects

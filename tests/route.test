@@ -50,7 +50,7 @@ test route-1.1 {every gm_pair device has the same vias on each terminal} -body {
     set counts [via_counts gm_pair]
     list [dict get $counts A,D] [dict get $counts B,D] [dict get $counts A,G] \
         [dict get $counts B,G] [dict get $counts A,S] [dict get $counts B,S]
-} -result {8 8 16 16 16 16}
+} -result {12 12 24 24 24 24}
 
 test route-1.2 {every lo_quad device has the same vias on each terminal} -body {
     set counts [via_counts lo_quad]
@@ -106,7 +106,7 @@ test place-1.1 {the ring closes the array on every side} -body {
         dict incr sides $side
     }
     list [dict get $placement(gm_pair) bbox] $sides
-} -result {{0 0 5640 3840} {c 4 b 60 t 60 l 40 r 40}}
+} -result {{0 0 7800 3840} {c 4 b 84 t 84 l 40 r 40}}
 
 test place-1.2 {every leaf of the array has one orientation} -body {
     lsort -unique [lmap instance [dict get $placement(lo_quad) instances] {lindex $instance 2}]
@@ -117,7 +117,7 @@ test netlist-1.1 {the reference netlist repeats instances and leaves dummies out
     set devices [regexp -all -line {^XM[12]_\d+ } $text]
     list $devices [regexp {m=} $text] [lindex [split $text \n] 1] \
         [lindex [split $text \n] 2]
-} -result {32 0 {.subckt gm_pair drain_p gate_p VSS drain_n gate_n} {XM1_1 drain_p gate_p VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15}}
+} -result {48 0 {.subckt gm_pair drain_p gate_p VSS drain_n gate_n} {XM1_1 drain_p gate_p VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15}}
 
 test netlist-1.2 {lo_quad has twelve fingers of each device} -body {
     set text [nitile::netlist::subcircuit lo_quad $spec(lo_quad) $leaves specs/lo_quad.tcl]

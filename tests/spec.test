@@ -466,8 +466,9 @@ test spec-straps-free-over {eleven are past the sites} -body {
 
 # gm_pair has six ports, and VSS, its ring and dummy net, gets no strap.
 test spec-straps-nets {the ring net gets no straps} -body {
-    list [strap_errors gm_pair straps {count 3}] [strap_errors gm_pair straps {count 4}]
-} -result {{} {{straps {count 4 needs 16 straps for 4 nets, and a row of 10 2.70 um leaves has room for 14}}}}
+    list [strap_errors gm_pair straps {count 4}] [strap_errors gm_pair straps {count 5}] \
+        [strap_errors gm_pair straps {count 6}]
+} -result {{} {{straps {count 5: no place for met3 strap 5 of drain_n}}} {{straps {count 6 needs 24 straps for 4 nets, and a row of 14 2.70 um leaves has room for 20}}}}
 
 test spec-straps-with-other-errors {straps errors come with the spec's other errors} -body {
     nitile::spec::check [concat [spec_plus bias_res straps {count 0}] {columns 8}] $leaves $leafdir

@@ -2,17 +2,17 @@
 
 nitile is a Tcl package that runs inside Magic 8.3 on SKY130A. It places hand-drawn leaf cells on a grid in matched patterns, puts dummies around the pattern and a p-tap ring around the dummies, routes every net on met2 tracks and met3 straps, and writes the SPICE netlist that LVS compares the layout against. We are proving it on `rxfe`, a 2.4 GHz receive front end: a double-balanced Gilbert-cell mixer with a switched-inductor input match and a 5-bit current-steering DAC that trims the output offset.
 
-The cells built so far are the two at the centre of the mixer and the three of the input network.
+The cells built so far are the two at the centre of the mixer and the three of the input network. The whole front end exists as a schematic, rxfe/rxfe.sch, which signoff holds to the specification until rxfe has a layout (see Front end schematic).
 
 | cell | tiler | pattern | devices | size (um) |
 |---|---|---|---|---|
-| gm_pair | cross_quad, 8 columns | A B B A A B B A over B A A B B A A B | M1, M2: 16 fingers of 3 um each (48 um) | 28.2 x 19.2 |
-| lo_quad | cross_quad, 4 columns | A B C D over D C B A | M3 to M6: 4 fingers of 3 um each (12 um) | 17.4 x 19.2 |
+| gm_pair | cross_quad, 12 columns | A B B A repeated over B A A B repeated | M1, M2: 24 fingers of 3 um each (72 um), sources on VSS | 39.0 x 19.2 |
+| lo_quad | cross_quad, 12 columns | A B C D D C B A A B C D over its half turn | M3 to M6: 12 fingers of 3 um each (36 um), M4 and M6 drain to ifp | 39.0 x 19.2 |
 | band_switch | abba, 36 columns | A B B A repeated | MSP (rfp to ap), MSN (rfn to an), gate band: 36 fingers of 3 um each (108 um) | 103.6 x 30.8 |
 | match_cap | abba, 8 columns | A B B A A B B A | CP (ap to bp), CN (an to bn): four 10 x 10 um MIM units each (826 fF) | 131.8 x 59.3 |
 | bias_res | abba, 12 columns | A B B A repeated | RP (gp to vbrf), RN (gn to vbrf): six res_high_po segments each in parallel (50 ohm) | 99.0 x 40.1 |
 
-gm_pair and lo_quad use the `nfet_rf` leaf (nfet_01v8, L = 0.15 um), have one row or column of dummies on every side and a p-tap ring on VSS. A cell is twice the 0.6 um ring plus its leaves, so gm_pair is 1.2 + 10 x 2.7 um wide and 1.2 + 4 x 4.5 um high. The area that signoff reports (553.35 and 343.29 um2) is 0.125 um larger on every side, where the p-implant around the ring reaches.
+gm_pair and lo_quad use the `nfet_rf` leaf (nfet_01v8, L = 0.15 um), have one row or column of dummies on every side and a p-tap ring on VSS. A cell is twice the 0.6 um ring plus its leaves, so each is 1.2 + 14 x 2.7 um wide and 1.2 + 4 x 4.5 um high. The area that signoff reports (763.41 um2 each) is 0.125 um larger on every side, where the p-implant around the ring reaches.
 
 The three input network cells have one row or column of VSS dummies on every side and no ring, so VSS runs out onto met2 rails at both sides. band_switch takes its width from the band switch study. match_cap has its bottom plates on the L1 side (ap, an), which is the lower-impedance node and takes the larger parasitic to substrate. bias_res sets 50 ohm a side at tt, inside the 60 ohm that the match's voltage gain budget allows (doc/bias_res.md). All three route their signal nets with several straps and met4 buses, because a single thin strap put tens of ohms in series with them (see Routing).
 
@@ -22,16 +22,16 @@ The three input network cells have one row or column of VSS dummies on every sid
 
 | target | what it does |
 |---|---|
-| `make` | build/mag, build/gds, build/lef and build/netlist for every cell |
+| `make` | build/mag, build/gds, build/lef, build/netlist and build/sym for every cell, and build/netlist/rxfe.spice from rxfe/rxfe.sch |
 | `make check` | the centroid and edge checks on every built cell, and the ring check on every cell with a ring |
 | `make check-ring` | the ring check alone; prints `ring open` when a ring has a gap |
-| `make test` | the tcltest suites, `make check`, `signoff run signoff/rxfe.toml`, then prints signoff/pending |
+| `make test` | the tcltest suites, `make check`, `signoff run signoff/rxfe.toml`, the gain cross-check, then prints signoff/pending |
 | `make leaves` | redraws leaves/*.mag from leaves/draw.tcl and leaves/draw_*.tcl |
 | `make study-switch` | the band switch sizing sweep, which rewrites studies/band_switch/report.md |
 
 ## Tools
 
-The project needs Magic 8.3 with the sky130A PDK under `$PDK_ROOT` (default /opt/pdk), KLayout (its `klayout -b` batch mode flattens GDS for the layout checks), tclsh 8.6 with tcltest, GNU make, patch, ngspice, Python 3 with scikit-rf (for the band switch study), and the sign-off command `signoff`. `signoff run signoff/rxfe.toml` judges DRC, LVS, extraction, LEF, the specification rows and the planted faults. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. While rows of the specification are still unmet, the run ends in `SIGNOFF OPEN`, which means that everything that failed is on signoff/pending.
+The project needs Magic 8.3 with the sky130A PDK under `$PDK_ROOT` (default /opt/pdk), KLayout (its `klayout -b` batch mode flattens GDS for the layout checks), xschem (it netlists rxfe.sch and the symbol test), tclsh 8.6 with tcltest, GNU make, patch, ngspice, Python 3 with scikit-rf (for the band switch study), and the sign-off command `signoff`. `signoff run signoff/rxfe.toml` judges DRC, LVS, extraction, LEF, the specification rows and the planted faults. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. While rows of the specification are still unmet, the run ends in `SIGNOFF OPEN`, which means that everything that failed is on signoff/pending.
 
 `.ci/run` installs the Debian packages and the Python package (scikit-rf) it uses, runs with an empty HOME, calls `make test` and prints signoff/pending.
 
@@ -42,9 +42,9 @@ Each tiled cell has a spec in `specs/`, a Tcl script whose value is a dict. This
 ```tcl
 dict create \
     unit    nfet_rf \
-    tiler   {cross_quad columns 8} \
-    devices {A {name M1 D drain_p G gate_p S tail B VSS}
-             B {name M2 D drain_n G gate_n S tail B VSS}} \
+    tiler   {cross_quad columns 12} \
+    devices {A {name M1 D drain_p G gate_p S VSS B VSS}
+             B {name M2 D drain_n G gate_n S VSS B VSS}} \
     dummies {left 1 right 1 top 1 bottom 1 net VSS} \
     ring    {kind ptap net VSS}
 ```
@@ -132,9 +132,25 @@ The run fails when a cross-check misses or when the least on-state loss lies at 
 
 studies/band_switch/report.md is generated by the run and names its commit, date and command. It gives the least on-state loss (0.657 dB) at 108 um, and band_switch is built at that width (a test compares the two). The full sweep takes about 40 s on 8 cores and is run outside CI with its report committed. It also draws the loss against width into build/study/band_switch/loss.png when matplotlib is installed, and that plot is never committed. CI runs the short form (12, 96 and 396 um, in tests/study.test), which exercises both loss computations and the cross-checks in under a minute.
 
+## Front end schematic
+
+rxfe/rxfe.sch is the whole front end in xschem: the three input network cells, gm_pair and lo_quad as their own subcircuits, and the LO coupling and bias, bleeders, loads, bias mirror, gm replica and 5-bit DAC as kit devices with one instance per finger. `make` writes an xschem symbol for every tiled cell into build/sym (nitile/symbol.tcl, pins in the order of the cell's .subckt line) and netlists rxfe.sch into build/netlist/rxfe.spice with rxfe/xschemrc and a HOME under build/, because CI runs with none. doc/front_end.md describes the circuit, its bias and the choice of the LO bias, and gives the figures of every row at every corner.
+
+signoff/rxfe.toml lists rxfe with no layout yet, so signoff holds its schematic to each row (the ROW/schematic items) at tt, ss, ff, sf and fs, and iip3_mismatch over ten samples at tt. The rows themselves stay on signoff/pending until rxfe is laid out.
+
+| bench | what it runs | figures |
+|---|---|---|
+| benches/op.sp | operating point with the LO at its common mode, AC probe of the IF nodes, then 200 ns with the LO running | gm_ms, rout_ohm, core_ma (mean over the window), and m1_ma, ifcm_v, vbrf_v, vlob_v, quad_vds_v for the design note |
+| benches/conv.sp | one tone at fLO + 10 MHz, -30 dBm | gain_db, core_gain_db, gain_sign |
+| benches/twotone.sp | tones at fLO + 30 and + 40 MHz, -20 dBm each | iip3_dbm, the worse of IM3 at 20 and 50 MHz |
+
+Every bench includes benches/fixture.inc, which holds the 50 ohm ports, L1 and L2 with series R for Q = 8 at 2.45 GHz, the LO (0.55 V peak a side), 40 uA into IBIAS, 1 pF on each IF pin, BAND low and the DAC at mid code. Each transient settles for 100 ns and then linearizes a 100 ns window onto 2^13 + 1 points. benches/window.inc drops the closing point, refuses a window that is not a power of two or not 100 ns long, sets `specwindow=none` and runs ngspice's fft, so bin k is exactly k x 10 MHz. tests/fft.test runs the same window on ideal sources. doc/run_table.md gives the seconds of every run and the check of the steps against half steps (studies/steps/check.sh).
+
+`make test` ends with the gain cross-check, `python3 crosscheck/gain.py` on the tt logs of op and conv, which compares core_gain_db with (2/pi) gm R_L and fails beyond 1.5 dB.
+
 ## Tests
 
-`tclsh tests/all.tcl` runs every tests/*.test in its own tclsh and prints `tcltest: N passed, N failed`. Test inputs we write are in tests/cases/. The checks have small hand-written .mag and .ext cases in tests/cases/checks/centroid, edges and ring, and built cases in tests/cases/checks/built. Each built case is a patch, marked as a deliberate test bug in its first lines, that the test applies to a scratch copy of the repository before it builds and extracts one cell and runs the checks. Most are one grid step past the limit (a unit, a column or a ring tile moved by 5 nm, a gate 0.155 um long, a resistor body 3.955 um long, a capm 10.005 um wide). tests/res.test and tests/mim.test hold the built cases of bias_res and match_cap, and tests/build.test those of the pfet_pair test cell. tests/study.test tests the band switch study's ngspice reader, cross-checks and optimum picker on hand-written logs in tests/cases/study, and runs the short sweep. tests/figures.test holds the hand calculations that reported figures are compared with: the gm_pair centroid, the switch's Ron at 108 um by the square law (5.60 ohm against 5.90 simulated), bias_res from the resistor card (50.02 ohm a side) and one MIM unit (207.6 fF against 206.6 fF in the kit's model). A failing test that is listed in tests/misses.txt with its reason is a known miss: it is printed and does not fail the run. Tests that need Magic, KLayout, ngspice, scikit-rf or signoff fail when the tool is missing, and are never skipped.
+`tclsh tests/all.tcl` runs every tests/*.test in its own tclsh and prints `tcltest: N passed, N failed`. Test inputs we write are in tests/cases/. The checks have small hand-written .mag and .ext cases in tests/cases/checks/centroid, edges and ring, and built cases in tests/cases/checks/built. Each built case is a patch, marked as a deliberate test bug in its first lines, that the test applies to a scratch copy of the repository before it builds and extracts one cell and runs the checks. Most are one grid step past the limit (a unit, a column or a ring tile moved by 5 nm, a gate 0.155 um long, a resistor body 3.955 um long, a capm 10.005 um wide). tests/res.test and tests/mim.test hold the built cases of bias_res and match_cap, and tests/build.test those of the pfet_pair test cell. tests/study.test tests the band switch study's ngspice reader, cross-checks and optimum picker on hand-written logs in tests/cases/study, and runs the short sweep. tests/fft.test runs the benches' FFT window on ideal sources and a window one point too long. tests/crosscheck.test feeds the gain cross-check hand-written logs just past 1.5 dB either way and missing or garbled figures. tests/symbol.test netlists a one-instance schematic of gm_pair and the rxfe schematic with xschem. tests/figures.test holds the hand calculations that reported figures are compared with: the gm_pair centroid, the switch's Ron at 108 um by the square law (5.60 ohm against 5.90 simulated), bias_res from the resistor card (50.02 ohm a side) and one MIM unit (207.6 fF against 206.6 fF in the kit's model). A failing test that is listed in tests/misses.txt with its reason is a known miss: it is printed and does not fail the run. Tests that need Magic, KLayout, xschem, ngspice, scikit-rf or signoff fail when the tool is missing, and are never skipped.
 
 The planted faults are patches in tests/cases/faults/. signoff applies each to a copy, runs `make`, and requires `make check-ring` to fail and print `ring open`.
 
