@@ -6,15 +6,17 @@ rxfe/rxfe.sch holds every device of the front end except the two inductors of ea
 
 Each RF pin runs through L1 (with MS across it), the series MIM capacitor and L2 to a gate of the gm pair. bias_res ties both gates to VBRF, which is a virtual ground for the differential signal and the diode voltage of the gm replica for the DC. M1 and M2 have their sources on VSS. Each drain feeds two quad devices and a bleeder, and the quad drains M4 and M6 go to IFP, M3 and M5 to IFN, so IFP rises when GP - GN and LOP - LON are both positive. Each IF node has its diode-connected load, a VLOAD device and one side of the DAC.
 
-| device | model | fingers x W / L (um) | tt bias |
+| device | model | fingers x W / L (um) | bias at tt |
 |---|---|---|---|
-| M1, M2 (gm_pair) | nfet_01v8 | 24 x 3 / 0.15 | 1.16 mA each |
-| M3 to M6 (lo_quad) | nfet_01v8 | 12 x 3 / 0.15 | 0.33 mA each at the operating point |
+| M1, M2 (gm_pair) | nfet_01v8 | 24 x 3 / 0.15 | 1.18 mA each |
+| M3 to M6 (lo_quad) | nfet_01v8 | 12 x 3 / 0.15 | 0.34 mA each at the operating point |
 | M7, M8 bleeders | pfet_01v8 | 20 x 3 / 0.3 | 0.49 mA each |
-| MDP, MDN load diodes | pfet_01v8 | 5 x 3 / 0.15 | 0.18 mA each |
+| MDP, MDN load diodes | pfet_01v8 | 5 x 3 / 0.15 | 0.20 mA each |
 | MVP, MVN VLOAD devices | pfet_01v8 | 16 x 3 / 0.5 | 0.45 mA each |
 | MU0 to MU4 DAC units | pfet_01v8 | 1, 2, 4, 8, 16 x 1 / 2 | 1.77 uA a unit |
 | MS0P to MS4N DAC switches | pfet_01v8 | 2 x 3 / 0.15 | |
+
+The bias figures in these tables are the operating point of signoff's op deck at tt (build/signoff/rxfe/spec/op/tt/run.sp of the run named under Results, rerun with ngspice printing each finger's drain current).
 
 ## Bias
 
@@ -32,17 +34,17 @@ The gm replica is fed by MPR, a PMOS leg of the bleeder reference, since an NMOS
 
 ## LO bias
 
-The LO reaches the quad gates through two MIM capacitors (CLP, CLN, 20 x 20 um), and each gate is biased from VLOB through 5 kohm (res_high_po_0p35, L = 4 um). VLOB follows the IF common mode. RCP and RCN (10.6 kohm each) take the common mode of IFP and IFN at CMS, and MLS, a diode-connected nfet of eight 3 um fingers at L = 0.15 um, stands on CMS and is fed 4.7 uA by MPL, three DAC units. VLOB is therefore the IF common mode plus one NMOS gate-source voltage, so the quad's source sits a nearly constant drain-source voltage below its drains while the IF common mode moves by 0.2 V over the corners. The slow NMOS corners get a larger step, as their quad needs.
+The LO reaches the quad gates through two MIM capacitors (CLP, CLN, 20 x 20 um), and each gate is biased from VLOB through 5 kohm (res_high_po_0p35, L = 4 um). VLOB follows the IF common mode. RCP and RCN (10.6 kohm each) take the common mode of IFP and IFN at CMS, and MLS, a diode-connected nfet of eight 3 um fingers at L = 0.15 um, stands on CMS and is fed 4.8 uA by MPL, three DAC units. VLOB is therefore the IF common mode plus one NMOS gate-source voltage, so the quad's source sits a nearly constant drain-source voltage below its drains while the IF common mode moves by 0.2 V over the corners. The slow NMOS corners get a larger step, as their quad needs.
 
 We chose this over the two other ways. A fixed LO common mode was ruled out by the plan's own runs (no value held 2 dB of IIP3 margin at sf and ff together). A common-mode loop on VLOAD would move the load share, which sets IIP3 more than anything else, and VLOAD is the pin through which the loadbias bench overrides the share.
 
-The network must settle within the 100 ns before the window. In our first tuning runs, with 20 kohm gate resistors and a single DAC unit feeding MLS, it did not. The gain still drifted during the window and smeared each tone into its neighbouring bins. That read as a third-order product that grew 1:1 with the input, and at low tone levels it hid the real products. When the settling was lengthened to 300 ns the floor went away, so it was the bias network and not the mixer. The 5 kohm resistors and three units in MPL settle it. At fs, where the IF common mode is highest, MPL runs short of headroom and MLS gets only 1.8 uA, which is the slowest case left. twotone drives -20 dBm a tone, which keeps the products well above what is left of that floor and still stays 20 dB below every IIP3 it reads here.
+The network must settle within the 100 ns before the window. In our first tuning runs, with 20 kohm gate resistors and a single DAC unit feeding MLS, it did not. The gain still drifted during the window and smeared each tone into its neighbouring bins. That read as a third-order product that grew 1:1 with the input, and at low tone levels it hid the real products. When the settling was lengthened to 300 ns the floor went away, so it was the bias network and not the mixer. The 5 kohm resistors and three units in MPL settle it. At fs, where the IF common mode is highest, MPL runs short of headroom and MLS gets 3.7 uA against 4.8 uA at tt, which makes fs the slowest case left. twotone drives -20 dBm a tone, which keeps the products well above what is left of that floor and still stays 20 dB below every IIP3 it reads here.
 
 The LO source in fixture.inc is 0.55 V peak a side. The coupling capacitors pass about 90 % of it to the gates. In the tuning runs a larger LO bought IIP3 at every corner for little gain, and 0.55 V is where we stopped.
 
 ## Results on the schematic
 
-The figures below come from `signoff run signoff/rxfe.toml -j 8` on the tree of commit 1645a9e, 2026-12-23 10:00 UTC, and the clean-clone CI run at commit cb66632 gave the same figures. Margins are against the specification's limits (at least 6 dB of gain, at least -2 dBm of IIP3, at least 0.5 of gain_sign, at most 5 mA).
+The figures below come from `signoff run signoff/rxfe.toml -j 8` on the tree of commit 1645a9e, 2026-12-23 10:00 UTC. Margins are against the specification's limits (at least 6 dB of gain, at least -2 dBm of IIP3, at least 0.5 of gain_sign, at most 5 mA).
 
 | corner | gain_db | margin | iip3_dbm | margin | gain_sign | core_ma | core_gain_db | rout_ohm | IF common mode (V) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -62,4 +64,4 @@ The gain cross-check (crosscheck/gain.py, run by `make test`) compares core_gain
 
 The rows that need the layout (every row after extraction) stay on signoff/pending with signoff's own reason, and so do s11_2g4, dac_dnl and the two trim rows, whose benches are not written yet. The DAC is in the schematic and runs at mid code (code 16) in every bench, but its full-scale offset is not measured yet. With R_L between 347 and 407 ohm at the operating point, 31 units of 1.77 uA would give about 19 to 22 mV against the 20 mV the trim rows ask, so the unit current may have to grow by about 20 % once the trim bench measures it with the LO running.
 
-The level shifter's current source MPL runs out of headroom at fs, where VLOB is highest, so its current falls from 4.7 to 1.8 uA there. fs still has 4.2 dB of IIP3 margin, but it is the corner to watch when the layout adds capacitance to VLOB.
+The level shifter's current source MPL runs out of headroom at fs, where VLOB is highest, so its current falls from 4.8 uA at tt to 3.7 uA there. fs still has 4.2 dB of IIP3 margin, but it is the corner to watch when the layout adds capacitance to VLOB.
