@@ -3,8 +3,9 @@
 .include fixture.inc
 
 * -20 dBm a tone available from the 100 ohm differential source, at least
-* 20 dB below the IIP3 it reads. Below about -25 dBm a floor in the IM3
-* bins that grows 1:1 with the input hides the third-order products.
+* 20 dB below the IIP3 it reads. Any gain drift left in the window leaks
+* the tones into the IM3 bins 1:1 with the input, so the tones are no
+* weaker than that rule allows.
 .param ptone = -20
 .param atone = {sqrt(800*1e-3*pwr(10, ptone/10))}
 VSP1 sp sp2 sin(0 {atone/2} {flo + 30e6})
