@@ -21,7 +21,7 @@ This table follows every finding of the plan's design review (rows 1 to 12), the
      - The first bench plan cost about 265 min on 2 cores against a 60 min CI.
      - high
      - 100 ns windows at 10 ps, three VLOAD points in one run, five IIP2 samples, 40 min for signoff, ``minutes`` set per bench from a measured table.
-     - doc/run_table.md: 25 runs of 200 ns (five corners of op, conv and twotone and ten twotone samples) add up to 34.7 min of run time with eight runs sharing eight cores, and 5 ps against 10 ps moves no figure by more than 0.015 dB. CI time on a clean clone is in the closing note of this landing.
+     - doc/run_table.md: 25 runs of 200 ns (five corners of op, conv and twotone and ten twotone samples) add up to 34.7 min of run time with eight runs sharing eight cores, and half steps move no figure by more than 0.016 dB. CI time on a clean clone is in the closing note of this landing.
    * - 3
      - No fault caught a wrongly crossed LO quad, because gain is a magnitude.
      - high

@@ -11,8 +11,9 @@ mkdir -p "$out"
 
 # tmax halved in a copy of each deck, includes pointed back at benches/
 for bench in op twotone conv; do
+    # one substitution a line, so a 10 ps step becomes 5 ps and not 2.5 ps
     sed -e 's|^\.include \(.*\.inc\)$|.include ../../benches/\1|' \
-        -e 's|^\(tran 12.20703125p 200n 100n \)10p$|\15p|' \
+        -e 's|^\(tran 12.20703125p 200n 100n \)10p$|\15p|;t' \
         -e 's|^\(tran 12.20703125p 200n 100n \)5p$|\12.5p|' \
         "benches/$bench.sp" > "$out/$bench.sp"
     if cmp -s "benches/$bench.sp" "$out/$bench.sp"; then

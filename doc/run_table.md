@@ -40,13 +40,13 @@ The spec check took 278 s of wall time on 8 cores. drc, lvs, pex, lef and the tw
 
 ## Step check
 
-`studies/steps/check.sh` runs op and twotone again with 5 ps steps and conv with 2.5 ps, at tt and over twotone's ten mismatch samples, through `signoff sim`. It was run on the tree of commit cb66632, 2026-12-23 10:07 UTC.
+`studies/steps/check.sh` runs op and twotone again with 5 ps steps and conv with 2.5 ps, at tt and over twotone's ten mismatch samples, through `signoff sim`. It was run on the tree of commit 113ce79 with the script as committed beside this table, 2026-12-23. An earlier version of the script changed every step to 2.5 ps, because its second substitution also caught the first one's result, and its figures were quoted here before.
 
 | figure | bench step | half step | difference |
 |---|---|---|---|
 | conv.gain_db at tt | 9.0941 dB (5 ps) | 9.0914 dB (2.5 ps) | 0.003 dB |
-| twotone.iip3_dbm at tt | 2.0381 dBm (10 ps) | 2.0234 dBm (5 ps) | 0.015 dB |
-| twotone.iip3_dbm, least of ten samples | 1.7758 dBm (10 ps) | 1.7693 dBm (5 ps) | 0.007 dB |
-| op.core_ma at tt | 3.0801 mA (10 ps) | 3.0799 mA (5 ps) | 0.01 % |
+| twotone.iip3_dbm at tt | 2.0381 dBm (10 ps) | 2.0221 dBm (5 ps) | 0.016 dB |
+| twotone.iip3_dbm, least of ten samples | 1.7758 dBm (10 ps) | 1.7659 dBm (5 ps) | 0.010 dB |
+| op.core_ma at tt | 3.0801 mA (10 ps) | 3.0798 mA (5 ps) | 0.01 % |
 
 Every difference is inside the 0.1 dB that the benches' steps must hold.
