@@ -11,11 +11,9 @@ VSN sn 0 sin(0 {-arf/2} {frf})
 
 .control
 set num_threads=1
-* 100 ns settling, then a 100 ns window of 2^13 points (bins of 10 MHz).
-* linearize interpolates straight, which reads a 2.45 GHz tone 0.017 dB low
-* from 10 ps steps and 0.004 dB low from 5 ps, so this bench steps at 5 ps.
-tran 12.20703125p 200n 100n 5p
-linearize v(ifp) v(ifn) v(rfp) v(rfn) v(gp) v(gn) v(lop) v(lon)
+* 100 ns settling, then a 100 ns window of 2^13 points (bins of 10 MHz)
+save v(ifp) v(ifn) v(rfp) v(rfn) v(gp) v(gn) v(lop) v(lon)
+tran 12.20703125p 200n 100n 10p
 let sif = v(ifp) - v(ifn)
 let srf = v(rfp) - v(rfn)
 let sgate = v(gp) - v(gn)

@@ -30,8 +30,11 @@ ac lin 1 1k 1k
 let rout_ohm = mag(v(ifp) - v(ifn)) / 2
 print rout_ohm
 
-* core current: mean into VDD and IBIAS over the 100 ns window
-tran 12.20703125p 200n 100n 10p
+* core current: mean into VDD and IBIAS over a 100 ns window. The mean
+* settles faster than the tones of conv and twotone: after 30 ns it reads
+* 0.11 % below the mean after 300 ns at tt, so this bench waits 30 ns.
+save i(vdd)
+tran 12.20703125p 130n 30n 10p
 linearize i(vdd)
 let wlast = length(time) - 2
 let idd = i(vdd)[0,$&wlast]

@@ -15,8 +15,8 @@ VSN2 sn2 0 sin(0 {-atone/2} {flo + 40e6})
 
 .control
 set num_threads=1
+save v(ifp) v(ifn)
 tran 12.20703125p 200n 100n 10p
-linearize v(ifp) v(ifn)
 let sif = v(ifp) - v(ifn)
 set fftvecs = ( sif )
 .endc

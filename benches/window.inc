@@ -1,11 +1,20 @@
 * Coherent window for the bench FFT. The bench runs tran with tstep =
-* window / 2^k and tstart at the window's start, linearizes, and names the
-* vectors to transform in fftvecs. ngspice's fft would zero-pad the 2^k + 1
-* linearized points and apply a Hanning window, so the closing point is
-* dropped and specwindow is none. Each wNAME in the spectrum plot then holds
-* bin k at k / window.
+* window / 2^k and tstart at the window's start, and names in fftvecs the
+* vectors to transform, as the simulator's points left them. Here they are
+* put on the tstep grid by cubic interpolation. linearize would join the
+* points with straight lines, which reads a 2.45 GHz tone 0.017 dB low from
+* 10 ps steps, where the cubic loses less than 0.001 dB. ngspice's fft
+* would zero-pad the 2^k + 1 grid points and apply a Hanning window, so the
+* closing point is dropped and specwindow is none. Each wNAME in the
+* spectrum plot then holds bin k at k / window.
 .control
 set specwindow=none
+set wsource = $curplot
+linearize $fftvecs
+set polydegree = 3
+foreach vec $fftvecs
+  let {$vec} = interpolate({$wsource}.{$vec})
+end
 let wlast = length(time) - 2
 let wtime = time[0,$&wlast]
 set wvecs = ( )

@@ -231,6 +231,20 @@ test fft-long-window {window.inc that keeps the closing point} -setup {
     removeDirectory long_window
 } -match regexp -result {^(refused|misread)$}
 
+test fft-linear-window {window.inc that joins the points with straight lines} -setup {
+    set folder [makeDirectory linear_window]
+    file mkdir [file join $folder benches]
+    file copy $window [file join $folder benches window.inc]
+} -body {
+    exec patch -d $folder -p1 -s -i [file join $cases linear_window.patch]
+    if {[catch {fft::run $folder [file join $folder benches window.inc]} figures]} {
+        return "failed: $figures"
+    }
+    return [fft::compare rf_tone_db [dict get $figures rf_tone_db]]
+} -cleanup {
+    removeDirectory linear_window
+} -match glob -result {rf_tone_db reads -0.017*, 0.017* from 0 (limit 0.01)}
+
 test fft-ngspice-missing {no ngspice on PATH} -setup {
     set path $env(PATH)
     set env(PATH) [makeDirectory empty_path]

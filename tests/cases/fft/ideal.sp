@@ -11,10 +11,8 @@ RRF rf 0 1k
 
 .control
 set num_threads=1
-* conv's transient, whose 5 ps steps keep linearize's loss on the RF bins
-* under 0.01 dB; twotone and op read only IF bins and a mean at 10 ps
-tran 12.20703125p 200n 100n 5p
-linearize v(if) v(rf)
+* the transient of conv and twotone, at 10 ps steps
+tran 12.20703125p 200n 100n 10p
 let sif = v(if)
 let srf = v(rf)
 set fftvecs = ( sif srf )
