@@ -1,0 +1,5 @@
+[[bench]]
+name = "conv"
+deck = "benches/conv.sp"
+cell = "rxfe"
+minutes = 5

@@ -1,0 +1,3 @@
+[[bench]]
+name = "conv"
+minutes = 

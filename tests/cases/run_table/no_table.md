@@ -1,0 +1,3 @@
+# Run table
+
+No runs yet.

@@ -1,0 +1,5 @@
+# Run table
+
+| bench | corner | simulated | largest step | seconds |
+|---|---|---|---|---|
+| op | tt | 130n | 10p | 60 |
