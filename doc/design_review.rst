@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table follows every finding of the plan's design review (rows 1 to 12), the cases of the second review of the plan (rows 13 and 14), what we found ourselves while building (row 15), the review of the changed plan of the core (rows 16 to 20), the probe of the layout checks, router and spec checker at review (rows 21 to 31), what the band switch study and the input network cells found (rows 32 to 41) and what the front end schematic found (rows 42 to 45). A row whose part is not built yet names the part and the step of the order of work that will cover it, and the part stays on signoff/pending until then.
+This table follows every finding of the plan's design review (rows 1 to 12), the cases of the second review of the plan (rows 13 and 14), what we found ourselves while building (row 15), the review of the changed plan of the core (rows 16 to 20), the probe of the layout checks, router and spec checker at review (rows 21 to 31), what the band switch study and the input network cells found (rows 32 to 41) what the front end schematic found (rows 42 to 45) and what the repair of the benches' time-outs found (rows 46 to 48). A row whose part is not built yet names the part and the step of the order of work that will cover it, and the part stays on signoff/pending until then.
 
 .. list-table::
    :header-rows: 1
@@ -15,13 +15,13 @@ This table follows every finding of the plan's design review (rows 1 to 12), the
    * - 1
      - ngspice ``fft`` zero-pads a window to the next power of two and applies a Hanning window, so a 1 V tone reads 0.69 and a -40 dBc product one bin away reads -8.6 dBc. IIP3 would come out 15 dB low.
      - high
-     - Every window is linearized to exactly 2^k points with the last point dropped, and ``specwindow=none`` is set.
-     - tests/fft.test runs the benches' window (benches/window.inc) on ideal sources: a 1 V tone reads within 0.01 dB on the IF bin and on the LO bin with conv's 5 ps steps, and a -40 dBc product one bin away within 0.1 dB. A window one point too long is refused. With 10 ps steps linearize read the 2.45 GHz tone 0.017 dB low, so conv steps at 5 ps.
+     - Every window is interpolated onto exactly 2^k + 1 points, the last point is dropped, and ``specwindow=none`` is set.
+     - tests/fft.test runs the benches' window (benches/window.inc) on ideal sources at the benches' 10 ps steps: a 1 V tone reads within 0.01 dB on the IF bin and on the LO bin, and a -40 dBc product one bin away within 0.1 dB. A window one point too long is refused, and a window that joins the points with straight lines misreads the 2.45 GHz tone by 0.017 dB (row 44).
    * - 2
      - The first bench plan cost about 265 min on 2 cores against a 60 min CI.
      - high
      - 100 ns windows at 10 ps, three VLOAD points in one run, five IIP2 samples, 40 min for signoff, ``minutes`` set per bench from a measured table.
-     - doc/run_table.md: 25 runs of 200 ns (five corners of op, conv and twotone and ten twotone samples) add up to 34.7 min of run time with eight runs sharing eight cores, and half steps move no figure by more than 0.016 dB. CI time on a clean clone is in the closing note of this landing.
+     - doc/run_table.md: the 25 runs of the spec stage (five corners of op, conv and twotone and ten twotone samples) take 28.9 min of run time on 2 cores while other runs load the rest of the machine. ``.ci/run`` took 20.7 min there on commit 46d7dab, and half steps move no figure by more than 0.017 dB.
    * - 3
      - No fault caught a wrongly crossed LO quad, because gain is a magnitude.
      - high
@@ -71,7 +71,7 @@ This table follows every finding of the plan's design review (rows 1 to 12), the
      - One transient at 1 us and 5 ps took about 14.5 min on a 454-finger deck.
      - high
      - 3 min per run, about 400 ns at 10 ps, remeasured as the netlist grows.
-     - doc/run_table.md and ``minutes = 5`` per bench. The schematic runs take 58 to 126 s each under full load. The extracted netlist will be remeasured in step 5.
+     - doc/run_table.md. The schematic runs take 58 to 97 s each on 2 loaded cores, and ``minutes = 15`` per bench is only a guard against a hung run (row 46). The extracted netlist will be remeasured in step 5.
    * - 13
      - A bare voltage on VLOAD sets the VLOAD device's current while mirrors set the load current, so the share of 70 to 90 % moves with the corner. The plan names no source for VLOAD and leaves it out of fixture.inc, so a deck could retune it per corner.
      - high
@@ -230,10 +230,25 @@ This table follows every finding of the plan's design review (rows 1 to 12), the
    * - 44
      - linearize interpolates straight between the simulator's points, so from 10 ps steps a 2.45 GHz tone reads 0.017 dB low, past the FFT self-test's 0.01 dB.
      - low
-     - conv, the only bench that reads RF bins, steps at 5 ps. op and twotone read IF bins and a mean, and step at 10 ps.
-     - tests/fft.test with conv's transient line.
+     - conv stepped at 5 ps at first. benches/window.inc now interpolates with cubics (``interpolate`` with ``polydegree`` 3), which reads the tone within 0.0001 dB from 10 ps steps, and every bench steps at 10 ps.
+     - tests/fft.test at 10 ps, with a deliberate test bug that goes back to straight lines and must misread the tone.
    * - 45
      - With R_L between 347 and 407 ohm at the operating point, 31 DAC units of 1.77 uA give only about 19 to 22 mV of full-scale offset against the 20 mV of the trim rows.
      - medium
      - Not fixed. The trim bench must measure it with the LO running, and the unit current may have to grow by about 20 %.
      - Not built yet: the trim bench in step 6 (rxfe:spec:dac_correction_up, rxfe:spec:dac_correction_down).
+   * - 46
+     - Each bench had ``minutes = 5``, about twice its slowest run on the machine where the run table was made. On a slower machine every conv run and some op runs timed out, and CI failed on a clean clone.
+     - high
+     - ``minutes`` is a guard against a hung run, 15 for every bench, at least three times the slowest run recorded on 2 cores while the rest of the machine is busy. conv steps at 10 ps with a cubic window and op settles for 30 ns, which cuts conv by about a third and op by about half.
+     - doc/run_table.md (seconds per run before and after, on 2 loaded cores) and tests/run_table.test, which holds every bench's ``minutes`` to three times the slowest run in the run table.
+   * - 47
+     - twotone's IIP3 depends on where its window starts: 1.55 to 1.81 dBm at tt for a start between 50 and 90 ns, and 2.00 to 2.04 dBm for every start from 100 to 300 ns, because VLOB is still moving after the LO starts.
+     - medium
+     - twotone and conv keep 100 ns of settling.
+     - studies/steps/check.sh runs the benches with 50 ns more settling (doc/run_table.md). The cells' capacitance on VLOB will slow it, so the settling is checked again with the extracted cells (step 5).
+   * - 48
+     - ``.options bypass=1`` cuts the device load time by about 30 %, but moves IIP3 by +0.15 dB at tt.
+     - low
+     - Not used in any bench.
+     - Run table, section What changed.

@@ -1,0 +1,9 @@
+* profile case: a transient that cannot run
+.include cells.spice
+V1 a 0 sin(0 1 1e9)
+X1 a nosuchcell
+.control
+set num_threads=1
+tran 10p 10n 0 10p
+.endc
+.end

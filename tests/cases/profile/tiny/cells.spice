@@ -1,0 +1,4 @@
+* profile case cells
+.subckt rload a
+R1 a 0 1k
+.ends

@@ -144,13 +144,13 @@ signoff/rxfe.toml lists rxfe with no layout yet, so signoff holds its schematic 
 | benches/conv.sp | one tone at fLO + 10 MHz, -30 dBm | gain_db, core_gain_db, gain_sign |
 | benches/twotone.sp | tones at fLO + 30 and + 40 MHz, -20 dBm each | iip3_dbm, the worse of IM3 at 20 and 50 MHz |
 
-Every bench includes benches/fixture.inc, which holds the 50 ohm ports, L1 and L2 with series R for Q = 8 at 2.45 GHz, the LO (0.55 V peak a side), 40 uA into IBIAS, 1 pF on each IF pin, BAND low and the DAC at mid code. Every transient steps at 10 ps at most and ends in a 100 ns window. conv and twotone settle for 100 ns before it, and op, which only takes the mean supply current, for 30 ns. benches/window.inc puts the simulator's points onto 2^13 + 1 grid points by cubic interpolation (ngspice's `interpolate` with `polydegree` 3), drops the closing point, refuses a window that is not a power of two or not 100 ns long, sets `specwindow=none` and runs ngspice's fft, so bin k is exactly k x 10 MHz. The cubic reads a 2.45 GHz tone from 10 ps steps within 0.0001 dB, where straight lines (linearize) lose 0.017 dB. tests/fft.test runs the same window on ideal sources. doc/run_table.md gives where the time of a run goes, the seconds of every run, and the check of the steps against half steps and of the settling against 50 ns more (studies/steps/check.sh). Each bench's `minutes` in signoff/rxfe.toml is only a guard against a hung run, at least three times the slowest run that the run table records on 2 loaded cores.
+Every bench includes benches/fixture.inc, which holds the 50 ohm ports, L1 and L2 with series R for Q = 8 at 2.45 GHz, the LO (0.55 V peak a side), 40 uA into IBIAS, 1 pF on each IF pin, BAND low and the DAC at mid code. Every transient steps at 10 ps at most and ends in a 100 ns window. conv and twotone settle for 100 ns before it, and op, which only takes the mean supply current, for 30 ns. benches/window.inc puts the simulator's points onto 2^13 + 1 grid points by cubic interpolation (ngspice's `interpolate` with `polydegree` 3), drops the closing point, refuses a window that is not a power of two or not 100 ns long, sets `specwindow=none` and runs ngspice's fft, so bin k is exactly k x 10 MHz. The cubic reads a 2.45 GHz tone from 10 ps steps within 0.0001 dB, where straight lines (linearize) lose 0.017 dB. tests/fft.test runs the same window on ideal sources. doc/run_table.md gives where the time of a run goes (studies/profile/run.sh prints ngspice's counts for one run folder of signoff), the seconds of every run, and the check of the steps against half steps and of the settling against 50 ns more (studies/steps/check.sh). Each bench's `minutes` in signoff/rxfe.toml is only a guard against a hung run, at least three times the slowest run that the run table records on 2 loaded cores.
 
 `make test` ends with the gain cross-check, `python3 crosscheck/gain.py` on the tt logs of op and conv, which compares core_gain_db with (2/pi) gm R_L and fails beyond 1.5 dB.
 
 ## Tests
 
-`tclsh tests/all.tcl` runs every tests/*.test in its own tclsh and prints `tcltest: N passed, N failed`. Test inputs we write are in tests/cases/. The checks have small hand-written .mag and .ext cases in tests/cases/checks/centroid, edges and ring, and built cases in tests/cases/checks/built. Each built case is a patch, marked as a deliberate test bug in its first lines, that the test applies to a scratch copy of the repository before it builds and extracts one cell and runs the checks. Most are one grid step past the limit (a unit, a column or a ring tile moved by 5 nm, a gate 0.155 um long, a resistor body 3.955 um long, a capm 10.005 um wide). tests/res.test and tests/mim.test hold the built cases of bias_res and match_cap, and tests/build.test those of the pfet_pair test cell. tests/study.test tests the band switch study's ngspice reader, cross-checks and optimum picker on hand-written logs in tests/cases/study, and runs the short sweep. tests/fft.test runs the benches' FFT window on ideal sources, a window one point too long and a window that joins the points with straight lines. tests/run_table.test tests the run table's slowest-run pick, its guard check (a bench one second past three times its slowest run fails) and its comparison of two runs' figures (0.05 dB, 0.5 %) on hand-written cases, and holds signoff/rxfe.toml to doc/run_table.md. tests/crosscheck.test feeds the gain cross-check hand-written logs just past 1.5 dB either way and missing or garbled figures. tests/symbol.test netlists a one-instance schematic of gm_pair and the rxfe schematic with xschem. tests/figures.test holds the hand calculations that reported figures are compared with: the gm_pair centroid, the switch's Ron at 108 um by the square law (5.60 ohm against 5.90 simulated), bias_res from the resistor card (50.02 ohm a side) and one MIM unit (207.6 fF against 206.6 fF in the kit's model). A failing test that is listed in tests/misses.txt with its reason is a known miss: it is printed and does not fail the run. Tests that need Magic, KLayout, xschem, ngspice, scikit-rf or signoff fail when the tool is missing, and are never skipped.
+`tclsh tests/all.tcl` runs every tests/*.test in its own tclsh and prints `tcltest: N passed, N failed`. Test inputs we write are in tests/cases/. The checks have small hand-written .mag and .ext cases in tests/cases/checks/centroid, edges and ring, and built cases in tests/cases/checks/built. Each built case is a patch, marked as a deliberate test bug in its first lines, that the test applies to a scratch copy of the repository before it builds and extracts one cell and runs the checks. Most are one grid step past the limit (a unit, a column or a ring tile moved by 5 nm, a gate 0.155 um long, a resistor body 3.955 um long, a capm 10.005 um wide). tests/res.test and tests/mim.test hold the built cases of bias_res and match_cap, and tests/build.test those of the pfet_pair test cell. tests/study.test tests the band switch study's ngspice reader, cross-checks and optimum picker on hand-written logs in tests/cases/study, and runs the short sweep. tests/fft.test runs the benches' FFT window on ideal sources, a window one point too long and a window that joins the points with straight lines. tests/run_table.test tests the run table's slowest-run pick, its guard check (a bench one second past three times its slowest run fails) and its comparison of two runs' figures (0.05 dB, 0.5 %) on hand-written cases, and holds signoff/rxfe.toml to doc/run_table.md. tests/profile.test runs the profile script on a small deck and on a missing, a garbled and a transient-free one. tests/crosscheck.test feeds the gain cross-check hand-written logs just past 1.5 dB either way and missing or garbled figures. tests/symbol.test netlists a one-instance schematic of gm_pair and the rxfe schematic with xschem. tests/figures.test holds the hand calculations that reported figures are compared with: the gm_pair centroid, the switch's Ron at 108 um by the square law (5.60 ohm against 5.90 simulated), bias_res from the resistor card (50.02 ohm a side) and one MIM unit (207.6 fF against 206.6 fF in the kit's model). A failing test that is listed in tests/misses.txt with its reason is a known miss: it is printed and does not fail the run. Tests that need Magic, KLayout, xschem, ngspice, scikit-rf or signoff fail when the tool is missing, and are never skipped.
 
 The planted faults are patches in tests/cases/faults/. signoff applies each to a copy, runs `make`, and requires `make check-ring` to fail and print `ring open`.
 

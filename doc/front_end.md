@@ -44,7 +44,7 @@ The LO source in fixture.inc is 0.55 V peak a side. The coupling capacitors pass
 
 ## Results on the schematic
 
-The figures below come from `signoff run signoff/rxfe.toml -j 8` on the tree of commit 1645a9e, 2026-12-23 10:00 UTC. Margins are against the specification's limits (at least 6 dB of gain, at least -2 dBm of IIP3, at least 0.5 of gain_sign, at most 5 mA).
+The figures below come from `signoff run signoff/rxfe.toml -j 8` on the tree of commit 1645a9e, 2026-12-23 10:00 UTC. Margins are against the specification's limits (at least 6 dB of gain, at least -2 dBm of IIP3, at least 0.5 of gain_sign, at most 5 mA). The benches have since moved to 10 ps steps with a cubic window and a shorter settle for op, which moved no figure by more than 0.013 dB or 0.12 % (Run table, section Figures before and after).
 
 | corner | gain_db | margin | iip3_dbm | margin | gain_sign | core_ma | core_gain_db | rout_ohm | IF common mode (V) |
 |---|---|---|---|---|---|---|---|---|---|
