@@ -3,7 +3,7 @@
 * vectors to transform, as the simulator's points left them. Here they are
 * put on the tstep grid by cubic interpolation. linearize would join the
 * points with straight lines, which reads a 2.45 GHz tone 0.017 dB low from
-* 10 ps steps, where the cubic loses less than 0.001 dB. ngspice's fft
+* 10 ps steps, where the cubic loses less than 0.0001 dB. ngspice's fft
 * would zero-pad the 2^k + 1 grid points and apply a Hanning window, so the
 * closing point is dropped and specwindow is none. Each wNAME in the
 * spectrum plot then holds bin k at k / window.

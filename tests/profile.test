@@ -7,7 +7,11 @@ set script [file join $root studies profile run.sh]
 set cases [file join $root tests cases profile]
 
 proc profile {folder} {
-    exec bash $::script [file join $::cases $folder] 2>@1
+    if {[catch {exec /bin/bash $::script [file join $::cases $folder] 2>@1} output]} {
+        regsub {\nchild process exited abnormally$} $output {} output
+        error $output
+    }
+    return $output
 }
 
 proc count {report key} {
@@ -28,8 +32,7 @@ test profile-tiny {counts of a 10 ns run at 10 ps} -body {
 
 test profile-missing {a folder without run.sp} -body {
     profile none
-} -returnCodes error -match glob -result {profile: no */none/run.sp
-child process exited abnormally}
+} -returnCodes error -match glob -result {profile: no */none/run.sp}
 
 test profile-no-tran {a deck without a transient} -body {
     profile no_tran
@@ -43,10 +46,9 @@ test profile-ngspice-missing {no ngspice on PATH} -setup {
     set path $env(PATH)
     set env(PATH) [makeDirectory empty_path]
 } -body {
-    exec /bin/bash $script [file join $cases tiny] 2>@1
+    profile tiny
 } -cleanup {
     set env(PATH) $path
-} -returnCodes error -result {profile: ngspice is not on PATH
-child process exited abnormally}
+} -returnCodes error -result {profile: ngspice is not on PATH}
 
 cleanupTests

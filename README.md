@@ -144,7 +144,7 @@ signoff/rxfe.toml lists rxfe with no layout yet, so signoff holds its schematic 
 | benches/conv.sp | one tone at fLO + 10 MHz, -30 dBm | gain_db, core_gain_db, gain_sign |
 | benches/twotone.sp | tones at fLO + 30 and + 40 MHz, -20 dBm each | iip3_dbm, the worse of IM3 at 20 and 50 MHz |
 
-Every bench includes benches/fixture.inc, which holds the 50 ohm ports, L1 and L2 with series R for Q = 8 at 2.45 GHz, the LO (0.55 V peak a side), 40 uA into IBIAS, 1 pF on each IF pin, BAND low and the DAC at mid code. Every transient steps at 10 ps at most and ends in a 100 ns window. conv and twotone settle for 100 ns before it, and op, which only takes the mean supply current, for 30 ns. benches/window.inc puts the simulator's points onto 2^13 + 1 grid points by cubic interpolation (ngspice's `interpolate` with `polydegree` 3), drops the closing point, refuses a window that is not a power of two or not 100 ns long, sets `specwindow=none` and runs ngspice's fft, so bin k is exactly k x 10 MHz. The cubic reads a 2.45 GHz tone from 10 ps steps within 0.0001 dB, where straight lines (linearize) lose 0.017 dB. tests/fft.test runs the same window on ideal sources. doc/run_table.md gives where the time of a run goes (studies/profile/run.sh prints ngspice's counts for one run folder of signoff), the seconds of every run, and the check of the steps against half steps and of the settling against 50 ns more (studies/steps/check.sh). Each bench's `minutes` in signoff/rxfe.toml is only a guard against a hung run, at least three times the slowest run that the run table records on 2 loaded cores.
+Every bench includes benches/fixture.inc, which holds the 50 ohm ports, L1 and L2 with series R for Q = 8 at 2.45 GHz, the LO (0.55 V peak a side), 40 uA into IBIAS, 1 pF on each IF pin, BAND low and the DAC at mid code. Every transient steps at 10 ps at most and ends in a 100 ns window. conv and twotone settle for 100 ns before it, and op, which only takes the mean supply current, for 30 ns. benches/window.inc puts the simulator's points onto 2^13 + 1 grid points by cubic interpolation (ngspice's `interpolate` with `polydegree` 3), drops the closing point, refuses a window that is not a power of two or not 100 ns long, sets `specwindow=none` and runs ngspice's fft, so bin k is exactly k x 10 MHz. tests/fft.test runs the same window on ideal sources. doc/run_table.md gives where the time of a run goes (studies/profile/run.sh prints ngspice's counts for one run folder of signoff), the seconds of every run, and the check of the steps against half steps and of the settling against 50 ns more (studies/steps/check.sh). Each bench's `minutes` in signoff/rxfe.toml is only a guard against a hung run, at least three times the slowest run that the run table records on 2 loaded cores.
 
 `make test` ends with the gain cross-check, `python3 crosscheck/gain.py` on the tt logs of op and conv, which compares core_gain_db with (2/pi) gm R_L and fails beyond 1.5 dB.
 
