@@ -54,6 +54,10 @@ test: all
 	signoff run signoff/rxfe.toml -j $(JOBS)
 	python3 crosscheck/gain.py build/signoff/rxfe/spec/op/tt/run.log \
 		build/signoff/rxfe/spec/conv/tt/run.log
+	python3 crosscheck/s11.py --fixture benches/fixture.inc \
+		--switch studies/band_switch/report.md \
+		--card $(PDK_ROOT)/sky130A/libs.tech/combined/continuous/parameters_cap_nom.spice \
+		--match-cap build/netlist/match_cap.spice build/signoff/rxfe/spec/sparam/tt
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

@@ -5,8 +5,8 @@
 .param alo = 0.55
 .param ibias = 40u
 .param f0 = 2.45e9
-.param l1 = 4.04n
-.param l2 = 1n
+.param l1 = 3.9n
+.param l2 = 1.5n
 .param pi = 3.141592653589793
 
 * supply
@@ -37,8 +37,9 @@ IBIAS 0 ibias {ibias}
 CIFP ifp 0 1p
 CIFN ifn 0 1p
 
-* band switch off
-VBAND band 0 0
+* band switch off; sparam5 sets band_on to 1 for the 5 GHz band
+.param band_on = 0
+VBAND band 0 {band_on*vdd}
 
 * DAC at mid code 16 (D4 high)
 VD0 d0 0 0
