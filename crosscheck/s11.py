@@ -45,6 +45,8 @@ def read_text(path):
             return handle.read()
     except OSError as error:
         raise CrossCheckError(f"{path}: {error.strerror}")
+    except UnicodeDecodeError:
+        raise CrossCheckError(f"{path}: not a text file")
 
 
 def fixture(path):
@@ -65,7 +67,7 @@ def fixture(path):
         if values[name] <= 0:
             raise CrossCheckError(f"{path}: {name} = {params[name]} must be positive")
 
-    for resistor, inductor in (("R1P", "l1"), ("R2P", "l2")):
+    for resistor, inductor in (("R1P", "l1"), ("R1N", "l1"), ("R2P", "l2"), ("R2N", "l2")):
         pattern = rf"^{resistor}\s+\S+\s+\S+\s+\{{2\*pi\*f0\*{inductor}/{Q}\}}\s*$"
         if not re.search(pattern, text, re.M):
             raise CrossCheckError(f"{path}: {resistor} is not 2 pi f0 {inductor} / {Q}")
@@ -131,10 +133,15 @@ def mim_side(card_path, netlist_path):
     for line in read_text(netlist_path).splitlines():
         if not line.startswith("XCP_"):
             continue
-        match = re.search(r"\bw=(\S+)\s+l=(\S+)\s*$", line)
-        if not match or "sky130_fd_pr__cap_mim_m3_1" not in line:
+
+        # w and l only: a multiplier or any other parameter is refused, not ignored
+        match = re.fullmatch(r"XCP_\S+ \S+ \S+ sky130_fd_pr__cap_mim_m3_1 w=(\S+) l=(\S+)\s*", line)
+        if not match:
             raise CrossCheckError(f"{netlist_path}: garbled unit: {line}")
-        width, length = (spice_number(value) for value in match.groups())
+        try:
+            width, length = (spice_number(value) for value in match.groups())
+        except CrossCheckError as error:
+            raise CrossCheckError(f"{netlist_path}: {error}")
         total += terms["sw_cap_mim_ca"] * (width + dw_um) * (length + dw_um)
         units += 1
     if units == 0:

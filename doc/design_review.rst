@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table follows every finding of the plan's design review (rows 1 to 12), the cases of the second review of the plan (rows 13 and 14), what we found ourselves while building (row 15), the review of the changed plan of the core (rows 16 to 20), the probe of the layout checks, router and spec checker at review (rows 21 to 31), what the band switch study and the input network cells found (rows 32 to 41) what the front end schematic found (rows 42 to 45) and what the repair of the benches' time-outs found (rows 46 to 48). A row whose part is not built yet names the part and the step of the order of work that will cover it, and the part stays on signoff/pending until then.
+This table follows every finding of the plan's design review (rows 1 to 12), the cases of the second review of the plan (rows 13 and 14), what we found ourselves while building (row 15), the review of the changed plan of the core (rows 16 to 20), the probe of the layout checks, router and spec checker at review (rows 21 to 31), what the band switch study and the input network cells found (rows 32 to 41) what the front end schematic found (rows 42 to 45), what the repair of the benches' time-outs found (rows 46 to 48) and what the S-parameter benches found (rows 49 and 50). A row whose part is not built yet names the part and the step of the order of work that will cover it, and the part stays on signoff/pending until then.
 
 .. list-table::
    :header-rows: 1
@@ -61,7 +61,7 @@ This table follows every finding of the plan's design review (rows 1 to 12), the
      - The S11 cross-check left out the switch, whose off-state capacitance moves the reflection by 0.02 to 0.04, and compared minima at a sweep end.
      - medium
      - The scikit-rf network includes the switch as Ron and Cp. Complex reflection within 0.02, minimum from a 1.5 to 3.5 GHz sweep, failing at a sweep end.
-     - The S11 cross-check and its sweep-end case. Not built yet: it comes with the S11 benches (nitile:independent:s11_vs_scikit_rf). The switch's Ron and pi-model Cp for it now come from the band switch study, 5.90 ohm and 118.6 fF a side on, 2.1 fF across and about 50 fF a side off, at 108 um.
+     - crosscheck/s11.py, run at tt by ``make test`` on the sparam bench's sweep from 1.5 to 3.5 GHz. Its network holds MS as the study's off-state pi at 108 um (2.1 fF across, 49.2 and 53.2 fF to ground). Commit cfce037 on 2026-12-23: worst abs(delta Gamma) 0.0051 and minima 2.48 and 2.47 GHz, against 0.063 with MS left out (Front end schematic, section S11 cross-check). tests/s11.test holds a reflection just past 0.02, minima at both sweep ends on both paths, minima 2.1 % apart either way and missing or garbled inputs.
    * - 11
      - With a 3 mA tail, 1 mA bleeders, R_L near 400 ohm and unity match gain the schematic reached only 5.1 to 6.3 dB at ss, and the DAC gave 18.6 mV at R_L of 150 ohm.
      - high
@@ -252,3 +252,13 @@ This table follows every finding of the plan's design review (rows 1 to 12), the
      - low
      - Not used in any bench.
      - Run table, section What changed.
+   * - 49
+     - With the plan's inductors (L1 = 4.04 nH, L2 = 1 nH) the S11 minimum lay at 2.56 GHz at tt and 2.70 GHz at ff, because the gate network adds about -j4.7 ohm a side and the MIM capacitance falls by 11 % at ff. s11_2g4 read -14.70 dB at ff and the 5 GHz band -10.03 dB, with its minimum above the band.
+     - medium
+     - L1 = 3.9 nH and L2 = 1.5 nH in benches/fixture.inc, from a sweep of both at five corners. match_cap and bias_res keep their sizes.
+     - The sparam and sparam5 benches at five corners (commit cfce037, 2026-12-23): -17.47 dB worst in the 2.4 GHz band (ss) and -12.53 dB in the 5 GHz band (ss). Gain and IIP3 moved by at most 0.19 and 0.10 dB. The extracted gate network will move the minima down again, and the match is tuned again on it with the extracted cells.
+   * - 50
+     - signoff runs every deck with the kit's ``set ngbehavior=hsa``, but the band switch study and the decks in doc/review run ngspice without it. The sparam deck at tt read S11 0.67 dB lower without it, with the same gate impedance.
+     - low
+     - Scratch runs of signoff's decks, such as the inductor sweep, write ``set ngbehavior=hsa`` into a .spiceinit in their folder. The study and the review decks are left as they are for now.
+     - Not covered yet. The S11 cross-check takes the study's capacitances and still agrees within 0.0051. The study's Ron and Cp have not been measured again with hsa.

@@ -25,13 +25,13 @@ The three input network cells have one row or column of VSS dummies on every sid
 | `make` | build/mag, build/gds, build/lef, build/netlist and build/sym for every cell, and build/netlist/rxfe.spice from rxfe/rxfe.sch |
 | `make check` | the centroid and edge checks on every built cell, and the ring check on every cell with a ring |
 | `make check-ring` | the ring check alone; prints `ring open` when a ring has a gap |
-| `make test` | the tcltest suites, `make check`, `signoff run signoff/rxfe.toml`, the gain cross-check, then prints signoff/pending |
+| `make test` | the tcltest suites, `make check`, `signoff run signoff/rxfe.toml`, the gain and S11 cross-checks, then prints signoff/pending |
 | `make leaves` | redraws leaves/*.mag from leaves/draw.tcl and leaves/draw_*.tcl |
 | `make study-switch` | the band switch sizing sweep, which rewrites studies/band_switch/report.md |
 
 ## Tools
 
-The project needs Magic 8.3 with the sky130A PDK under `$PDK_ROOT` (default /opt/pdk), KLayout (its `klayout -b` batch mode flattens GDS for the layout checks), xschem (it netlists rxfe.sch and the symbol test), tclsh 8.6 with tcltest, GNU make, patch, ngspice, Python 3 with scikit-rf (for the band switch study), and the sign-off command `signoff`. `signoff run signoff/rxfe.toml` judges DRC, LVS, extraction, LEF, the specification rows and the planted faults. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. While rows of the specification are still unmet, the run ends in `SIGNOFF OPEN`, which means that everything that failed is on signoff/pending.
+The project needs Magic 8.3 with the sky130A PDK under `$PDK_ROOT` (default /opt/pdk), KLayout (its `klayout -b` batch mode flattens GDS for the layout checks), xschem (it netlists rxfe.sch and the symbol test), tclsh 8.6 with tcltest, GNU make, patch, ngspice, Python 3 with scikit-rf (for the band switch study and the S11 cross-check), and the sign-off command `signoff`. `signoff run signoff/rxfe.toml` judges DRC, LVS, extraction, LEF, the specification rows and the planted faults. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. While rows of the specification are still unmet, the run ends in `SIGNOFF OPEN`, which means that everything that failed is on signoff/pending.
 
 `.ci/run` installs the Debian packages and the Python package (scikit-rf) it uses, runs with an empty HOME, calls `make test` and prints signoff/pending.
 
@@ -143,14 +143,18 @@ signoff/rxfe.toml lists rxfe with no layout yet, so signoff holds its schematic 
 | benches/op.sp | operating point with the LO at its common mode, AC probe of the IF nodes, then 130 ns with the LO running | gm_ms, rout_ohm, core_ma (mean over the window), and m1_ma, ifcm_v, vbrf_v, vlob_v, quad_vds_v for the design note |
 | benches/conv.sp | one tone at fLO + 10 MHz, -30 dBm | gain_db, core_gain_db, gain_sign |
 | benches/twotone.sp | tones at fLO + 30 and + 40 MHz, -20 dBm each | iip3_dbm, the worse of IM3 at 20 and 50 MHz |
+| benches/sparam.sp | .sp from 2.4 to 2.5 GHz, then from 1.5 to 3.5 GHz, and an AC run with a test current into the gates | s11_max_db over the band, and s11_min_db and s11_min_ghz of the wide sweep; writes sdd11.txt and zgate.txt for the cross-check |
+| benches/sparam5.sp | .sp from 5.15 to 5.85 GHz with BAND high and the inductors' R for Q = 8 at 5.5 GHz | s11_max_db, and band_v and r1_ohm to show the setting |
 
-Every bench includes benches/fixture.inc, which holds the 50 ohm ports, L1 and L2 with series R for Q = 8 at 2.45 GHz, the LO (0.55 V peak a side), 40 uA into IBIAS, 1 pF on each IF pin, BAND low and the DAC at mid code. Every transient steps at 10 ps at most and ends in a 100 ns window. conv and twotone settle for 100 ns before it, and op, which only takes the mean supply current, for 30 ns. benches/window.inc puts the simulator's points onto 2^13 + 1 grid points by cubic interpolation (ngspice's `interpolate` with `polydegree` 3), drops the closing point, refuses a window that is not a power of two or not 100 ns long, sets `specwindow=none` and runs ngspice's fft, so bin k is exactly k x 10 MHz. tests/fft.test runs the same window on ideal sources. doc/run_table.md gives where the time of a run goes (studies/profile/run.sh prints ngspice's counts for one run folder of signoff), the seconds of every run, and the check of the steps against half steps and of the settling against 50 ns more (studies/steps/check.sh). Each bench's `minutes` in signoff/rxfe.toml is only a guard against a hung run, at least three times the slowest run that the run table records on 2 loaded cores.
+Every bench includes benches/fixture.inc, which holds the 50 ohm ports, L1 (3.9 nH) and L2 (1.5 nH) with series R for Q = 8 at 2.45 GHz, the LO (0.55 V peak a side), 40 uA into IBIAS, 1 pF on each IF pin, BAND low and the DAC at mid code. Every transient steps at 10 ps at most and ends in a 100 ns window. conv and twotone settle for 100 ns before it, and op, which only takes the mean supply current, for 30 ns. benches/window.inc puts the simulator's points onto 2^13 + 1 grid points by cubic interpolation (ngspice's `interpolate` with `polydegree` 3), drops the closing point, refuses a window that is not a power of two or not 100 ns long, sets `specwindow=none` and runs ngspice's fft, so bin k is exactly k x 10 MHz. tests/fft.test runs the same window on ideal sources. doc/run_table.md gives where the time of a run goes (studies/profile/run.sh prints ngspice's counts for one run folder of signoff), the seconds of every run, and the check of the steps against half steps and of the settling against 50 ns more (studies/steps/check.sh). Each bench's `minutes` in signoff/rxfe.toml is only a guard against a hung run, at least three times the slowest run that the run table records on 2 loaded cores.
 
-`make test` ends with the gain cross-check, `python3 crosscheck/gain.py` on the tt logs of op and conv, which compares core_gain_db with (2/pi) gm R_L and fails beyond 1.5 dB.
+The two S-parameter benches drive RFP and RFN as two 50 ohm ports, because ngspice's .sp needs at least two, and take Sdd11 = (S11 - S12 - S21 + S22) / 2. A port source has its 50 ohm inside, so the ports sit on RFP and RFN and the fixture's own source resistors hang open. sparam5 reaches the 5 GHz band through `alterparam` (band_on and f0) and `reset`, so the fixture stays the same for every bench.
+
+`make test` ends with two cross-checks at tt. `python3 crosscheck/gain.py` on the logs of op and conv compares core_gain_db with (2/pi) gm R_L and fails beyond 1.5 dB. `python3 crosscheck/s11.py` builds one side of the match in scikit-rf (L1 and L2 as in the fixture, the band switch's off-state pi from the band switch study, the MIM capacitance from the kit's card, and the gate impedance that sparam measured) and compares its reflection with sparam's Sdd11 from 1.5 to 3.5 GHz. It fails beyond 0.02 in complex reflection at any point, when the two minima are more than 2 % apart in frequency, or when either minimum lies at a sweep end.
 
 ## Tests
 
-`tclsh tests/all.tcl` runs every tests/*.test in its own tclsh and prints `tcltest: N passed, N failed`. Test inputs we write are in tests/cases/. The checks have small hand-written .mag and .ext cases in tests/cases/checks/centroid, edges and ring, and built cases in tests/cases/checks/built. Each built case is a patch, marked as a deliberate test bug in its first lines, that the test applies to a scratch copy of the repository before it builds and extracts one cell and runs the checks. Most are one grid step past the limit (a unit, a column or a ring tile moved by 5 nm, a gate 0.155 um long, a resistor body 3.955 um long, a capm 10.005 um wide). tests/res.test and tests/mim.test hold the built cases of bias_res and match_cap, and tests/build.test those of the pfet_pair test cell. tests/study.test tests the band switch study's ngspice reader, cross-checks and optimum picker on hand-written logs in tests/cases/study, and runs the short sweep. tests/fft.test runs the benches' FFT window on ideal sources, a window one point too long and a window that joins the points with straight lines. tests/run_table.test tests the run table's slowest-run pick, its guard check (a bench one second past three times its slowest run fails) and its comparison of two runs' figures (0.05 dB, 0.5 %) on hand-written cases, and holds signoff/rxfe.toml to doc/run_table.md. tests/profile.test runs the profile script on a small deck and on a missing, a garbled and a transient-free one. tests/crosscheck.test feeds the gain cross-check hand-written logs just past 1.5 dB either way and missing or garbled figures. tests/symbol.test netlists a one-instance schematic of gm_pair and the rxfe schematic with xschem. tests/figures.test holds the hand calculations that reported figures are compared with: the gm_pair centroid, the switch's Ron at 108 um by the square law (5.60 ohm against 5.90 simulated), bias_res from the resistor card (50.02 ohm a side) and one MIM unit (207.6 fF against 206.6 fF in the kit's model). A failing test that is listed in tests/misses.txt with its reason is a known miss: it is printed and does not fail the run. Tests that need Magic, KLayout, xschem, ngspice, scikit-rf or signoff fail when the tool is missing, and are never skipped.
+`tclsh tests/all.tcl` runs every tests/*.test in its own tclsh and prints `tcltest: N passed, N failed`. Test inputs we write are in tests/cases/. The checks have small hand-written .mag and .ext cases in tests/cases/checks/centroid, edges and ring, and built cases in tests/cases/checks/built. Each built case is a patch, marked as a deliberate test bug in its first lines, that the test applies to a scratch copy of the repository before it builds and extracts one cell and runs the checks. Most are one grid step past the limit (a unit, a column or a ring tile moved by 5 nm, a gate 0.155 um long, a resistor body 3.955 um long, a capm 10.005 um wide). tests/res.test and tests/mim.test hold the built cases of bias_res and match_cap, and tests/build.test those of the pfet_pair test cell. tests/study.test tests the band switch study's ngspice reader, cross-checks and optimum picker on hand-written logs in tests/cases/study, and runs the short sweep. tests/fft.test runs the benches' FFT window on ideal sources, a window one point too long and a window that joins the points with straight lines. tests/run_table.test tests the run table's slowest-run pick, its guard check (a bench one second past three times its slowest run fails) and its comparison of two runs' figures (0.05 dB, 0.5 %) on hand-written cases, and holds signoff/rxfe.toml to doc/run_table.md. tests/profile.test runs the profile script on a small deck and on a missing, a garbled and a transient-free one. tests/crosscheck.test feeds the gain cross-check hand-written logs just past 1.5 dB either way and missing or garbled figures. tests/s11.test runs the S11 cross-check on the sweep of a tt run, on reflections just past 0.02, minima at either sweep end and minima just past 2 % apart either way, and on missing or garbled inputs. tests/symbol.test netlists a one-instance schematic of gm_pair and the rxfe schematic with xschem. tests/figures.test holds the hand calculations that reported figures are compared with: the gm_pair centroid, the switch's Ron at 108 um by the square law (5.60 ohm against 5.90 simulated), bias_res from the resistor card (50.02 ohm a side) and one MIM unit (207.6 fF against 206.6 fF in the kit's model). A failing test that is listed in tests/misses.txt with its reason is a known miss: it is printed and does not fail the run. Tests that need Magic, KLayout, xschem, ngspice, scikit-rf or signoff fail when the tool is missing, and are never skipped.
 
 The planted faults are patches in tests/cases/faults/. signoff applies each to a copy, runs `make`, and requires `make check-ring` to fail and print `ring open`.
 
