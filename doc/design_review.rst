@@ -21,7 +21,7 @@ This table follows every finding of the plan's design review (rows 1 to 12), the
      - The first bench plan cost about 265 min on 2 cores against a 60 min CI.
      - high
      - 100 ns windows at 10 ps, three VLOAD points in one run, five IIP2 samples, 40 min for signoff, ``minutes`` set per bench from a measured table.
-     - doc/run_table.md: the 25 runs of the spec stage (five corners of op, conv and twotone and ten twotone samples) take 28.9 min of run time on 2 cores while other runs load the rest of the machine. ``.ci/run`` took 20.7 min there on commit 46d7dab, and half steps move no figure by more than 0.017 dB.
+     - doc/run_table.md: the 25 runs of the spec stage (five corners of op, conv and twotone and ten twotone samples) take 28.9 min of run time on 2 cores while other runs load the rest of the machine. ``.ci/run`` took 20.7 min there on commit 46d7dab, and half steps move no figure by more than 0.017 dB. The S-parameter benches add ten runs of 1 to 2 s each (commit cfce037).
    * - 3
      - No fault caught a wrongly crossed LO quad, because gain is a magnitude.
      - high

@@ -36,11 +36,18 @@ def seconds(folder):
 
 
 def tran(folder):
+    """Stop time and largest step of the deck's transient, or sp and - for
+    a deck of S-parameter sweeps only."""
+    sweeps = False
     with open(os.path.join(folder, "run.sp")) as deck:
         for line in deck:
             match = re.match(r"\s*tran\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", line)
             if match:
                 return match.group(2), match.group(4)
+            if re.match(r"\s*sp\s+lin\s+\d+\s+\S+\s+\S+\s*$", line):
+                sweeps = True
+    if sweeps:
+        return "sp", "-"
     fail(f"no tran line in {folder}/run.sp")
 
 

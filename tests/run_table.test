@@ -81,6 +81,18 @@ test run-table-no-tran {a deck whose tran line is garbled} -setup {
     removeDirectory no_tran
 } -returnCodes error -match glob -result {run_table: no tran line in */run_1/run.sp}
 
+test run-table-sp {a deck of S-parameter sweeps and no transient} -setup {
+    set spec [spec_folder sweeps sparam {3}]
+    set channel [open [file join $spec sparam run_1 run.sp] w]
+    puts $channel "* run\nsp lin 101 2.4e9 2.5e9\nac lin 201 1.5e9 3.5e9\n.end"
+    close $channel
+    file mtime [file join $spec sparam run_1 run.sp] 1700000000
+} -body {
+    lindex [split [run_table runs $spec] \n] 2
+} -cleanup {
+    removeDirectory sweeps
+} -result {| sparam | run 1 | sp | - | 3 |}
+
 test run-table-no-folder {a spec folder that is not there} -body {
     run_table runs [file join $scratch absent]
 } -returnCodes error -match glob -result {run_table: no folder */absent}
@@ -148,7 +160,7 @@ test run-table-figures-absent {no second run} -body {
 test run-table-guard-rxfe {every bench of signoff/rxfe.toml against doc/run_table.md} -body {
     set output [run_table guards [file join $root signoff rxfe.toml] [file join $root doc run_table.md]]
     llength [split $output \n]
-} -result 3
+} -result 5
 
 cleanupTests
 file delete -force $scratch

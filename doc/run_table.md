@@ -114,9 +114,61 @@ After: `.ci/run` with an empty HOME and `CI=true` on commit 46d7dab, 2026-12-23 
 
 conv went from 118 to 126 s a run to 72 to 97 s and op from 105 to 139 s to 61 to 73 s. twotone, 15 of the 25 runs, is unchanged at 57 to 74 s, so the whole spec stage gained only about a fifth.
 
+With the S-parameter benches: `taskset -c 0,1 signoff run signoff/rxfe.toml --only spec -j 2` on a clean clone of commit cfce037, 2026-12-23 22:18 UTC, with the same load on cores 2 to 7. Our own work ran unpinned beside it for part of the time (a tcltest run and scratch ngspice runs, at most two at a time), which is why conv took up to 166 s. The spec stage took 984 s. sparam and sparam5 run no transient, so the table gives `sp` for them, and each took 1 to 2 s.
+
+| bench | corner | simulated | largest step | seconds |
+|---|---|---|---|---|
+| conv | ff | 200n | 10p | 166 |
+| conv | fs | 200n | 10p | 100 |
+| conv | sf | 200n | 10p | 124 |
+| conv | ss | 200n | 10p | 135 |
+| conv | tt | 200n | 10p | 117 |
+| op | ff | 130n | 10p | 57 |
+| op | fs | 130n | 10p | 63 |
+| op | sf | 130n | 10p | 42 |
+| op | ss | 130n | 10p | 57 |
+| op | tt | 130n | 10p | 54 |
+| sparam | ff | sp | - | 2 |
+| sparam | fs | sp | - | 1 |
+| sparam | sf | sp | - | 2 |
+| sparam | ss | sp | - | 2 |
+| sparam | tt | sp | - | 1 |
+| sparam5 | ff | sp | - | 2 |
+| sparam5 | fs | sp | - | 2 |
+| sparam5 | sf | sp | - | 2 |
+| sparam5 | ss | sp | - | 2 |
+| sparam5 | tt | sp | - | 1 |
+| twotone | ff | 200n | 10p | 69 |
+| twotone | fs | 200n | 10p | 65 |
+| twotone | sf | 200n | 10p | 64 |
+| twotone | ss | 200n | 10p | 70 |
+| twotone | tt | 200n | 10p | 87 |
+| twotone | tt sample 1 | 200n | 10p | 67 |
+| twotone | tt sample 10 | 200n | 10p | 69 |
+| twotone | tt sample 2 | 200n | 10p | 65 |
+| twotone | tt sample 3 | 200n | 10p | 61 |
+| twotone | tt sample 4 | 200n | 10p | 60 |
+| twotone | tt sample 5 | 200n | 10p | 63 |
+| twotone | tt sample 6 | 200n | 10p | 59 |
+| twotone | tt sample 7 | 200n | 10p | 59 |
+| twotone | tt sample 8 | 200n | 10p | 65 |
+| twotone | tt sample 9 | 200n | 10p | 75 |
+
+| bench | runs | fastest (s) | slowest (s) | guard of 3 x slowest (min) |
+|---|---|---|---|---|
+| conv | 5 | 100 | 166 | 9 |
+| op | 5 | 42 | 63 | 4 |
+| sparam | 5 | 1 | 2 | 1 |
+| sparam5 | 5 | 1 | 2 | 1 |
+| twotone | 15 | 59 | 87 | 5 |
+
+35 runs, 32.2 CPU-min
+
+The figures of this run were the same to the last digit as those of `signoff run signoff/rxfe.toml -j 6` on the same tree (`python3 doc/run_table.py figures`).
+
 ## Whole runs
 
-All four ran on 2026-12-23 on clean clones of this repository. The before run's clone was built with `make`, and the two later signoff runs used the clone that `.ci/run` had built, with build/signoff removed first. The loaded runs share the load described under Seconds per run. signoff runs its stages side by side, so the whole run on 2 cores takes less than the sum of its stages.
+All ran on 2026-12-23. The first four ran on clean clones of this repository. The before run's clone was built with `make`, and the two later signoff runs of commit 46d7dab used the clone that `.ci/run` had built, with build/signoff removed first. The runs with the S-parameter benches are those of the section above. The `-j 2` run used a clean clone built with `make`. The `-j 6` run used the working tree, whose benches, fixture and configuration were those of commit cfce037, with a scratch ngspice sweep of ours running beside it for part of the time. The loaded runs share the load described under Seconds per run. signoff runs its stages side by side, so the whole run on 2 cores takes less than the sum of its stages.
 
 | run | commit | cores | wall time |
 |---|---|---|---|
@@ -124,6 +176,8 @@ All four ran on 2026-12-23 on clean clones of this repository. The before run's 
 | `.ci/run`, empty HOME, `CI=true` | 46d7dab | 0 and 1, the rest loaded | 1245 s (20.7 min) |
 | `signoff run signoff/rxfe.toml -j 2` | 46d7dab | 0 and 1, the rest loaded | 898 s (15.0 min) |
 | `signoff run signoff/rxfe.toml -j 8` | 46d7dab | all 8, nothing else running | 295 s (4.9 min) |
+| `signoff run signoff/rxfe.toml --only spec -j 2`, with the S-parameter benches (spec stage only) | cfce037 | 0 and 1, the rest loaded | 986 s (16.4 min) |
+| `signoff run signoff/rxfe.toml -j 6`, with the S-parameter benches | cfce037 | all 8, other work beside it | 352 s (5.9 min) |
 
 ## Figures before and after
 
