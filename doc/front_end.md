@@ -71,7 +71,7 @@ L1 sets the 2.4 GHz band and barely touches the 5 GHz one, because MS shorts it 
 
 The match now costs 1.29 dB of voltage between the RF pins and the gates at tt (gain_db against core_gain_db), against 1.18 dB with the plan's inductors, so it stays well inside the 0.8 dB of voltage gain that the core's budget allows. Against the signoff run of commit 1645a9e, gain fell from 9.09 to 8.98 dB at tt and from 9.24 to 9.05 dB at ss and rose from 8.66 to 8.71 dB at ff, while IIP3 rose by 0.04 to 0.10 dB at every corner.
 
-The sparam bench drives RFP and RFN as two 50 ohm ports and reports Sdd11 = (S11 - S12 - S21 + S22) / 2. It also sweeps 1.5 to 3.5 GHz in 10 MHz steps, where it prints the minimum and its frequency, and measures the differential gate impedance by an AC run with a test current into GP and GN. It writes both sweeps for the S11 cross-check.
+Besides the row's band, sparam sweeps 1.5 to 3.5 GHz in 10 MHz steps, where it prints the minimum and its frequency, and measures the differential gate impedance with a test current into GP and GN for the S11 cross-check.
 
 | corner | S11, worst of 2.4 to 2.5 GHz (dB) | minimum, 1.5 to 3.5 GHz | S11, worst of 5.15 to 5.85 GHz (dB) |
 |---|---|---|---|
@@ -85,7 +85,7 @@ s11_2g4 holds with at least 7.47 dB of margin, and the stretch row s11_5g with 2
 
 ### S11 cross-check
 
-crosscheck/s11.py builds one side of the match in scikit-rf and compares its reflection with sparam's Sdd11 at tt from 1.5 to 3.5 GHz. Its network has L1 and L2 as in the fixture, MS as the off-state pi of the band switch study at 108 um (2.1 fF across, 49.2 and 53.2 fF to ground at the drain and source), the MIM capacitance of four units from the kit's card (2 fF per um2 on 10.15 um squares, 824.2 fF) and half of the differential gate impedance that sparam measured. The reflections must agree within 0.02 at every point, and the minima within 2 % in frequency, and a minimum at either end of the sweep fails.
+crosscheck/s11.py builds one side of the match in scikit-rf and compares its reflection with sparam's Sdd11 at tt from 1.5 to 3.5 GHz. Its network has L1 and L2 as in the fixture, MS as the off-state pi of the band switch study at 108 um (2.1 fF across, 49.2 and 53.2 fF to ground at the drain and source), the MIM capacitance of four units from the kit's card (2 fF per um2 on 10.15 um squares, 824.2 fF) and half of the differential gate impedance that sparam measured. A minimum at either end of the sweep fails the check, and the other two limits are in the table.
 
 | figure | value |
 |---|---|
