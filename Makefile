@@ -90,3 +90,11 @@ build/netlist/rxfe.spice: rxfe/rxfe.sch rxfe/xschemrc $(SCHEMATIC_CELLS:%=build/
 	@test "$$(grep -ci '^\.subckt' build/xschem/rxfe.spice)" = 1 \
 		|| { echo "build/xschem/rxfe.spice holds more than the rxfe subcircuit"; exit 1; }
 	mv build/xschem/rxfe.spice $@
+
+# The core benches at five corners on rxfe.spice with every built cell's
+# extraction in place of its schematic. Outside CI: figures go to
+# doc/front_end.md with the run that made them.
+.PHONY: extracted-cells
+extracted-cells: all
+	signoff extract signoff/rxfe.toml
+	signoff sim signoff/rxfe_cells.toml op conv twotone --schematic -j $(JOBS)

@@ -5,6 +5,8 @@
 #          its via1 on; body abut: the body joins by abutment at the leaf's
 #          side edges, where the router may also land a via.
 # band:    y centre of the lowest track, track pitch and number of tracks.
+#          A MOS leaf stops one track short of its gate bar, so that no
+#          track runs along another net's gate.
 # corners: for each device of the leaf, the box of its gate, resistor body
 #          or MIM plate (Magic puts the device at its lower left corner),
 #          then the terminals Magic lists first and second. For a vertical
@@ -15,6 +17,9 @@
 #          whose met3 fills the rest of its width (default anywhere).
 # well:    n when the leaf sits in an n-well. Its body is then the supply,
 #          so the rail port is a power port and no p-tap ring is allowed.
+# junctions: area (um2) and perimeter (um) of the drain and of the source
+#          of one finger, as Magic extracts them: the perimeter includes
+#          the gate edge, and a diffusion shared by two fingers is split.
 dict create \
     nfet_rf {
         kind mos
@@ -24,8 +29,9 @@ dict create \
         terminals {D G S B}
         stripes {D {1.35} G {0.46 2.24} S {0.92 1.78}}
         body {B abut}
-        band {0.75 0.46 8}
+        band {0.75 0.46 7}
         corners {{1.06 0.85 1.21 3.85 S D} {1.49 0.85 1.64 3.85 D S}}
+        junctions {D {0.42 3.28} S {0.87 6.58}}
     } \
     pfet {
         kind mos
@@ -35,8 +41,9 @@ dict create \
         terminals {D G S B}
         stripes {D {1.35} G {0.46 2.24} S {0.92 1.78}}
         body {B abut}
-        band {0.75 0.46 8}
+        band {0.75 0.46 7}
         corners {{1.06 0.85 1.21 3.85 S D} {1.49 0.85 1.64 3.85 D S}}
+        junctions {D {0.42 3.28} S {0.87 6.58}}
         well n
     } \
     cap_mim_unit {

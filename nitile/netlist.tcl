@@ -41,6 +41,11 @@ proc nitile::netlist::subcircuit {cell spec leaves source} {
     } else {
         set size "W=[dict get $leaf w] L=[dict get $leaf l]"
     }
+    if {[dict exists $leaf junctions]} {
+        lassign [dict get $leaf junctions D] drain_area drain_perimeter
+        lassign [dict get $leaf junctions S] source_area source_perimeter
+        append size " AD=$drain_area AS=$source_area PD=$drain_perimeter PS=$source_perimeter"
+    }
 
     set lines [list "* $cell: written by nitile from $source" \
         ".subckt $cell [join [ports $spec $leaves]]"]

@@ -4,6 +4,8 @@ namespace eval nitile::route {
     variable via1 26
     variable via2 28
     variable strap 40
+    # half length of a track end past its last via1, for met2.5's 0.085 um
+    variable end 36
     # least distance of a via2 from a via1 on its track, and of two straps
     variable clear1 60
     variable clear3 140
@@ -128,9 +130,84 @@ proc nitile::route::terminal_nets {spec leaf letter} {
     return $nets
 }
 
+# A ring net that a row's inner columns never land on, bodies aside. Its
+# track then reaches the outer columns from the ring as two stubs, and the
+# row's body vias go, because the bodies join by abutment anyway.
+proc nitile::route::stubbed_row {spec leaf letters ring_net} {
+    if {$ring_net eq ""} {
+        return 0
+    }
+    set last [expr {[llength $letters] - 1}]
+    for {set column 1} {$column < $last} {incr column} {
+        set nets [terminal_nets $spec $leaf [lindex $letters $column]]
+        foreach terminal [dict keys [dict get $leaf stripes]] {
+            if {[dict get $nets $terminal] eq $ring_net} {
+                return 0
+            }
+        }
+    }
+    return 1
+}
+
+# Slot of each track in a row's band. With buses the tracks keep port
+# order from the bottom. Otherwise the rf nets take the two band edges, a
+# stubbed ring track the slot beside the first of them (the two never run
+# side by side), and the other nets spread over the slots left, keeping
+# clear of the rf tracks while there is room.
+proc nitile::route::slots {order rf stub count with_buses} {
+    set result {}
+    if {$with_buses} {
+        set slot 0
+        foreach net $order {
+            dict set result $net $slot
+            incr slot
+        }
+        return $result
+    }
+
+    set edges [lmap net $rf {expr {$net in $order ? $net : [continue]}}]
+    set beside {}
+    if {[llength $edges] >= 1} {
+        dict set result [lindex $edges 0] 0
+        lappend beside 1
+    }
+    if {[llength $edges] == 2} {
+        dict set result [lindex $edges 1] [expr {$count - 1}]
+        lappend beside [expr {$count - 2}]
+    }
+    if {$stub ne "" && $stub in $order && [llength $beside]} {
+        dict set result $stub [lindex $beside 0]
+        set beside [lrange $beside 1 end]
+    }
+
+    set rest [lmap net $order {expr {[dict exists $result $net] ? [continue] : $net}}]
+    set free {}
+    for {set slot 0} {$slot < $count} {incr slot} {
+        if {$slot ni [dict values $result]} {
+            lappend free $slot
+        }
+    }
+    set preferred [lmap slot $free {expr {$slot in $beside ? [continue] : $slot}}]
+    if {[llength $rest] <= [llength $preferred]} {
+        set free $preferred
+    }
+    set last [expr {[llength $rest] - 1}]
+    set index 0
+    foreach net $rest {
+        set pick 0
+        if {$last > 0} {
+            set pick [expr {round(double($index) * ([llength $free] - 1) / $last)}]
+        }
+        dict set result $net [lindex $free $pick]
+        incr index
+    }
+    return $result
+}
+
 # Every shape the router draws: a list of {layer x0 y0 x1 y1} in internal
 # units, and the port labels as {net index layer x0 y0 x1 y1}.
 proc nitile::route::plan {spec leaves placement} {
+    variable end
     variable track
     variable via1
     variable via2
@@ -165,8 +242,11 @@ proc nitile::route::plan {spec leaves placement} {
         set body [lindex [dict get $leaf body] 0]
     }
 
+    set with_buses [dict exists $spec straps]
+    set rf [expr {[dict exists $spec rf] ? [dict get $spec rf] : {}}]
     set shapes {}
     set tracks {}
+    set spans {}
     set vias {}
     for {set row 0} {$row < $rows} {incr row} {
         set y [expr {$ay0 + ($rows - 1 - $row) * $height}]
@@ -188,26 +268,25 @@ proc nitile::route::plan {spec leaves placement} {
         if {[llength $order] > $band_count} {
             error "row $row needs [llength $order] tracks and the leaf has $band_count"
         }
+        set stubbed [stubbed_row $spec $leaf $letters $ring_net]
+        set stub [expr {$stubbed ? $ring_net : ""}]
         set track_y {}
-        set index 0
         foreach net $order {
-            set ty [expr {$y + $band_start + $index * $band_pitch}]
+            set slot [dict get [slots $order $rf $stub $band_count $with_buses] $net]
+            set ty [expr {$y + $band_start + $slot * $band_pitch}]
             dict set track_y $net $ty
             dict lappend tracks $net $ty
             if {$net eq $ring_net} {
-                set x0 $bx0
-                set x1 $bx1
                 set margin [expr {($ax0 - $bx0) / 2}]
                 lappend vias [list $net $ty [expr {$ax0 - $margin}]] [list $net $ty [expr {$ax1 + $margin}]]
+                dict set spans $net,$ty [expr {$stubbed ? "stub" : [list $bx0 $bx1]}]
             } elseif {$net eq $rail_net} {
-                set x0 $bx0
-                set x1 $bx1
+                dict set spans $net,$ty [list $bx0 $bx1]
+            } elseif {$with_buses} {
+                dict set spans $net,$ty [list $ax0 $ax1]
             } else {
-                set x0 $ax0
-                set x1 $ax1
+                dict set spans $net,$ty landings
             }
-            lappend shapes [list m2 $x0 [expr {$ty - $track}] $x1 [expr {$ty + $track}]]
-            incr index
         }
 
         # via1 on every terminal strip
@@ -222,11 +301,32 @@ proc nitile::route::plan {spec leaves placement} {
                         [expr {$x + [nitile::place::internal $centre]}]]
                 }
             }
-            if {$body ne "" && $column > 0} {
+            if {$body ne "" && $column > 0 && !$stubbed} {
                 set net [dict get $nets $body]
                 lappend vias [list $net [dict get $track_y $net] $x]
             }
             incr column
+        }
+    }
+    # Without buses a signal track ends at its outermost landings, and a
+    # stubbed ring track runs from the ring to the outer columns only.
+    set ends {}
+    foreach via $vias {
+        lassign $via net ty x
+        dict lappend ends $net,$ty $x
+    }
+    set pieces {}
+    dict for {key span} $spans {
+        set xs [lsort -integer [dict get $ends $key]]
+        if {$span eq "landings"} {
+            dict set pieces $key [list [list [expr {[lindex $xs 0] - $end}] [expr {[lindex $xs end] + $end}]]]
+        } elseif {$span eq "stub"} {
+            set left [lmap x $xs {expr {$x < $ax0 + $width ? $x : [continue]}}]
+            set right [lmap x $xs {expr {$x > $ax1 - $width ? $x : [continue]}}]
+            dict set pieces $key [list [list $bx0 [expr {[lindex $left end] + $end}]] \
+                [list [expr {[lindex $right 0] - $end}] $bx1]]
+        } else {
+            dict set pieces $key [list $span]
         }
     }
     foreach rail [dict get $placement rails] {
@@ -250,11 +350,21 @@ proc nitile::route::plan {spec leaves placement} {
         set bused [bus_plan $spec $leaf $placement $strap_nets $tracks $vias]
         lappend shapes {*}[dict get $bused shapes]
     } else {
-        set candidates [lmap x [sites $leaf $columns $strap] {expr {$ax0 + $x}}]
-        set straps {}
+        # straps on the leaf edges, where only the body lies under them,
+        # and only where the edges run out anywhere else in the array
+        set candidates {}
+        for {set column 1} {$column < $columns} {incr column} {
+            lappend candidates [expr {$ax0 + $column * $width}]
+        }
+        set elsewhere [lmap x [sites $leaf $columns $strap] {expr {$ax0 + $x}}]
+        # rf straps first, nearest the middle, which halves the longest
+        # run of their tracks
+        set placed {}
         set count [llength $strap_nets]
-        set index 0
-        foreach net $strap_nets {
+        set first [lmap net $strap_nets {expr {$net in $rf ? $net : [continue]}}]
+        set rest [lmap net $strap_nets {expr {$net in $rf ? [continue] : $net}}]
+        foreach net [concat $first $rest] {
+            set index [lsearch $strap_nets $net]
             set blocked {}
             foreach via $vias {
                 lassign $via via_net ty x
@@ -263,29 +373,52 @@ proc nitile::route::plan {spec leaves placement} {
                 }
             }
             set ideal [expr {$ax0 + (2 * $index + 1) * ($ax1 - $ax0) / (2 * $count)}]
+            if {$net in $rf} {
+                set ideal [expr {($ax0 + $ax1) / 2}]
+            }
+            # A strap inside the span of every track of its net needs no
+            # longer track. Failing that, the tracks grow to the strap.
             set best ""
-            foreach x $candidates {
-                set free 1
-                foreach other $blocked {
-                    if {abs($x - $other) < $clear1} {
-                        set free 0
-                        break
+            foreach pass {inside anywhere off_edges} {
+                foreach x [expr {$pass eq "off_edges" ? $elsewhere : $candidates}] {
+                    set free 1
+                    foreach other $blocked {
+                        if {abs($x - $other) < $clear1} {
+                            set free 0
+                            break
+                        }
+                    }
+                    foreach other [dict values $placed] {
+                        if {abs($x - $other) < $clear3} {
+                            set free 0
+                            break
+                        }
+                    }
+                    if {$free && $pass eq "inside"} {
+                        foreach ty [dict get $tracks $net] {
+                            lassign [lindex [dict get $pieces $net,$ty] 0] x0 x1
+                            if {$x < $x0 + $end || $x > $x1 - $end} {
+                                set free 0
+                            }
+                        }
+                    }
+                    if {$free && ($best eq "" || abs($x - $ideal) < abs($best - $ideal))} {
+                        set best $x
                     }
                 }
-                foreach other $straps {
-                    if {abs($x - $other) < $clear3} {
-                        set free 0
-                        break
-                    }
-                }
-                if {$free && ($best eq "" || abs($x - $ideal) < abs($best - $ideal))} {
-                    set best $x
+                if {$best ne ""} {
+                    break
                 }
             }
             if {$best eq ""} {
                 error "no place for the met3 strap of $net"
             }
-            lappend straps $best
+            foreach ty [dict get $tracks $net] {
+                lassign [lindex [dict get $pieces $net,$ty] 0] x0 x1
+                dict set pieces $net,$ty [list [list [expr {min($x0, $best - $end)}] \
+                    [expr {max($x1, $best + $end)}]]]
+            }
+            dict set placed $net $best
             set levels [lsort -integer [dict get $tracks $net]]
             lappend shapes [list m3 [expr {$best - $strap}] [expr {[lindex $levels 0] - $strap}] \
                 [expr {$best + $strap}] $by1]
@@ -293,7 +426,78 @@ proc nitile::route::plan {spec leaves placement} {
                 lappend shapes [list via2 [expr {$best - $via2}] [expr {$ty - $via2}] \
                     [expr {$best + $via2}] [expr {$ty + $via2}]]
             }
-            incr index
+        }
+        set straps [lmap net $strap_nets {dict get $placed $net}]
+
+        # Ring straps carry the ring net's current from its tracks to the
+        # ring above and below the array. Each takes a leaf edge of its own,
+        # where it replaces the body via1 of the ring tracks by a via2.
+        set ring_spec [dict get $spec ring]
+        if {$ring_net ne "" && [dict exists $ring_spec straps]} {
+            set count [dict get $ring_spec straps]
+            set levels [lsort -integer [dict get $tracks $ring_net]]
+            set taken [dict values $placed]
+            set ring_straps {}
+            for {set index 0} {$index < $count} {incr index} {
+                set ideal [expr {$ax0 + (2 * $index + 1) * ($ax1 - $ax0) / (2 * $count)}]
+                set best ""
+                foreach x $candidates {
+                    set free 1
+                    foreach other [concat $taken $ring_straps] {
+                        if {abs($x - $other) < $clear3} {
+                            set free 0
+                        }
+                    }
+                    if {$free && ($best eq "" || abs($x - $ideal) < abs($best - $ideal))} {
+                        set best $x
+                    }
+                }
+                if {$best eq ""} {
+                    error "no place for ring strap [expr {$index + 1}] of $ring_net"
+                }
+                lappend ring_straps $best
+            }
+
+            set low [expr {$ay0 - ($ay0 - $by0) / 2}]
+            set high [expr {$ay1 + ($ay0 - $by0) / 2}]
+            set kept {}
+            foreach shape $shapes {
+                lassign $shape layer x0 y0 x1 y1
+                set centre_x [expr {($x0 + $x1) / 2}]
+                set centre_y [expr {($y0 + $y1) / 2}]
+                if {$layer eq "via1" && $centre_x in $ring_straps && $centre_y in $levels} {
+                    continue
+                }
+                lappend kept $shape
+            }
+            set shapes $kept
+            # at each end a via1 on the ring and a via2 0.4 um further in,
+            # on one met2 pad, because a via2 may not sit on a via1
+            set step 80
+            foreach x $ring_straps {
+                lappend shapes [list m3 [expr {$x - $strap}] [expr {$low - $strap}] \
+                    [expr {$x + $strap}] [expr {$high + $strap}]]
+                foreach ty [concat [expr {$low + $step}] $levels [expr {$high - $step}]] {
+                    lappend shapes [list via2 [expr {$x - $via2}] [expr {$ty - $via2}] \
+                        [expr {$x + $via2}] [expr {$ty + $via2}]]
+                }
+                lappend shapes [list m2 [expr {$x - $strap}] [expr {$low - $strap}] \
+                        [expr {$x + $strap}] [expr {$low + $step + $strap}]] \
+                    [list m2 [expr {$x - $strap}] [expr {$high - $step - $strap}] \
+                        [expr {$x + $strap}] [expr {$high + $strap}]]
+                foreach ty [list $low $high] {
+                    lappend shapes [list via1 [expr {$x - $via1}] [expr {$ty - $via1}] \
+                        [expr {$x + $via1}] [expr {$ty + $via1}]]
+                }
+            }
+        }
+    }
+
+    dict for {key list} $pieces {
+        set ty [lindex [split $key ,] 1]
+        foreach piece $list {
+            lassign $piece x0 x1
+            lappend shapes [list m2 $x0 [expr {$ty - $track}] $x1 [expr {$ty + $track}]]
         }
     }
 

@@ -1,6 +1,6 @@
 namespace eval nitile::spec {
     variable required {unit devices dummies ring}
-    variable optional {pattern tiler matched straps}
+    variable optional {pattern tiler matched straps rf}
     variable sides {left right top bottom}
 }
 
@@ -63,6 +63,21 @@ proc nitile::spec::read_leaves {path} {
                 if {![string is double -strict $centre] || $centre < 0
                         || ![dict exists $leaf width] || $centre > [dict get $leaf width]} {
                     lappend problems "$name has strap column $centre, which is no number within its width"
+                }
+            }
+        }
+        if {[dict exists $leaf junctions]} {
+            set junctions [dict get $leaf junctions]
+            if {[catch {dict size $junctions}] || [lsort [dict keys $junctions]] ne {D S}
+                    || [llength [repeated $junctions]]} {
+                lappend problems "$name has junctions for other terminals than D and S"
+            } else {
+                dict for {terminal pair} $junctions {
+                    if {[llength $pair] != 2 || ![string is double -strict [lindex $pair 0]]
+                            || ![string is double -strict [lindex $pair 1]]
+                            || [lindex $pair 0] <= 0 || [lindex $pair 1] <= 0} {
+                        lappend problems "$name has junction $terminal {$pair}, which is no positive area and perimeter"
+                    }
                 }
             }
         }
@@ -322,8 +337,12 @@ proc nitile::spec::check {spec leaves leafdir} {
         } else {
             set ring_net [dict get $ring net]
             dict for {field value} $ring {
-                if {$field ni {kind net}} {
+                if {$field ni {kind net straps}} {
                     lappend errors [list ring "unknown field $field"]
+                } elseif {$field eq "straps" && (![string is integer -strict $value] || $value < 1)} {
+                    lappend errors [list ring "straps $value is no positive count"]
+                } elseif {$field eq "straps" && [dict exists $spec straps]} {
+                    lappend errors [list ring "ring straps cannot go with the straps key"]
                 }
             }
         }
@@ -382,6 +401,13 @@ proc nitile::spec::check {spec leaves leafdir} {
         }
     }
 
+    if {[dict exists $spec rf]} {
+        foreach error [rf_errors [dict get $spec rf] $leaf $devices $dummy_net $ring_net \
+                [dict exists $spec straps]] {
+            lappend errors [list rf $error]
+        }
+    }
+
     # straps and buses
     if {[dict exists $spec straps]} {
         set ring [expr {[dict exists $spec ring] ? [dict get $spec ring] : "none"}]
@@ -397,6 +423,43 @@ proc nitile::spec::check {spec leaves leafdir} {
             nitile::route::plan $spec $leaves [nitile::place::plan $spec $leaves]
         } message]} {
             lappend errors [list straps "count [dict get $spec straps count]: $message"]
+        }
+    }
+    return $errors
+}
+
+# Errors of the rf key: at most two nets, each on a terminal of a device
+# and neither the dummy nor the ring net. The router puts them on the band
+# edges, which only the strap router does.
+proc nitile::spec::rf_errors {rf leaf devices dummy_net ring_net with_buses} {
+    set errors {}
+    if {[catch {llength $rf} count]} {
+        return [list "not a list of nets"]
+    }
+    if {$count == 0 || $count > 2} {
+        lappend errors "names $count nets, and one or two are allowed"
+    }
+    if {$with_buses} {
+        lappend errors "cannot go with straps"
+    }
+    foreach net [repeated [concat {*}[lmap net $rf {list $net -}]]] {
+        lappend errors "names $net twice"
+    }
+    set used {}
+    if {[dict exists $leaf terminals] && ![catch {dict size $devices}]} {
+        dict for {letter device} $devices {
+            foreach terminal [dict get $leaf terminals] {
+                if {![catch {dict get $device $terminal} net]} {
+                    lappend used $net
+                }
+            }
+        }
+    }
+    foreach net $rf {
+        if {$net in [list $dummy_net $ring_net]} {
+            lappend errors "$net is the dummy or ring net"
+        } elseif {$net ni $used} {
+            lappend errors "$net is on no device terminal"
         }
     }
     return $errors

@@ -63,12 +63,12 @@ C {devices/lab_pin.sym} 160 20 0 0 {name=l18 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 320 -20 0 1 {name=l19 sig_type=std_logic lab=DN}
 C {devices/lab_pin.sym} 320 0 0 1 {name=l20 sig_type=std_logic lab=GN}
 C {lo_quad.sym} 240 180 0 0 {name=XQ}
-C {devices/lab_pin.sym} 160 180 0 0 {name=l21 sig_type=std_logic lab=IFN}
+C {devices/lab_pin.sym} 160 180 0 0 {name=l21 sig_type=std_logic lab=DP}
 C {devices/lab_pin.sym} 160 200 0 0 {name=l22 sig_type=std_logic lab=LGP}
-C {devices/lab_pin.sym} 160 220 0 0 {name=l23 sig_type=std_logic lab=DP}
+C {devices/lab_pin.sym} 160 220 0 0 {name=l23 sig_type=std_logic lab=IFN}
 C {devices/lab_pin.sym} 160 240 0 0 {name=l24 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 320 180 0 1 {name=l25 sig_type=std_logic lab=IFP}
-C {devices/lab_pin.sym} 320 200 0 1 {name=l26 sig_type=std_logic lab=LGN}
+C {devices/lab_pin.sym} 320 180 0 1 {name=l25 sig_type=std_logic lab=LGN}
+C {devices/lab_pin.sym} 320 200 0 1 {name=l26 sig_type=std_logic lab=IFP}
 C {devices/lab_pin.sym} 320 220 0 1 {name=l27 sig_type=std_logic lab=DN}
 T {LO bias} 520 -120 0 0 0.6 0.6 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=CLP model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}

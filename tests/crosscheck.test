@@ -13,25 +13,25 @@ proc gain {op conv} {
     return [list $status [lindex [split $output \n] 0]]
 }
 
-# (2/pi) gm R_L of op.out is 10.547 dB
+# (2/pi) gm R_L of op.out is 9.813 dB
 test gain-pass {the bench and the hand figure agree} -body {
     gain op.out conv.out
-} -result {0 {gain cross-check: PASS: core_gain_db 10.28 dB, (2/pi) gm R_L 10.55 dB (gm 13.961 mS, R_L 378.9 ohm), difference -0.27 dB (limit 1.5 dB)}}
+} -result {0 {gain cross-check: PASS: core_gain_db 9.72 dB, (2/pi) gm R_L 9.81 dB (gm 12.829 mS, R_L 378.9 ohm), difference -0.09 dB (limit 1.5 dB)}}
 
 test gain-high-past {core gain 1.501 dB above the hand figure} -body {
-    lindex [gain op.out conv_12.048.out] 0
+    lindex [gain op.out conv_11.314.out] 0
 } -result 1
 
 test gain-high-inside {core gain 1.499 dB above the hand figure} -body {
-    lindex [gain op.out conv_12.046.out] 0
+    lindex [gain op.out conv_11.312.out] 0
 } -result 0
 
 test gain-low-past {core gain 1.501 dB below the hand figure} -body {
-    lindex [gain op.out conv_9.046.out] 0
+    lindex [gain op.out conv_8.312.out] 0
 } -result 1
 
 test gain-low-inside {core gain 1.499 dB below the hand figure} -body {
-    lindex [gain op.out conv_9.048.out] 0
+    lindex [gain op.out conv_8.314.out] 0
 } -result 0
 
 test gain-missing-figure {an op log without rout_ohm} -body {
@@ -40,7 +40,7 @@ test gain-missing-figure {an op log without rout_ohm} -body {
 
 test gain-garbled {a garbled gm_ms} -body {
     gain op_garbled.out conv.out
-} -match glob -result {1 {gain cross-check: FAIL: */op_garbled.out: gm_ms = 1.39.61e+01 is no number}}
+} -match glob -result {1 {gain cross-check: FAIL: */op_garbled.out: gm_ms = 1.28.29165403e+01 is no number}}
 
 test gain-twice {gm_ms printed twice} -body {
     gain op_twice.out conv.out
@@ -48,7 +48,7 @@ test gain-twice {gm_ms printed twice} -body {
 
 test gain-negative {a negative gm} -body {
     gain op_negative.out conv.out
-} -match glob -result {1 {gain cross-check: FAIL: gm_ms -13.961 and rout_ohm 378.93 must be positive}}
+} -match glob -result {1 {gain cross-check: FAIL: gm_ms -12.829165403 and rout_ohm 378.93016102 must be positive}}
 
 test gain-empty {an empty op log} -body {
     gain op_empty.out conv.out

@@ -63,7 +63,7 @@ test route-1.2 {every lo_quad device has the same vias on each terminal} -body {
     set result
 } -result {6 6 6 6 12 12 12 12 12 12 12 12}
 
-test route-1.3 {one met3 strap and one port for each net but the ring net} -body {
+test route-1.3 {one met3 strap and one port for each net, and four ring straps for VSS} -body {
     set straps 0
     foreach shape [dict get $routing(gm_pair) shapes] {
         if {[lindex $shape 0] eq "m3"} {
@@ -75,7 +75,7 @@ test route-1.3 {one met3 strap and one port for each net but the ring net} -body
         lappend ports [lindex $label 0] [lindex $label 2]
     }
     list $straps $ports
-} -result {4 {drain_p m3 gate_p m3 VSS m1 drain_n m3 gate_n m3}}
+} -result {8 {drain_p m3 gate_p m3 VSS m1 drain_n m3 gate_n m3}}
 
 test route-1.4 {a via2 joins the strap of each net to its track in every row} -body {
     set via2 0
@@ -117,7 +117,7 @@ test netlist-1.1 {the reference netlist repeats instances and leaves dummies out
     set devices [regexp -all -line {^XM[12]_\d+ } $text]
     list $devices [regexp {m=} $text] [lindex [split $text \n] 1] \
         [lindex [split $text \n] 2]
-} -result {48 0 {.subckt gm_pair drain_p gate_p VSS drain_n gate_n} {XM1_1 drain_p gate_p VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15}}
+} -result {48 0 {.subckt gm_pair drain_p gate_p VSS drain_n gate_n} {XM1_1 drain_p gate_p VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 AD=0.42 AS=0.87 PD=3.28 PS=6.58}}
 
 test netlist-1.2 {lo_quad has twelve fingers of each device} -body {
     set text [nitile::netlist::subcircuit lo_quad $spec(lo_quad) $leaves specs/lo_quad.tcl]
@@ -176,14 +176,14 @@ test route-2.2 {every track of the dummy net runs onto both rails} -body {
             lappend rails $shape
         } elseif {$x0 == 0 && $x1 == 3440} {
             lappend onto_rails [expr {($y0 + $y1) / 2}]
-        } elseif {$x0 == 100 && $x1 == 3340} {
+        } elseif {$x0 > 100 && $x1 < 3340} {
             incr inside
         } else {
             lappend stray $shape
         }
     }
     list [lsort -integer $onto_rails] $inside $rails $stray
-} -result {{150 1142 2042 2942 3842 4650} 8 {{0 0 60 5400} {3380 0 3440 5400}} {}}
+} -result {{150 1326 2226 3126 4026 4650} 8 {{0 0 60 5400} {3380 0 3440 5400}} {}}
 
 test route-2.3 {every other net keeps one strap to the top edge with a via2 on each of its tracks} -body {
     lassign [mirror_plan] mirror_placement mirror_routing
@@ -201,7 +201,7 @@ test route-2.3 {every other net keeps one strap to the top edge with a via2 on e
 } -result {2 {5400 5400} 8 8}
 
 # met2 spacing is 0.14 um, 28 internal units
-test route-2.4 {the tracks of the other nets end 0.2 um short of the rails} -body {
+test route-2.4 {the tracks of the other nets end at their outermost via1, 3.18 um short of the rails} -body {
     lassign [mirror_plan] mirror_placement mirror_routing
     lassign [dict get $mirror_placement rails] left right
     set gap ""
@@ -217,7 +217,7 @@ test route-2.4 {the tracks of the other nets end 0.2 um short of the rails} -bod
         }
     }
     set gap
-} -result 40
+} -result 636
 
 test route-2.5 {with a ring the mirror gets no rails and its dummy net lands on the ring} -body {
     lassign [mirror_plan {kind ptap net VSS}] mirror_placement mirror_routing
@@ -291,9 +291,11 @@ proc switch_spec {count} {
     spec_with {specs band_switch.tcl} straps [list count $count] tiler {abba columns 36}
 }
 
-# CRC-32 of the placement and routing dicts that the router gave before it
-# had the straps key (commit 74646e2).
-test route-4.1 {without the straps key every plan is the one drawn before the key existed} -body {
+# CRC-32 of the placement and routing dicts without the straps key. The
+# placements are those of commit 74646e2, before the key existed. The
+# routings changed once since, when tracks came to end at their landings
+# and straps moved onto the leaf edges.
+test route-4.1 {without the straps key every plan is the one drawn since the RF routing} -body {
     set sums {}
     foreach path {{tests cases specs gm_pair_tail.tcl} {tests cases specs lo_quad_four.tcl} {specs match_cap.tcl} {specs bias_res.tcl}
             {tests cases specs mirror_dummy_source.tcl} {tests cases specs pfet_pair.tcl}} {
@@ -301,7 +303,7 @@ test route-4.1 {without the straps key every plan is the one drawn before the ke
         lappend sums [zlib crc32 $placement_now] [zlib crc32 $routing_now]
     }
     set sums
-} -result {2704042877 3647223910 3513507416 2479400777 548896247 3827537007 3408282303 2453260509 1098950679 409224154 1550005232 2632558556}
+} -result {2704042877 1558530603 3513507416 2102688510 548896247 1213689988 3408282303 1825525386 1098950679 2862729841 1550005232 861613536}
 
 test route-4.2 {two straps a net put match_cap on eight of its nine inner leaf edges} -body {
     lassign [plan_of [spec_with {specs match_cap.tcl} straps {count 2}]] placement_now routing_now

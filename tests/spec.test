@@ -208,9 +208,9 @@ test spec-body-differs-message {the body error lists both nets} -body {
 
 test spec-tracks-over {13 nets on a row of nfet_rf} -body {
     errors_of row_tracks_over
-} -result {{pattern {row 0 needs 13 tracks and nfet_rf has 8}} {pattern {row 1 needs 13 tracks and nfet_rf has 8}}}
+} -result {{pattern {row 0 needs 13 tracks and nfet_rf has 7}} {pattern {row 1 needs 13 tracks and nfet_rf has 7}}}
 
-test spec-tracks-at-limit {8 nets on a row of nfet_rf pass} -body {
+test spec-tracks-at-limit {7 nets on a row of nfet_rf pass} -body {
     errors_of row_tracks_at_limit
 } -result {}
 
@@ -383,8 +383,13 @@ test spec-pass-rf-cells {match_cap, bias_res and band_switch pass with their str
 
 # A spec of specs/ with its own straps key taken out and PAIRS added as
 # written, so that a repeat stays visible to the checker.
+# A built cell's spec with other straps. The rf key and ring straps go with
+# the strap router only, so they are dropped too.
 proc spec_plus {cell args} {
-    set spec [dict remove [nitile::spec::evaluate [file join $::root specs $cell.tcl]] straps]
+    set spec [dict remove [nitile::spec::evaluate [file join $::root specs $cell.tcl]] straps rf]
+    if {[dict exists $spec ring straps]} {
+        dict unset spec ring straps
+    }
     return [concat $spec $args]
 }
 
