@@ -97,4 +97,11 @@ build/netlist/rxfe.spice: rxfe/rxfe.sch rxfe/xschemrc $(SCHEMATIC_CELLS:%=build/
 .PHONY: extracted-cells
 extracted-cells: all
 	signoff extract signoff/rxfe.toml
-	signoff sim signoff/rxfe_cells.toml op conv twotone --schematic -j $(JOBS)
+	signoff sim signoff/rxfe_cells.toml op conv twotone sparam sparam5 --schematic -j $(JOBS)
+
+# gm_pair's current at op's pin voltages, rc-extracted and as a schematic.
+# Outside CI.
+.PHONY: gm-source
+gm-source: build/gds/gm_pair.gds
+	signoff sim signoff/gm_pair_rc.toml source --corner tt
+	signoff sim signoff/gm_pair_rc.toml source --corner tt --schematic

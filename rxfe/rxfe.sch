@@ -125,13 +125,13 @@ N 800 430 800 450 {lab=IFN}
 C {devices/lab_pin.sym} 800 450 0 1 {name=l42 sig_type=std_logic lab=IFN}
 N 780 400 760 400 {lab=VSS}
 C {devices/lab_pin.sym} 760 400 0 0 {name=l43 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet3_01v8.sym} 1000 200 0 0 {name=MLS[7:0]
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1000 200 0 0 {name=MLS[15:0]
 W=3
 L=0.15
 body=VSS
 nf=1
 mult=1
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X}
 N 980 200 960 200 {lab=VLOB}
 C {devices/lab_pin.sym} 960 200 0 0 {name=l44 sig_type=std_logic lab=VLOB}

@@ -28,6 +28,7 @@ The three input network cells have one row or column of VSS dummies on every sid
 | `make test` | the tcltest suites, `make check`, `signoff run signoff/rxfe.toml`, the gain and S11 cross-checks, then prints signoff/pending |
 | `make leaves` | redraws leaves/*.mag from leaves/draw.tcl and leaves/draw_*.tcl |
 | `make study-switch` | the band switch sizing sweep, which rewrites studies/band_switch/report.md |
+| `make extracted-cells` | outside CI: `signoff extract` of every built cell, then op, conv, twotone, sparam and sparam5 at five corners on rxfe.spice with those extractions in place of the cells' schematics (signoff/rxfe_cells.toml); doc/front_end.md gives the figures |
 
 ## Tools
 
@@ -46,7 +47,8 @@ dict create \
     devices {A {name M1 D drain_p G gate_p S VSS B VSS}
              B {name M2 D drain_n G gate_n S VSS B VSS}} \
     dummies {left 1 right 1 top 1 bottom 1 net VSS} \
-    ring    {kind ptap net VSS}
+    ring    {kind ptap net VSS straps 4} \
+    rf      {drain_p drain_n}
 ```
 
 | key | value |
@@ -57,8 +59,9 @@ dict create \
 | devices | for each letter, the device name and the net on each terminal of the leaf |
 | matched | sets of letters whose centroids must coincide (default: one set of all letters) |
 | dummies | rows and columns of dummies on each side (at least one) and the net of all their terminals |
-| ring | `none`, or `{kind ptap net NET}` |
+| ring | `none`, or `{kind ptap net NET}`, optionally with `straps N`: N met3 straps that carry the ring net's current from its tracks to the ring (see Routing) |
 | straps | optional, `{count K}`: K straps a signal net joined by met4 buses (see Routing) |
+| rf | optional, one or two nets whose tracks take the edges of the band with free slots beside them (see Routing); not with straps |
 
 The checker reads the whole spec before anything is drawn and reports every error at once, each with the key that caused it (for example `spec error: dummies: left count 0 is below one`). It refuses an unknown or missing key, a key given twice (at the top level or inside a device, `devices`, `dummies`, `ring` or the tiler's options), an unknown leaf or a leaf with no .mag file, a letter without a device and a device without a letter, rows of unequal length, a matched set whose centroids differ in the pattern, a dummy count below one, an unknown ring kind and a net that is not a SPICE name. Because the nfet_rf body joins by abutment, it also refuses a body net that differs from the dummy and ring nets, and a row with more nets than the leaf has tracks. When any error is found nothing is written. A good spec is written to build/ through a scratch folder, and each view is renamed into place only when all four exist.
 
@@ -85,15 +88,24 @@ pfet is the PMOS counterpart of nfet_rf, with the same strips, band and gate pos
 
 res_hipo uses the 5.73 um wide res_high_po model, whose end resistance (68 ohm per end) has no voltage term, so short segments stay well defined. Neighbouring segments sit 1.27 um apart, so no implant has to merge across a leaf edge. In cap_mim_unit every met3 shape other than the plate must stay 1.34 um from the capm, so the capm sits 1.54 um inside both side edges. That leaves a clear met3 column on each side edge, which the leaf declares (`straps {0}`), and the router puts met3 straps only there.
 
-Resistor and MIM leaves also declare `params`, the instance parameters of the reference netlist, because Magic writes the resistor length 0.16 um longer than drawn (L=4.11) and the MIM as w=10 l=10. LVS compares them exactly.
+MOS leaves also declare `junctions`, the drain and source area and perimeter of one finger as Magic extracts them (the perimeter includes the gate edge, and the drain that two fingers share is split between them). The netlist writer gives every finger these as AD, AS, PD and PS, so the schematic carries the junction capacitance that extraction will. For nfet_rf and pfet they are 0.42 um2 and 3.28 um for the drain and 0.87 um2 and 6.58 um for each source, and tests/junctions.test works them out again from the drawn diffusion and gates. Resistor and MIM leaves also declare `params`, the instance parameters of the reference netlist, because Magic writes the resistor length 0.16 um longer than drawn (L=4.11) and the MIM as w=10 l=10. LVS compares them exactly.
 
 ## Routing
 
-Each row of leaves gets one met2 track for every net in the row, in port order, on a 0.46 um pitch across the band. A via1 joins every terminal strip to the track of its net, so every unit of a matched set has the same vias on each terminal. Each net except the ring net has one met3 strap that joins its tracks in every row and runs to the top edge of the cell, where its port is. The ring net's tracks run out over the ring's sides and land on it, and its port is on the ring's top left corner.
+Each row of leaves gets one met2 track for every net in the row on a 0.46 um pitch across the band. A MOS leaf's band has seven tracks and stops below the gate bar, so no track runs along a gate. A via1 joins every terminal strip to the track of its net, so every unit of a matched set has the same vias on each terminal. Each net except the ring net has one met3 strap that joins its tracks in every row and runs to the top edge of the cell, where its port is. The ring net's tracks run out over the ring's sides and land on it, and its port is on the ring's top left corner.
+
+Without the straps key the router keeps the wiring capacitance of RF nets down. A signal track ends at its outermost via1 (0.18 um past its centre, for met2.5), and straps sit on leaf edges, where only the body strips lie under them. The nets of a row spread over the band's seven slots. The nets named by `rf` take the bottom and top slots, the slots beside them stay free while there is room, and the other nets spread over the rest. The rf straps are placed first, on the leaf edges nearest the middle of the array, which halves the longest run of their tracks. When a row's inner columns have no terminal on the ring net (lo_quad, whose sources are the IF nodes), its ring track is only two stubs from the ring to the dummy columns, it takes the slot beside the first rf net, with which it never runs side by side, and the row gets no body vias. A strap that cannot find a leaf edge inside the span of its net's tracks takes one outside and the tracks grow to it, and only when no leaf edge is free does it go anywhere on the array. `ring {... straps N}` adds N met3 straps of the ring net on free leaf edges, from the bottom ring to the top ring, with a via2 on every ring track and a via1 and via2 onto the ring at each end. gm_pair has four, 0.6 mA each at 2.4 mA, which also leave its sources a met3 path for the top's VSS mesh.
+
+| net | before (commit 427a0e3), gm_pair + lo_quad (fF) | after, gm_pair + lo_quad (fF) | in the leaves (fF) |
+|---|---|---|---|
+| drain_p (DP) | 37.4 + 58.9 = 96.3 | 31.4 + 30.2 = 61.6 | 16.5 + 16.5 |
+| drain_n (DN) | 41.3 + 54.9 = 96.2 | 31.2 + 31.8 = 62.9 | 16.5 + 16.5 |
+
+These are the sums of the wiring capacitors on each net in `signoff extract` (C only), before on the layout of commit 427a0e3 and after on this one. The leaves' own share is the drain's 1.38 fF in one extracted nfet_rf leaf times 12 leaves a cell. lo_quad now has its drains (the inner diffusion) on DP and DN and its sources on the IF nodes, which alone took its DP from 58.9 to 38.4 fF and halves the junction on DP. doc/front_end.md gives what this bought and the gate nets.
 
 A cell without a ring has no ring net, so its dummy net takes that role. Its track in every row runs past both sides of the array onto a vertical met2 rail, 0.3 um wide and 0.2 um clear of the other nets' track ends, and the cell is 0.5 um wider on each side. The dummy net gets no met3 strap, and its port is on the top of the left rail. This matters for mirrors, whose sources sit on the dummy net: in the dummy rows every strip of every leaf has a via1 on that net, which leaves no room for a via2. tests/cases/specs/mirror_dummy_source.tcl is such a mirror, and tests/build.test builds it and runs `signoff run --only drc,lvs` and our own checks on it.
 
-With the spec key `straps {count K}` every net except the ring or rail net gets K met3 straps instead of one, spread evenly along the array and joined above it by a met4 bus of that net. The buses are 3 um wide and 0.3 um apart (a wider bus needs 0.4 um by met4.2), stacked in port order from 1.1 um above the array, and each port is a 3 um square of its bus at the middle of the array. A strap is 1.6 um wide, or 0.4 um on the strap columns of a MIM leaf until it has cleared the array. It keeps clear of its own net's via1s, lands on each track of its net with as many via2 cuts as fit (up to four), and on its bus with 4 x 7 via3 cuts. The checker refuses an unknown option, a count that is not a positive integer, more straps than the row has sites, and, by running the router, a count that leaves a strap without a place. Without the key the router draws exactly what it drew before, as gm_pair and lo_quad do.
+With the spec key `straps {count K}` every net except the ring or rail net gets K met3 straps instead of one, spread evenly along the array and joined above it by a met4 bus of that net. The buses are 3 um wide and 0.3 um apart (a wider bus needs 0.4 um by met4.2), stacked in port order from 1.1 um above the array, and each port is a 3 um square of its bus at the middle of the array. A strap is 1.6 um wide, or 0.4 um on the strap columns of a MIM leaf until it has cleared the array. It keeps clear of its own net's via1s, lands on each track of its net with as many via2 cuts as fit (up to four), and on its bus with 4 x 7 via3 cuts. The checker refuses an unknown option, a count that is not a positive integer, more straps than the row has sites, and, by running the router, a count that leaves a strap without a place. The bus router is unchanged by the RF routing, so match_cap, bias_res and band_switch keep their layouts.
 
 | cell | straps a net | extracted with wire resistance | as a schematic |
 |---|---|---|---|
@@ -140,8 +152,8 @@ signoff/rxfe.toml lists rxfe with no layout yet, so signoff holds its schematic 
 
 | bench | what it runs | figures |
 |---|---|---|
-| benches/op.sp | operating point with the LO at its common mode, AC probe of the IF nodes, then 130 ns with the LO running | gm_ms, rout_ohm, core_ma (mean over the window), and m1_ma, ifcm_v, vbrf_v, vlob_v, quad_vds_v for the design note |
-| benches/conv.sp | one tone at fLO + 10 MHz, -30 dBm | gain_db, core_gain_db, gain_sign |
+| benches/op.sp | operating point with the LO at its common mode, AC probe of the IF nodes, 130 ns with the LO running, then a DC sweep of a test current into VBRF with the IF pins held at their operating point | gm_ms (from the supply current), rout_ohm, core_ma (mean over the window), and ifcm_v, vbrf_v, vlob_v, quad_vds_v for the design note |
+| benches/conv.sp | one tone at fLO + 10 MHz, -30 dBm | gain_db, core_gain_db, gain_sign, and gain_avail_db (IF over half the source EMF) |
 | benches/twotone.sp | tones at fLO + 30 and + 40 MHz, -20 dBm each | iip3_dbm, the worse of IM3 at 20 and 50 MHz |
 | benches/sparam.sp | .sp from 2.4 to 2.5 GHz, then from 1.5 to 3.5 GHz, and an AC run with a test current into the gates | s11_max_db over the band, and s11_min_db and s11_min_ghz of the wide sweep; writes sdd11.txt and zgate.txt for the cross-check |
 | benches/sparam5.sp | .sp from 5.15 to 5.85 GHz with BAND high and the inductors' R for Q = 8 at 5.5 GHz | s11_max_db, and band_v and r1_ohm to show the setting |
