@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table follows every finding of the plan's design review (rows 1 to 12), the cases of the second review of the plan (rows 13 and 14), what we found ourselves while building (row 15), the review of the changed plan of the core (rows 16 to 20), the probe of the layout checks, router and spec checker at review (rows 21 to 31), what the band switch study and the input network cells found (rows 32 to 41) what the front end schematic found (rows 42 to 45), what the repair of the benches' time-outs found (rows 46 to 48) and what the S-parameter benches found (rows 49 and 50). A row whose part is not built yet names the part and the step of the order of work that will cover it, and the part stays on signoff/pending until then.
+This table follows every finding of the plan's design review (rows 1 to 12), the cases of the second review of the plan (rows 13 and 14), what we found ourselves while building (row 15), the review of the changed plan of the core (rows 16 to 20), the probe of the layout checks, router and spec checker at review (rows 21 to 31), what the band switch study and the input network cells found (rows 32 to 41) what the front end schematic found (rows 42 to 45), what the repair of the benches' time-outs found (rows 46 to 48), what the S-parameter benches found (rows 49 and 50) and the design review of the layout plan (rows 51 to 58, its rows 3.1 to 3.8). A row whose part is not built yet names the part and the step of the order of work that will cover it, and the part stays on signoff/pending until then.
 
 .. list-table::
    :header-rows: 1
@@ -262,3 +262,43 @@ This table follows every finding of the plan's design review (rows 1 to 12), the
      - low
      - Scratch runs of signoff's decks, such as the inductor sweep, write ``set ngbehavior=hsa`` into a .spiceinit in their folder. The study and the review decks are left as they are for now.
      - Not covered yet. The S11 cross-check takes the study's capacitances and still agrees within 0.0051. The study's Ron and Cp have not been measured again with hsa.
+   * - 51
+     - A 40 ns transient on rxfe with the four built cells rc-extracted ran about 40 s/ns against 1.5 s/ns on the schematic, and a conv run with the cells C-extracted took 686 s on a loaded machine, so the plan's run budget could not hold (layout plan review, row 3.1).
+     - high
+     - The transient benches will run on a C-only extraction of rxfe and sparam on rxfe_rc. Every run of the whole signoff is counted from measured times before the run list of the top layout is fixed.
+     - Partly. doc/run_table.md times one conv run on rxfe.spice with the five cells C-extracted against the schematic run, on the same machine at the same time. The run list of the top layout (step 7) is set from that figure.
+   * - 52
+     - op read gm through a DC LO, but the LO is AC-coupled, so a DC level on LOP and LON does not move the quad and gm R_L read 0 (row 3.2).
+     - high
+     - op takes gm_ms from a DC sweep of a test current into VBRF with the IF pins held at their operating point (the supply and hold currents change by 2 gm dV), and rout_ohm from an AC current into IFP and IFN, all through pins.
+     - The gain cross-check in ``make test`` (0.09 dB apart at tt on the schematic), and op on the extracted-cell netlist, which runs without an ngspice error (doc/front_end.md).
+   * - 53
+     - A 10 mV offset between the replica's and the gm pair's source potentials moves M1 by 10 % and IIP3 at ss by 1.2 dB, and the rc-extracted gm_pair drew 9.4 % less current than its schematic at the same pin voltages (row 3.3).
+     - high
+     - gm_pair has four met3 ring straps from its VSS tracks to the ring, 0.6 mA each. MREP's own wire to gm_pair's source strap comes with the gm_replica cell and the top.
+     - Not met. ``make gm-source`` reads 2.1304 mA rc-extracted against 2.3498 mA as a schematic (-9.3 %, -9.6 % before the straps). In the rc netlist each finger's source reaches the rest of VSS through 110 to 180 ohm, which holds 4.3 of the 6.7 mV of source potential, and the straps moved the current by 0.01 %, so the wiring of the cell is not what holds it back (doc/front_end.md). The 1 mV between replica and gm sources waits for gm_replica (step 5) and the top (step 7).
+   * - 54
+     - The built cells put about 96 fF of wiring on each of DP and DN (15 fF of it the DP strap over LOP) and about 145 fF on each gate, against the plan's 20 fF of top wiring (row 3.4).
+     - high
+     - lo_quad has its drains on DP and DN, the router trims tracks, puts straps on leaf edges and the rf nets at the band edges, and no MOS track runs over a gate bar.
+     - Partly. DP and DN read 61.6 and 62.9 fF in both cells together, 1.6 and 2.9 fF over the 60 fF, of which 33 fF is inside the leaves (README, section Routing). GP and GN still read 139.8 and 140.1 fF, because bias_res and its met4 buses are unchanged (nitile:budget:gate_wiring). tests/rf.test holds the slots, strap sites and the gate bar.
+   * - 55
+     - The DAC unit of 1.77 uA gives 19.05 mV of correction at ff against the 20 mV rows, because R_L at ff is 347 ohm (row 3.5).
+     - high
+     - The unit is sized for 25 mV at the lowest R_L (at least 2.33 uA).
+     - Not built yet: the trim bench in step 6 (rxfe:spec:dac_correction_up, rxfe:spec:dac_correction_down).
+   * - 56
+     - op summed gm over @m names of gm_pair's fingers and read inner nets, so with gm_pair and lo_quad extracted it printed 96 "no such device" errors and core_current got no value (row 3.6).
+     - high
+     - op reads only pins and nets of the top cell, as in row 52.
+     - The op runs of ``make extracted-cells`` at five corners (doc/front_end.md).
+   * - 57
+     - With gm_pair and lo_quad C-extracted, gain at tt fell from 9.09 to 6.72 dB and IIP3 from 2.04 to 0.35 dBm. The reference netlists had no junction areas (0.55 dB) and the wiring took 1.69 dB (row 3.7).
+     - high
+     - Every MOS finger of a tiled cell carries the leaf's AD, AS, PD and PS from leaves.tcl, the DP and DN wiring is cut (row 54), and the design is centred on the rows with every built cell extracted.
+     - tests/junctions.test (the figures against the drawn diffusion and gates), and the extracted-cell rows at five corners in doc/front_end.md, every one met with at least 2 dB of margin on gain and IIP3.
+   * - 58
+     - The pin gain rises when the input is mismatched (8.22 dB against 5.90 dB from the source at ff with the cells extracted), MPL was in triode at four corners, and the quad spends most of its conduction below VDSAT with the LO running (row 3.8).
+     - medium
+     - conv prints gain_avail_db beside the pin gain. MLS is now sixteen fingers of nfet_01v8_lvt, which lowers VLOB by about 0.2 V.
+     - studies/headroom (MPL at least 32 mV inside saturation at every corner with the LO running, still 50 mV short at fs at the operating point, and the quad below VDSAT for 58 to 70 % of its conduction against 77 to 82 % before) and the gain_avail_db column in doc/front_end.md.

@@ -1,5 +1,6 @@
 # Band switch sizing: decks, ngspice output reader, cross-checks, report
 namespace eval study {
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
     variable sweep {12 24 36 48 60 84 108 144 192 252 324 396}
 
     # nfet_rf finger and the gate drive
@@ -55,13 +56,30 @@ proc study::parse_widths {text} {
 
 # deck
 
+# The finger's junctions, as the netlist writer gives them to band_switch
+proc study::junctions {} {
+    variable root
+    if {[info commands ::nitile::spec::read_leaves] eq ""} {
+        lappend ::auto_path [file join $root nitile]
+        package require nitile
+    }
+    set leaf [dict get [nitile::spec::read_leaves [file join $root leaves leaves.tcl]] nfet_rf]
+    lassign [dict get $leaf junctions D] drain_area drain_perimeter
+    lassign [dict get $leaf junctions S] source_area source_perimeter
+    return "AD=$drain_area AS=$source_area PD=$drain_perimeter PS=$source_perimeter"
+}
+
 proc study::fingers {prefix drain gate source count} {
     variable model
     variable finger_w
     variable finger_l
+    variable finger_junctions
+    if {![info exists finger_junctions]} {
+        set finger_junctions [junctions]
+    }
     set lines {}
     for {set i 1} {$i <= $count} {incr i} {
-        lappend lines "x$prefix$i $drain $gate $source 0 $model W=$finger_w L=$finger_l"
+        lappend lines "x$prefix$i $drain $gate $source 0 $model W=$finger_w L=$finger_l $finger_junctions"
     }
     return $lines
 }
@@ -672,9 +690,9 @@ proc study::report {rows evaluation run} {
         while the binned value runs on across the bin edges, so only the binned value describes\
         the device."
     lappend lines ""
-    lappend lines "The reference netlist gives the fingers no AD, AS, PD or PS, so the junction\
-        part of Cp is only the gate-edge sidewall. The extracted layout adds the diffusion\
-        areas and will raise the shunt Cp."
+    lappend lines "Each finger carries the drain and source areas and perimeters of the nfet_rf\
+        leaf from leaves/leaves.tcl, as band_switch's reference netlist does, so Cp holds\
+        the junctions. The extracted layout adds the wiring on top."
 
     lappend lines "" "## Cross-checks" ""
     lappend lines "| check | rule | worst | result |" "|---|---|---:|---|"

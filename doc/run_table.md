@@ -231,3 +231,17 @@ The largest moves are conv's gain at ss (-0.013 dB) and core_ma at ss (-0.12 %).
 | op core_ma at tt | 3.0770 mA | 3.0767 mA | -0.01 % | 3.0798 mA | +0.09 % |
 
 Every difference is inside the 0.05 dB and 0.5 % that the figures may move.
+
+## With the cells extracted
+
+The netlist of `make extracted-cells` is rxfe.spice with each of the five built cells replaced by its `signoff extract` netlist (C only). It has 852 lines against 447 for the schematic's cells, and most of the difference is the cells' wiring capacitors. We ran conv at tt on both netlists at the same time, each pinned to a core of its own (`taskset -c 6 signoff sim signoff/rxfe.toml conv --schematic --corner tt -j 1` and `taskset -c 7 signoff sim signoff/rxfe_cells.toml conv --schematic --corner tt -j 1`), on commit 261294b, 2026-12-24 01:47 UTC, while two more ngspice runs loaded other cores. The seconds come from `python3 doc/run_table.py runs` on each run folder.
+
+| bench | corner | simulated | largest step | seconds |
+|---|---|---|---|---|
+| conv | tt | 200n | 10p | 63 |
+
+| bench | corner | simulated | largest step | seconds |
+|---|---|---|---|---|
+| conv | tt | 200n | 10p | 115 |
+
+The first table is the schematic and the second the extracted cells, 1.8 times slower. In the whole `make extracted-cells` run (`signoff sim ... -j 3` with a `signoff run -j 4` beside it, same commit, 01:17 to 01:43 UTC) conv took 119 to 148 s, twotone 107 to 143 s and op 66 to 85 s a run. The top layout step plans its run list from this factor. The rc extraction of the top for sparam, and a C-only extraction of the whole of rxfe, have not been timed yet.

@@ -1,6 +1,6 @@
 # LO quad and MPL headroom
 
-The LO quad (M3 to M6, 12 fingers of nfet_01v8 3 / 0.15 each, in lo_quad) steers the drain current of the gm pair between IFP and IFN. Its gates sit at VLOB plus the LO, which the MIM capacitors pass at about 90 % of 0.55 V a side. VLOB is the IF common mode plus the gate-source voltage of MLS, and MPL (three DAC units, pfet_01v8 1 / 2, drain on VLOB, gate on VDAC, source on VDD) feeds MLS. This study asks three things on the rxfe schematic at tt, ss, ff, sf and fs. How much of its conduction time does each quad device spend below vdsat with the LO running? Does M1 of the gm pair stay saturated? Is MPL saturated?
+The LO quad (M3 to M6, 12 fingers of nfet_01v8 3 / 0.15 each, in lo_quad) steers the drain current of the gm pair between IFP and IFN. Its gates sit at VLOB plus the LO, which the MIM capacitors pass at about 90 % of 0.55 V a side. VLOB is the IF common mode plus the gate-source voltage of MLS (a diode of sixteen fingers of nfet_01v8_lvt, 3 / 0.15), and MPL (three DAC units, pfet_01v8 1 / 2, drain on VLOB, gate on VDAC, source on VDD) feeds MLS. This study asks three things on the rxfe schematic at tt, ss, ff, sf and fs. How much of its conduction time does each quad device spend below vdsat with the LO running? Does M1 of the gm pair stay saturated? Is MPL saturated?
 
 ## Method
 
@@ -10,7 +10,7 @@ For each quad device the deck records BSIM4's [id], [vds] and [vdsat] of its fir
 
 ### Drain and source orientation
 
-While this study ran, the lo_quad change in the working tree that puts each quad drain on the gm side reached build/netlist. Every result below is from that netlist, so the quad devices are drawn with their source on IFP or IFN, which is the higher terminal. BSIM4 then runs them in reverse mode. [vds] comes out negative (-189 mV for M3 at tt), while [vdsat] and [vth] already refer to the lower terminal as the source. The deck therefore compares |[vds]| with [vdsat] and uses |[id]|, which is the same as taking the lower terminal as the source. `quad_reversed` gives the share of conduction time with a negative [vds] and reads 1 at every corner. As a check we put the drains back on IFP and IFN in a copy of the tt run folder. That run reads 0.806, 0.910 and 0.883 against 0.800, 0.903 and 0.879 below, and the small difference comes from the drain and source junction areas (AD = 0.42, AS = 0.87), which change sides with the swap.
+lo_quad puts each quad drain on the gm side, so its drawn source is on IFP or IFN, which is the higher terminal. BSIM4 then runs the device in reverse mode. [vds] comes out negative (-294 mV for M3 at tt), while [vdsat] and [vth] already refer to the lower terminal as the source. The deck therefore compares |[vds]| with [vdsat] and uses |[id]|, which is the same as taking the lower terminal as the source. `quad_reversed` gives the share of conduction time with a negative [vds] and reads 1 at every corner. As a check we put the drains back on IFP and IFN in a copy of the tt run folder. That run reads 0.660, 0.784 and 0.720 against 0.650, 0.775 and 0.717 below, with `quad_reversed` at 0. The small difference comes from the drain and source junction areas (AD = 0.42, AS = 0.87), which change sides with the swap.
 
 ### MPL
 
@@ -18,49 +18,73 @@ ngspice cannot address a device parameter when the instance name holds brackets 
 
 ## Results
 
-Quad, static at the operating point and with the LO running (worst of the four devices unless noted):
+The figures are for MLS as sixteen fingers of nfet_01v8_lvt (commit 261294b). Worst of the four quad devices unless noted:
 
 | corner | static vds (mV) | vdsat at op (mV) | below vdsat, 10 %, M3 / M4 / M5 / M6 | worst, 10 % | worst, 30 % | charge below vdsat | least vds while conducting (mV) |
 |---|---:|---:|---|---:|---:|---:|---:|
-| tt | 189.4 | 95.9 | 0.800 / 0.799 / 0.800 / 0.799 | 0.800 | 0.903 | 0.879 | 32.3 |
-| ss | 182.9 | 100.0 | 0.823 / 0.822 / 0.823 / 0.822 | 0.823 | 0.923 | 0.900 | 33.5 |
-| ff | 198.5 | 91.9 | 0.773 / 0.772 / 0.773 / 0.772 | 0.773 | 0.876 | 0.854 | 31.7 |
-| sf | 181.9 | 95.5 | 0.802 / 0.802 / 0.803 / 0.801 | 0.803 | 0.902 | 0.882 | 30.8 |
-| fs | 206.6 | 95.9 | 0.790 / 0.789 / 0.790 / 0.789 | 0.790 | 0.895 | 0.868 | 34.5 |
+| tt | 294.1 | 91.0 | 0.650 / 0.649 / 0.650 / 0.649 | 0.650 | 0.775 | 0.717 | 49.1 |
+| ss | 272.2 | 95.6 | 0.699 / 0.699 / 0.699 / 0.698 | 0.699 | 0.819 | 0.768 | 47.1 |
+| ff | 321.5 | 85.9 | 0.583 / 0.582 / 0.583 / 0.582 | 0.583 | 0.709 | 0.649 | 53.5 |
+| sf | 297.9 | 90.1 | 0.634 / 0.633 / 0.634 / 0.633 | 0.634 | 0.760 | 0.702 | 49.0 |
+| fs | 293.0 | 91.8 | 0.664 / 0.663 / 0.664 / 0.663 | 0.664 | 0.787 | 0.730 | 49.4 |
 
-The static vds is that of M3 and M5 (IFN side). M4 and M6 sit 0.6 to 0.7 mV higher. Each device conducts for 51 % to 52 % of the window at the 10 % threshold.
+The static vds is that of M3 and M5 (IFN side). M4 and M6 sit 0.7 to 0.8 mV higher. Each device conducts for 48.5 % to 49.2 % of the window at the 10 % threshold.
 
-At the operating point the quad has 83 to 111 mV of margin over vdsat. With the LO running it is below vdsat for most of its conduction time at every corner, with vds down to 31 to 34 mV. The source node follows the higher gate, so for most of each half period the gate is more than a threshold above the IF node and the device is a closed switch in triode. It is saturated only near the LO crossings, where its current is small. For the same reason the fraction depends on the threshold. It moves by about 10 points between 10 % and 30 % of the peak, and the charge share lies in between. The conclusion is the same at every threshold. ss is the worst corner and ff the best.
+At the operating point the quad has 177 to 236 mV of margin over vdsat. With the LO running it is still below vdsat for most of its conduction time, with vds down to 47 to 53 mV. The source node follows the higher gate, so for most of each half period the gate is more than a threshold above the IF node and the device is a closed switch in triode. It is saturated only near the LO crossings, where its current is small. The fraction therefore depends on the threshold. It moves by about 12 points between 10 % and 30 % of the peak, and the charge share lies in between. ss is the worst corner and ff the best.
 
 gm pair, M1:
 
 | corner | vds at op (mV) | vdsat at op (mV) | least vds with the LO running (mV) | below vdsat |
 |---|---:|---:|---:|---:|
-| tt | 662.5 | 97.9 | 628.6 | 0 |
-| ss | 612.1 | 103.6 | 581.9 | 0 |
-| ff | 710.3 | 92.2 | 673.3 | 0 |
-| sf | 603.7 | 98.9 | 565.5 | 0 |
-| fs | 710.5 | 97.3 | 683.8 | 0 |
+| tt | 563.7 | 100.6 | 510.9 | 0 |
+| ss | 526.7 | 105.8 | 483.7 | 0 |
+| ff | 599.2 | 95.1 | 530.8 | 0 |
+| sf | 493.4 | 102.1 | 434.2 | 0 |
+| fs | 629.5 | 99.4 | 584.8 | 0 |
 
-M1 stays saturated. Its least vds, 566 mV at sf, is more than five times its vdsat.
+M1 stays saturated. The lower VLOB moves about 0.1 V of its vds to the quad, but its least vds (434 mV at sf) is still more than four times its vdsat.
 
 MPL, operating point and LO running (mean over the window, and the least margin at any point):
 
 | corner | op \|vds\| (mV) | op \|vdsat\| (mV) | op margin (mV) | op current (uA) | LO \|vds\| (mV) | LO margin, mean (mV) | LO margin, least (mV) | LO current (uA) |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|
-| tt | 240.0 | 292.0 | -52.0 | 4.84 | 296.7 | +4.8 | +2.3 | 5.09 |
-| ss | 256.9 | 298.9 | -42.0 | 4.89 | 310.8 | +11.9 | +8.9 | 5.10 |
-| ff | 228.7 | 285.4 | -56.7 | 4.80 | 287.8 | +2.5 | -0.04 | 5.10 |
-| sf | 350.7 | 292.2 | +58.6 | 5.17 | 410.5 | +118.3 | +115.5 | 5.21 |
-| fs | 143.0 | 292.0 | -149.0 | 3.71 | 194.5 | -97.4 | -99.4 | 4.44 |
+| tt | 361.1 | 291.9 | +69.2 | 5.20 | 452.2 | +160.3 | +157.4 | 5.25 |
+| ss | 362.4 | 298.9 | +63.5 | 5.18 | 445.1 | +146.2 | +142.5 | 5.23 |
+| ff | 364.9 | 285.4 | +79.5 | 5.23 | 469.1 | +183.7 | +181.4 | 5.27 |
+| sf | 486.3 | 292.2 | +194.1 | 5.24 | 582.0 | +289.8 | +286.7 | 5.26 |
+| fs | 241.6 | 291.8 | -50.2 | 4.86 | 326.1 | +34.4 | +31.7 | 5.17 |
 
-At the operating point MPL is saturated only at sf. It is out of saturation by 52 mV at tt, 42 mV at ss, 57 mV at ff and 149 mV at fs. With the LO running the IF common mode and VLOB both sit 52 to 60 mV lower than at the operating point (VLOB 1.502 V against 1.558 V at tt), which gives MPL that much more room. It is then saturated at tt, ss and sf, just at the edge at ff (2.5 mV on average, 0.04 mV below at its lowest), and out by 97 mV on average at fs, where it delivers 4.44 uA against 5.09 uA at tt. The 3.71 uA at fs at the operating point agrees with the 3.7 uA in doc/front_end.md.
+VLOB and the IF common mode:
+
+| corner | VLOB at op (V) | VLOB, LO running (V) | IF common mode at op (V) | IF common mode, LO running (V) |
+|---|---:|---:|---:|---:|
+| tt | 1.437 | 1.346 | 0.862 | 0.774 |
+| ss | 1.436 | 1.353 | 0.803 | 0.724 |
+| ff | 1.433 | 1.329 | 0.925 | 0.825 |
+| sf | 1.312 | 1.216 | 0.795 | 0.704 |
+| fs | 1.557 | 1.472 | 0.926 | 0.842 |
+
+MPL is still out of saturation at fs at the operating point, where the LO sits at its common mode. There it has 50 mV too little and delivers 4.86 uA against 5.20 uA at tt. Every other corner is saturated at the operating point with at least 63 mV to spare. With the LO running the IF common mode falls by 79 to 100 mV and VLOB by 83 to 104 mV, which gives MPL that much more room. It is then saturated at every corner, with a least margin of 31.7 mV at fs and at least 142 mV elsewhere, and its current stays within 5.17 to 5.27 uA.
+
+### Before the lvt level shifter
+
+The design of commit 427a0e3 with uncommitted changes had MLS as eight fingers of nfet_01v8 (3 / 0.15). Its figures, from the run described below, were:
+
+| corner | worst below vdsat, 10 % | charge below vdsat | MPL op margin (mV) | MPL LO margin, least (mV) |
+|---|---:|---:|---:|---:|
+| tt | 0.800 | 0.879 | -52.0 | +2.3 |
+| ss | 0.823 | 0.900 | -42.0 | +8.9 |
+| ff | 0.773 | 0.854 | -56.7 | -0.04 |
+| sf | 0.803 | 0.882 | +58.6 | +115.5 |
+| fs | 0.790 | 0.868 | -149.0 | -99.4 |
+
+The lvt diode lowers VLOB by 0.10 to 0.14 V at the operating point and by 0.13 to 0.18 V with the LO running. The quad's static vds is now 272 to 322 mV against 182 to 207 mV before. Its worst fraction below vdsat fell by 12 to 19 points, and its least vds is 47 to 53 mV against 31 to 34 mV. MPL went from out of saturation at four corners at the operating point, and at ff and fs with the LO running, to out only at fs with the LO off. M1 lost 80 to 110 mV of vds and kept more than 0.43 V.
 
 ## Cross-check
 
-The deck compares M3's [vds] with |v(ifn) - v(xdut.dp)| from the node voltages and divides the difference by |[id]|. The kit's nfet_01v8 puts rsh = 89.1 / W + 443.5 = 473.2 ohm on nrd = nrs = 0.14 / W = 0.0467 squares on each side, outside the intrinsic device, so the difference must be 2 x 22.08 = 44.16 ohm times the current. At the operating point the deck reads 44.165 ohm at all five corners (tt: 190.65 mV from the nodes, 189.39 mV from [vds], 28.45 uA). With the LO running, the mean over the points above 30 % of the peak is 44.23 to 44.28 ohm, and single points lie between 41.9 and 48.8 ohm. We take that scatter for the device values being stored from the last Newton iterate of each step. A factor of 2 or a wrong sign in [vds] would be obvious here.
+The deck compares M3's [vds] with |v(ifn) - v(xdut.dp)| from the node voltages and divides the difference by |[id]|. The kit's nfet_01v8 puts rsh = 89.1 / W + 443.5 = 473.2 ohm on nrd = nrs = 0.14 / W = 0.0467 squares on each side, outside the intrinsic device, so the difference must be 2 x 22.08 = 44.16 ohm times the current. At the operating point the deck reads 44.165 ohm at all five corners (tt: 295.30 mV from the nodes, 294.06 mV from [vds], 28.11 uA). With the LO running, the mean over the points above 30 % of the peak is 44.05 to 44.10 ohm, and single points lie between 42.1 and 48.4 ohm. We take that scatter for the device values being stored from the last Newton iterate of each step. A factor of 2 or a wrong sign in [vds] would be obvious here.
 
-As a looser check, M3's vdsat at the operating point is 31 to 34 mV above its vgs - vth (62.8 mV at tt, taking vgd for vgs as the device is reversed). That is what BSIM4 gives in moderate inversion, where vdsat does not fall to zero with the overdrive.
+As a looser check, M3's vdsat at the operating point is 38 mV above its vgs - vth (52.8 mV at tt, taking vgd for vgs as the device is reversed) at every corner. That is what BSIM4 gives in moderate inversion, where vdsat does not fall to zero with the overdrive.
 
 ## Running the study
 
@@ -68,6 +92,8 @@ From the project root:
 
     signoff sim studies/headroom/headroom.toml headroom --schematic -j 2 --out studies/headroom/run
 
-`--corner tt` runs one corner. The run takes about 3.5 minutes on two cores. Each corner leaves its deck, log and check in studies/headroom/run/spec/headroom/CORNER/, and the folder is ignored by git. `--out` keeps the runs out of build/signoff, which the project's own benches use.
+`--corner tt` runs one corner. The run takes about 3 minutes on two cores. Each corner leaves its deck, log and check in studies/headroom/run/spec/headroom/CORNER/, and the folder is ignored by git. `--out` keeps the runs out of build/signoff, which the project's own benches use.
 
-The figures above are from a run of 2026-12-23 23:58 to 2026-12-24 00:02 UTC on commit 427a0e3. The tree had uncommitted changes by others, among them specs/lo_quad.tcl, rxfe/rxfe.sch, specs/gm_pair.tcl and nitile/netlist.tcl. The run used build/netlist as rebuilt from that tree at 23:49 UTC (rxfe.spice md5 ed560c8d, lo_quad.spice md5 ae2c7e30), and the cells.spice that signoff wrote was identical at all five corners.
+The current figures are from a run of 2026-12-24 01:38 to 01:41 UTC on commit 261294b. The tree had uncommitted changes by others in doc/design_review.rst and studies/band_switch/study.tcl, neither of which reaches the netlist. build/netlist/rxfe.spice was up to date with rxfe/rxfe.sch of the commit (md5 1a289fc1, lo_quad.spice md5 ae2c7e30), and the cells.spice that signoff wrote was identical at all five corners.
+
+The earlier figures are from a run of 2026-12-23 23:58 to 2026-12-24 00:02 UTC on commit 427a0e3. That tree had uncommitted changes by others, among them specs/lo_quad.tcl, rxfe/rxfe.sch, specs/gm_pair.tcl and nitile/netlist.tcl. The run used build/netlist as rebuilt from that tree at 23:49 UTC (rxfe.spice md5 ed560c8d, lo_quad.spice md5 ae2c7e30).
