@@ -4,7 +4,7 @@ rxfe/rxfe.sch holds every device of the front end except the two inductors of ea
 
 ## Signal path
 
-Each RF pin runs through L1 (with MS across it), the series MIM capacitor and L2 to a gate of the gm pair. bias_res ties both gates to VBRF, which is a virtual ground for the differential signal and the diode voltage of the gm replica for the DC. M1 and M2 have their sources on VSS. Each drain feeds two quad devices and a bleeder, and the quad drains M4 and M6 go to IFP, M3 and M5 to IFN, so IFP rises when GP - GN and LOP - LON are both positive. Each IF node has its diode-connected load, a VLOAD device and one side of the DAC.
+Each RF pin runs through L1 (with MS across it), the series MIM capacitor and L2 to a gate of the gm pair. bias_res ties both gates to VBRF, which is a virtual ground for the differential signal and the diode voltage of the gm replica for the DC. M1 and M2 have their sources on VSS. Each drain feeds two quad devices and a bleeder, and the quad devices M4 and M6 go to IFP, M3 and M5 to IFN, so IFP rises when GP - GN and LOP - LON are both positive. In lo_quad the quad's inner diffusion (the drain of the leaf, shared by two fingers) faces the gm drains and the two outer ones the IF nodes, because DP and DN are the RF nodes and the outer diffusions carry twice the junction and the coupling to the gates. Each IF node has its diode-connected load, a VLOAD device and one side of the DAC.
 
 | device | model | fingers x W / L (um) | bias at tt |
 |---|---|---|---|
@@ -16,7 +16,7 @@ Each RF pin runs through L1 (with MS across it), the series MIM capacitor and L2
 | MU0 to MU4 DAC units | pfet_01v8 | 1, 2, 4, 8, 16 x 1 / 2 | 1.77 uA a unit |
 | MS0P to MS4N DAC switches | pfet_01v8 | 2 x 3 / 0.15 | |
 
-The bias figures in these tables are the operating point of signoff's op deck at tt (build/signoff/rxfe/spec/op/tt/run.sp of the run named under Results, rerun with ngspice printing each finger's drain current).
+The bias figures in these tables are the operating point of signoff's op deck at tt in the run of commit cfce037, rerun with ngspice printing each finger's drain current. They were not taken again after the changes of this note's Results, which moved the quad's drain-source voltage and R_L.
 
 ## Bias
 
@@ -34,11 +34,13 @@ The gm replica is fed by MPR, a PMOS leg of the bleeder reference, since an NMOS
 
 ## LO bias
 
-The LO reaches the quad gates through two MIM capacitors (CLP, CLN, 20 x 20 um), and each gate is biased from VLOB through 5 kohm (res_high_po_0p35, L = 4 um). VLOB follows the IF common mode. RCP and RCN (10.6 kohm each) take the common mode of IFP and IFN at CMS, and MLS, a diode-connected nfet of eight 3 um fingers at L = 0.15 um, stands on CMS and is fed 4.8 uA by MPL, three DAC units. VLOB is therefore the IF common mode plus one NMOS gate-source voltage, so the quad's source sits a nearly constant drain-source voltage below its drains while the IF common mode moves by 0.2 V over the corners. The slow NMOS corners get a larger step, as their quad needs.
+The LO reaches the quad gates through two MIM capacitors (CLP, CLN, 20 x 20 um), and each gate is biased from VLOB through 5 kohm (res_high_po_0p35, L = 4 um). VLOB follows the IF common mode. RCP and RCN (10.6 kohm each) take the common mode of IFP and IFN at CMS, and MLS, a diode-connected nfet_01v8_lvt of sixteen 3 um fingers at L = 0.15 um, stands on CMS and is fed about 5.2 uA by MPL, three DAC units. VLOB is therefore the IF common mode plus one NMOS gate-source voltage, so the quad's source sits a nearly constant drain-source voltage below its drains while the IF common mode moves by 0.2 V over the corners. The slow NMOS corners get a larger step, as their quad needs.
 
 We chose this over the two other ways. A fixed LO common mode was ruled out by the plan's own runs (no value held 2 dB of IIP3 margin at sf and ff together). A common-mode loop on VLOAD would move the load share, which sets IIP3 more than anything else, and VLOAD is the pin through which the loadbias bench overrides the share.
 
-The network must settle within the 100 ns before the window. In our first tuning runs, with 20 kohm gate resistors and a single DAC unit feeding MLS, it did not. The gain still drifted during the window and smeared each tone into its neighbouring bins. That read as a third-order product that grew 1:1 with the input, and at low tone levels it hid the real products. When the settling was lengthened to 300 ns the floor went away, so it was the bias network and not the mixer. The 5 kohm resistors and three units in MPL settle it. At fs, where the IF common mode is highest, MPL runs short of headroom and MLS gets 3.7 uA against 4.8 uA at tt, which makes fs the slowest case left. twotone drives -20 dBm a tone, which keeps the products well above what is left of that floor and still stays 20 dB below every IIP3 it reads here.
+The network must settle within the 100 ns before the window. In our first tuning runs, with 20 kohm gate resistors and a single DAC unit feeding MLS, it did not. The gain still drifted during the window and smeared each tone into its neighbouring bins. That read as a third-order product that grew 1:1 with the input, and at low tone levels it hid the real products. When the settling was lengthened to 300 ns the floor went away, so it was the bias network and not the mixer. The 5 kohm resistors and three units in MPL settle it. twotone drives -20 dBm a tone, which keeps the products well above what is left of that floor and still stays 20 dB below every IIP3 it reads here.
+
+MLS was first eight fingers of nfet_01v8. Its source sits about 0.88 V above the substrate, and the body effect gave it about 0.68 V of gate-source voltage at tt, so VLOB sat at 1.56 V and left MPL (W / L = 1 / 2, on the DAC's gate voltage VDAC, with about 0.29 V of VDSAT) only 0.24 V. MPL was in triode at the operating point at four corners and at fs also with the LO running, where MLS got 3.7 uA against 4.8 uA at tt (studies/headroom, its before table). The lvt device with twice the width lowers VLOB by 0.10 to 0.14 V at the operating point and by 0.13 to 0.18 V with the LO running, which gives the quad 0.27 to 0.32 V of static drain-source voltage against 0.18 to 0.21 V. The gm pair keeps at least 0.43 V. With the LO running MPL is now saturated at every corner with at least 32 mV to spare (fs). At the operating point, where the LO is off and the IF common mode is about 90 mV higher, it is still 50 mV short at fs. Every bench that measures a row runs with the LO on, so we left it there. The larger MLS settles more slowly on the schematic. twotone at tt reads 0.80 dBm at -30 dBm a tone and 6.72 dBm at -20 dBm, and with 300 ns of settling 4.43 and 6.29 dBm, so at -30 dBm the window still sees VLOB move. With the cells extracted the same test reads 2.72 against 2.70 dBm at tt and 1.76 against 1.69 dBm at ss, so the extracted figures below are settled. These are scratch copies of the runs of commit 261294b with `tran` changed to 400 ns with a 300 ns start.
 
 The LO source in fixture.inc is 0.55 V peak a side. The coupling capacitors pass about 90 % of it to the gates. In the tuning runs a larger LO bought IIP3 at every corner for little gain, and 0.55 V is where we stopped.
 
@@ -73,49 +75,105 @@ The match now costs 1.29 dB of voltage between the RF pins and the gates at tt (
 
 Besides the row's band, sparam sweeps 1.5 to 3.5 GHz in 10 MHz steps, where it prints the minimum and its frequency, and measures the differential gate impedance with a test current into GP and GN for the S11 cross-check.
 
-| corner | S11, worst of 2.4 to 2.5 GHz (dB) | minimum, 1.5 to 3.5 GHz | S11, worst of 5.15 to 5.85 GHz (dB) |
-|---|---|---|---|
-| tt | -22.65 | -24.43 dB at 2.48 GHz | -13.83 |
-| ss | -17.47 | -18.96 dB at 2.36 GHz | -12.53 |
-| ff | -17.48 | -39.84 dB at 2.61 GHz | -14.83 |
-| sf | -23.04 | -24.76 dB at 2.47 GHz | -14.18 |
-| fs | -23.59 | -25.94 dB at 2.48 GHz | -13.77 |
+The table gives S11 on the schematic from `signoff run signoff/rxfe.toml -j 4` on commit 261294b (2026-12-24 01:14 UTC), and with the built cells extracted from `make extracted-cells JOBS=3` on the same commit (01:17 UTC).
 
-s11_2g4 holds with at least 7.47 dB of margin, and the stretch row s11_5g with 2.53 dB. The extracted cells will add capacitance at the gates (about 145 fF on each gate from the built cells, of which 90 fF comes from bias_res and its buses) and at the switch, which moves both minima down, so the match will be tuned again on the extracted gate network.
+| corner | schematic, worst of 2.4 to 2.5 GHz (dB) | schematic minimum | schematic, worst of 5.15 to 5.85 GHz (dB) | cells extracted, worst of 2.4 to 2.5 GHz (dB) | cells extracted, minimum | cells extracted, 5.15 to 5.85 GHz (dB) |
+|---|---|---|---|---|---|---|
+| tt | -26.53 | -33.45 dB at 2.47 GHz | -12.25 | -16.92 | -17.14 dB at 2.46 GHz | -6.37 |
+| ss | -20.31 | -23.10 dB at 2.37 GHz | -11.08 | -19.54 | -20.21 dB at 2.42 GHz | -6.07 |
+| ff | -17.39 | -28.29 dB at 2.61 GHz | -13.06 | -13.74 | -14.23 dB at 2.52 GHz | -6.74 |
+| sf | -25.36 | -29.39 dB at 2.47 GHz | -12.88 | -17.43 | -17.67 dB at 2.46 GHz | -6.57 |
+| fs | -27.66 | -42.72 dB at 2.47 GHz | -11.70 | -16.40 | -16.58 dB at 2.46 GHz | -6.20 |
+
+s11_2g4 holds on the schematic with at least 7.39 dB of margin and with the cells extracted with 3.74 dB (ff). With the cells extracted the minima stay near 2.46 GHz but lose their depth, because the wiring of band_switch, match_cap and bias_res loads the network (about 110 to 160 fF on each of RFP, AP, BP and 140 fF on each gate). The stretch row s11_5g holds on the schematic (-11.08 dB at ss, with the junctions that the cells' netlists now carry) and fails with the cells extracted at every corner (-6.07 dB at ss). An L1 and L2 sweep on the extracted cells (`signoff sim signoff/rxfe_cells.toml sparam --schematic --at l1=... --at l2=...`, L1 from 3.3 to 3.9 nH and L2 from 1.1 to 1.7 nH) found at best -14.42 dB at ff in the 2.4 GHz band (L1 = 3.9 nH, L2 = 1.7 nH), so the inductors alone do not bring the depth back, and we kept 3.9 and 1.5 nH. The real part at the gate is what moved, and the match is tuned again once the top's wiring at the gates is known.
 
 ### S11 cross-check
 
-crosscheck/s11.py builds one side of the match in scikit-rf and compares its reflection with sparam's Sdd11 at tt from 1.5 to 3.5 GHz. Its network has L1 and L2 as in the fixture, MS as the off-state pi of the band switch study at 108 um (2.1 fF across, 49.2 and 53.2 fF to ground at the drain and source), the MIM capacitance of four units from the kit's card (2 fF per um2 on 10.15 um squares, 824.2 fF) and half of the differential gate impedance that sparam measured. A minimum at either end of the sweep fails the check, and the other two limits are in the table.
+crosscheck/s11.py builds one side of the match in scikit-rf and compares its reflection with sparam's Sdd11 at tt from 1.5 to 3.5 GHz. Its network has L1 and L2 as in the fixture, MS as the off-state pi of the band switch study at 108 um (2.1 fF across, 73.8 and 99.8 fF to ground at the drain and source, with the leaf's junction areas on every finger), the MIM capacitance of four units from the kit's card (2 fF per um2 on 10.15 um squares, 824.2 fF) and half of the differential gate impedance that sparam measured. A minimum at either end of the sweep fails the check, and the other two limits are in the table.
 
 | figure | value |
 |---|---|
-| worst abs(delta Gamma) | 0.0051 at 2.33 GHz (limit 0.02) |
-| minimum, .sp / scikit-rf | 2.48 / 2.47 GHz, 0.40 % apart (limit 2 %) |
-| worst abs(delta Gamma) with MS left out | 0.063 |
-| worst abs(delta Gamma) with MS's capacitances halved / doubled | 0.030 / 0.069 |
+| worst abs(delta Gamma) | 0.0028 at 3.50 GHz (limit 0.02) |
+| minimum, .sp / scikit-rf | 2.47 / 2.47 GHz (limit 2 % apart) |
+| worst abs(delta Gamma) with MS left out | 0.116 |
 
-Without the switch's capacitance the two paths part by 0.063, three times the limit, and a factor of 2 in it either way fails too. The last two rows come from the check's functions run by hand on the same sweep, and `make test` prints only the first three figures and the one without MS. The remaining 0.005 is not the MIM value, because 826.3 fF (the kit's model measured by AC, in the match_cap note, section Capacitance per side) in place of the card's 824.2 fF widens the gap to 0.006. It is most likely the simulator's compatibility mode. signoff runs every deck with the kit's `set ngbehavior=hsa`, while the band switch study, whose capacitances the check takes, runs ngspice without it. The same sparam deck at tt run without hsa reads S11 0.67 dB lower over the band (-23.32 against -22.65 dB) with the same gate impedance to the last digit, and its Sdd11 agrees with scikit-rf within 0.0027, with both minima at 2.47 GHz. We have not found which model the mode changes.
+These are from `make test`'s command on the run of commit 261294b. Before the study's fingers carried their junctions, its pi had 49.2 and 53.2 fF of shunt, and once the cells' netlists had junction areas the check failed with 0.049 at 1.61 GHz. That is the kind of fault it is there to catch. On the run of commit cfce037, without junctions anywhere, it agreed within 0.0051, and halving or doubling MS's capacitances gave 0.030 and 0.069 by hand. signoff runs every deck with the kit's `set ngbehavior=hsa` and the band switch study does not, which on the run of commit cfce037 moved S11 by 0.67 dB at tt with the same gate impedance. We have not found which model the mode changes.
 
 ## Results on the schematic
 
-The figures below come from `signoff run signoff/rxfe.toml -j 6` on the tree of commit cfce037, 2026-12-23 22:12 UTC. Margins are against the specification's limits (at least 6 dB of gain, at least -2 dBm of IIP3, at least 0.5 of gain_sign, at most 5 mA, at most -10 dB of S11).
+The figures below come from `signoff run signoff/rxfe.toml -j 4` on commit 261294b, 2026-12-24 01:14 UTC. Margins are against the specification's limits (at least 6 dB of gain, at least -2 dBm of IIP3, at least 0.5 of gain_sign, at most 5 mA, at most -10 dB of S11). gain_db is the specification's gain from the RF pins, and gain_avail_db the IF voltage over half the source EMF, which a mismatched input does not raise.
 
-| corner | gain_db | margin | iip3_dbm | margin | gain_sign | core_ma | core_gain_db | rout_ohm | IF common mode (V) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 8.98 | 2.98 | 2.12 | 4.12 | 0.966 | 3.08 | 10.28 | 379 | 0.856 |
-| ss | 9.05 | 3.05 | 1.40 | 3.40 | 0.962 | 3.01 | 10.23 | 407 | 0.799 |
-| ff | 8.71 | 2.71 | 2.99 | 4.99 | 0.969 | 3.17 | 10.35 | 347 | 0.913 |
-| sf | 8.83 | 2.83 | 2.27 | 4.27 | 0.968 | 3.06 | 10.15 | 376 | 0.789 |
-| fs | 9.21 | 3.21 | 2.27 | 4.27 | 0.963 | 3.10 | 10.48 | 389 | 0.921 |
+| corner | gain_db | margin | gain_avail_db | iip3_dbm | margin | gain_sign | core_ma | core_gain_db | rout_ohm | IF common mode (V) | quad_vds_v |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 9.64 | 3.64 | 9.74 | 6.72 | 8.72 | 0.933 | 3.18 | 10.66 | 428 | 0.862 | 0.296 |
+| ss | 9.53 | 3.53 | 10.13 | 5.40 | 7.40 | 0.928 | 3.09 | 10.44 | 463 | 0.803 | 0.274 |
+| ff | 9.58 | 3.58 | 9.18 | 6.98 | 8.98 | 0.939 | 3.29 | 10.93 | 393 | 0.925 | 0.323 |
+| sf | 9.54 | 3.54 | 9.76 | 7.71 | 9.71 | 0.939 | 3.17 | 10.66 | 432 | 0.795 | 0.300 |
+| fs | 9.75 | 3.75 | 9.75 | 5.56 | 7.56 | 0.928 | 3.18 | 10.69 | 427 | 0.926 | 0.295 |
 
-Every corner has more than 2 dB of margin on gain and IIP3. The least gain margin is 2.71 dB at ff and the least IIP3 margin 3.40 dB at ss. Over the ten mismatch samples at tt, IIP3 lies between 1.84 and 3.28 dBm, at least 3.84 dB above its limit. The S11 figures are in the table of the input match.
+Over the ten mismatch samples at tt IIP3 lies between 3.95 and 8.69 dBm. The schematic's IIP3 is not what the design is centred on. It rose by 3 to 5 dB with the lvt level shifter, against 1.5 dB with the cells extracted, and it depends on the tone level (LO bias, above), so the schematic sits near a point where third-order terms cancel, which the cells' capacitance on DP and DN takes away.
 
-At the operating point the quad's drain-source voltage (op's quad_vds_v) is 0.191, 0.184, 0.200, 0.183 and 0.208 V at tt, ss, ff, sf and fs, while the IF common mode moves from 0.789 to 0.921 V and VLOB from 1.447 to 1.656 V. That is the tracking the LO bias was built for. The gm current (m1_ma) is 1.175 mA at tt and stays within 1.155 to 1.206 mA. The op bench has no RF drive, so the new inductors left every op figure as it was.
+The gain cross-check (crosscheck/gain.py, run by `make test`) compares core_gain_db at tt with (2/pi) gm R_L from op. op now takes gm from a DC sweep of a test current into VBRF with the IF pins held, since the cells' devices cannot be named after extraction: 10.66 dB against 10.78 dB (gm 12.69 mS, R_L 428.4 ohm), 0.12 dB apart, inside its 1.5 dB. This gm reads 8 % below the sum of M1's finger gm that op printed before (13.96 against 12.83 mS at tt on the same netlist), because the gm drains follow the quad's sources through M1's output conductance (6.4 %) and each finger's source resistance takes another 1.6 %. When op summed 16 of M1's 24 fingers, the check read 3.26 dB apart and failed, which is the factor of 1.5 it should catch.
 
-The gain cross-check (crosscheck/gain.py, run by `make test`) compares core_gain_db at tt with (2/pi) gm R_L from op: 10.28 dB against 10.55 dB (gm 13.96 mS, R_L 378.9 ohm), 0.27 dB apart, inside its 1.5 dB. When op still summed 16 of M1's 24 fingers, the check read 3.26 dB apart and failed, which is the factor of 1.5 it should catch.
+## Results with the cells extracted
+
+`make extracted-cells` runs the benches on rxfe.spice with every built cell (gm_pair, lo_quad, band_switch, match_cap, bias_res) replaced by its `signoff extract` netlist (C only), through `signoff sim signoff/rxfe_cells.toml`. The rest of rxfe is still its schematic, and the top's own wiring is not in it. The figures are from `make extracted-cells JOBS=3` on commit 261294b, 2026-12-24 01:17 UTC.
+
+| corner | gain_db | margin | gain_avail_db | iip3_dbm | margin | gain_sign | core_ma | core_gain_db | rout_ohm | s11_2g4 (dB) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 9.55 | 3.55 | 8.27 | 2.70 | 4.70 | 0.886 | 3.17 | 9.70 | 428 | -16.92 |
+| ss | 9.38 | 3.38 | 8.56 | 1.69 | 3.69 | 0.878 | 3.09 | 9.29 | 463 | -19.54 |
+| ff | 9.79 | 3.79 | 7.86 | 3.73 | 5.73 | 0.896 | 3.28 | 10.19 | 393 | -13.74 |
+| sf | 9.58 | 3.58 | 8.37 | 3.15 | 5.15 | 0.893 | 3.17 | 9.75 | 432 | -17.43 |
+| fs | 9.55 | 3.55 | 8.21 | 2.33 | 4.33 | 0.880 | 3.18 | 9.67 | 427 | -16.40 |
+
+Every core row passes at every corner, with at least 3.38 dB of margin on gain (ss) and 3.69 dB on IIP3 (ss). Over the ten mismatch samples at tt IIP3 lies between 2.53 and 3.76 dBm. op runs on this netlist without an ngspice error, and its DC figures equal the schematic's, because a C-only extraction changes no DC. The gain cross-check on this run reads 9.70 dB against 10.78 dB, 1.09 dB apart and inside its limit. The difference is the RF current that the cells' capacitance on DP and DN diverts, which op's low-frequency gm and R_L cannot see. The pin gain is 1.3 to 1.9 dB above gain_avail_db, because the extracted match is no longer exact (S11 of -13.7 to -19.5 dB).
+
+The design was centred on these figures in two steps. The table gives the worst corner of each row with all five cells extracted. The first line is the layout and schematic of commit 427a0e3 (run on a worktree of it with this commit's signoff/rxfe_cells.toml, 2026-12-24 02:05 UTC), the second the RF routing of gm_pair and lo_quad with junction areas in the netlists (commit f1c54dc, `signoff sim signoff/rxfe_cells.toml op conv twotone --schematic -j 3`, 00:45 UTC), and the third the lvt level shifter (commit 261294b, the table above).
+
+| design | gain_db, least (corner) | iip3_dbm, least (corner) | iip3_dbm at tt | s11_2g4, worst (corner) |
+|---|---|---|---|---|
+| commit 427a0e3 | 7.56 (ss) | 0.15 (ss) | 0.82 | -13.61 dB (ff) |
+| RF routing, lo_quad drains on DP and DN | 8.62 (ss) | 0.23 (ss) | 0.97 | -13.69 dB (ff) |
+| MLS sixteen fingers of nfet_01v8_lvt | 9.38 (ss) | 1.69 (ss) | 2.70 | -13.74 dB (ff) |
+
+The RF routing bought about 1 dB of gain at every corner and little IIP3. The level shifter bought 0.6 to 1.0 dB of gain and 1.3 to 1.9 dB of IIP3, because the quad now has the headroom to switch (Quad and MPL headroom, below). Gain and IIP3 rose together in both steps, unlike the trade at the output that the plan describes. At tt we also moved the core current, the load share and the LO bias one at a time on the extracted cells (`signoff sim signoff/rxfe_cells.toml op conv twotone --schematic --corner tt --at ibias=36e-6,44e-6`, and copies of rxfe.spice with other finger counts of MVP and MVN, on commit 261294b; the MLS rows are copies of rxfe.spice of commit f1c54dc, whose cells are the same, run the same way at 01:00 UTC):
+
+| change at tt | core_ma | rout_ohm | gain_db | iip3_dbm |
+|---|---|---|---|---|
+| as built | 3.17 | 428 | 9.55 | 2.70 |
+| IBIAS 36 uA (every current 10 % lower) | 2.88 | 452 | 9.21 | 1.91 |
+| IBIAS 44 uA (10 % higher) | 3.46 | 408 | 9.82 | 3.43 |
+| MVP, MVN 14 fingers (smaller VLOAD share) | 3.17 | 401 | 9.12 | 2.06 |
+| MVP, MVN 18 fingers (larger share) | 3.17 | 466 | 10.05 | 4.34 |
+| MLS eight fingers of nfet_01v8_lvt | | | 9.37 | 2.48 |
+| MLS eight fingers of nfet_01v8 (before) | | | 8.68 | 0.97 |
+
+With the cells extracted more core current and a larger load share buy gain and IIP3 together at tt. We kept the sizes, because the margins are already above 3 dB and a larger share has not been run at the other corners or over mismatch. The plan's 2.9 dB of IIP3 lost for a share of 0.78 was on the schematic with the quad short of headroom.
+
+## Wiring of the RF nets
+
+Each figure is the sum of the wiring capacitors on the net in `signoff extract` (C only). Before is the layout of commit 427a0e3, after that of commit 261294b.
+
+| net | before | after | of which in the leaves |
+|---|---|---|---|
+| DP (gm_pair + lo_quad) | 37.4 + 58.9 = 96.3 fF | 31.4 + 30.2 = 61.6 fF | 33.1 fF |
+| DN (gm_pair + lo_quad) | 41.3 + 54.9 = 96.2 fF | 31.2 + 31.8 = 62.9 fF | 33.1 fF |
+| GP (gm_pair + bias_res) | 56.7 + 89.7 = 146.4 fF | 50.1 + 89.7 = 139.8 fF | 29.2 + 18.5 fF |
+| GN (gm_pair + bias_res) | 51.8 + 90.2 = 142.0 fF | 49.9 + 90.2 = 140.1 fF | 29.2 + 18.5 fF |
+
+The leaves' share is what one extracted leaf puts on the terminal (an nfet_rf drain 1.38 fF and gate 2.43 fF, a res_hipo P end 3.08 fF) times the leaves on the net. Most of it is the coupling between neighbouring met1 strips, which run the leaf's full height so that the router can land on any track. Three changes took DP from 96 to 62 fF. In lo_quad the drains face DP and DN (58.9 to 38.4 fF there), which also halves the junction area on DP. Tracks end at their landings, and the straps sit on leaf edges, where they no longer run along a gate strip of another net (the 15 fF of the DP strap over LOP). The rf tracks sit at the band edges with a free slot beside them, and the band stops short of the gate bar, so that no drain track runs along a gate. DP and DN are still 1.6 and 2.9 fF above the 60 fF budget. In lo_quad all seven slots are used, so DN's track has the IF track beside it, and only a new leaf with shorter strips would win much more. The gates are unchanged in bias_res, whose tracks, straps and met4 buses hold 71 fF of each gate's 90 fF, so GP and GN are more than twice the budget.
+
+## gm pair source potential
+
+`make gm-source` drives gm_pair alone at op's pin voltages at tt (0.8097 V on both gates, 0.665 V on both drains) through `signoff sim signoff/gm_pair_rc.toml`, once rc-extracted and once as its schematic. On commit 261294b it reads 2.1304 mA rc-extracted against 2.3498 mA, 9.3 % less (9.6 % on the layout before the RF routing, with the same schematic). The fingers' sources sit 6.0 to 7.0 mV above VSS (mean 6.7 mV, read from the rc run's node voltages). The rc netlist joins each finger's source terminal to the rest of VSS through 110 to 180 ohm, which holds 4.3 mV of it, and the four ring straps moved the current by 0.01 %, so the cell's VSS wiring is not what holds the current back. The 1 % is not met. Whether those terminal resistors belong to the leaf's contacts or to how Magic's resistance extraction splits a contact column is not settled. The straps carry 0.6 mA each at 2.4 mA and give the top a met3 path to the sources.
+
+## Quad and MPL headroom
+
+studies/headroom measures on the schematic how much of each conduction the quad spends below VDSAT with the LO running, and MPL's margin (studies/headroom/report.md has the tables and the command). With the lvt level shifter the worst quad device spends 58 % (ff) to 70 % (ss) of its conduction below VDSAT (77 to 82 % before), and its least drain-source voltage while conducting is 47 to 54 mV (31 to 35 mV before). The static quad_vds_v of 0.27 to 0.32 V says little about this, because the conducting device takes the whole tail current at the LO peaks. M1 never leaves saturation and keeps at least 0.43 V. MPL is saturated with the LO running at every corner (least margin 32 mV at fs, at least 142 mV elsewhere) and 50 mV short at fs at the operating point with the LO off.
 
 ## Where the design stands
 
-The rows that need the layout (every row after extraction, s11_2g4 among them) stay on signoff/pending with signoff's own reason, and so do dac_dnl and the two trim rows, whose benches are not written yet. The DAC is in the schematic and runs at mid code (code 16) in every bench, but its full-scale offset is not measured yet. With R_L between 347 and 407 ohm at the operating point, 31 units of 1.77 uA would give about 19 to 22 mV against the 20 mV the trim rows ask, so the unit current may have to grow by about 20 % once the trim bench measures it with the LO running.
+The rows that need the layout (every row after extraction, s11_2g4 among them) stay on signoff/pending with signoff's own reason, and so do dac_dnl and the two trim rows, whose benches are not written yet. The DAC is in the schematic and runs at mid code (code 16) in every bench, but its full-scale offset is not measured yet. R_L now lies between 393 and 463 ohm at the operating point, so 31 units of 1.77 uA would give about 22 to 25 mV against the 20 mV the trim rows ask, once the trim bench measures it with the LO running.
 
-The level shifter's current source MPL runs out of headroom at fs, where VLOB is highest, so its current falls from 4.8 uA at tt to 3.7 uA there. fs still has 4.2 dB of IIP3 margin, but it is the corner to watch when the layout adds capacitance to VLOB.
+Against the extracted figures the core has more than 3 dB of margin on gain and IIP3, which leaves room for the top's wiring (the layout plan's review measured 1.81 dB of gain per 100 fF on DP and DN). What is left open is listed on signoff/pending: DP and DN a little over 60 fF, GP and GN at 140 fF, gm_pair's rc current 9.3 % short, MPL at the operating point at fs and the 5 GHz band with the cells extracted. MLS is now an lvt device, so gm_replica needs an lvt leaf when it is tiled.
