@@ -246,7 +246,7 @@ This table follows every finding of the plan's design review (rows 1 to 12), the
      - twotone's IIP3 depends on where its window starts: 1.55 to 1.81 dBm at tt for a start between 50 and 90 ns, and 2.00 to 2.04 dBm for every start from 100 to 300 ns, because VLOB is still moving after the LO starts.
      - medium
      - twotone and conv keep 100 ns of settling.
-     - studies/steps/check.sh runs the benches with 50 ns more settling (doc/run_table.md). The cells' capacitance on VLOB will slow it, so the settling is checked again with the extracted cells (step 5).
+     - studies/steps/check.sh runs the benches with 50 ns more settling (doc/run_table.md). The cells' capacitance on VLOB will slow it, so the settling is checked again with the extracted cells (step 5). With the lvt level shifter (row 58) twotone at tt on the schematic reads 0.80 dBm at -30 dBm a tone against 4.43 dBm with 300 ns of settling, and 6.72 against 6.29 dBm at the bench's -20 dBm. With the cells extracted it reads 2.70 against 2.72 dBm at tt and 1.69 against 1.76 dBm at ss (doc/front_end.md, section LO bias). studies/steps/check.sh has not been run again.
    * - 48
      - ``.options bypass=1`` cuts the device load time by about 30 %, but moves IIP3 by +0.15 dB at tt.
      - low

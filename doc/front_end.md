@@ -129,7 +129,7 @@ The gain cross-check (crosscheck/gain.py, run by `make test`) compares core_gain
 
 Every core row passes at every corner, with at least 3.38 dB of margin on gain (ss) and 3.69 dB on IIP3 (ss). Over the ten mismatch samples at tt IIP3 lies between 2.53 and 3.76 dBm. op runs on this netlist without an ngspice error, and its DC figures equal the schematic's, because a C-only extraction changes no DC. The gain cross-check on this run reads 9.70 dB against 10.78 dB, 1.09 dB apart and inside its limit. The difference is the RF current that the cells' capacitance on DP and DN diverts, which op's low-frequency gm and R_L cannot see. The pin gain is 1.3 to 1.9 dB above gain_avail_db, because the extracted match is no longer exact (S11 of -13.7 to -19.5 dB).
 
-The design was centred on these figures in two steps. The table gives the worst corner of each row with all five cells extracted. The first line is the layout and schematic of commit 427a0e3 (run on a worktree of it with this commit's signoff/rxfe_cells.toml, 2026-12-24 02:05 UTC), the second the RF routing of gm_pair and lo_quad with junction areas in the netlists (commit f1c54dc, `signoff sim signoff/rxfe_cells.toml op conv twotone --schematic -j 3`, 00:45 UTC), and the third the lvt level shifter (commit 261294b, the table above).
+The design was centred on these figures in two steps. The table gives the worst corner of each row with all five cells extracted. The first line is the layout and schematic of commit 427a0e3 (run on a worktree of it with this commit's signoff/rxfe_cells.toml, 2026-12-24 02:00 UTC), the second the RF routing of gm_pair and lo_quad with junction areas in the netlists (commit f1c54dc, `signoff sim signoff/rxfe_cells.toml op conv twotone --schematic -j 3`, 00:45 UTC), and the third the lvt level shifter (commit 261294b, the table above).
 
 | design | gain_db, least (corner) | iip3_dbm, least (corner) | iip3_dbm at tt | s11_2g4, worst (corner) |
 |---|---|---|---|---|
