@@ -7,7 +7,26 @@ lappend auto_path [file join $root nitile]
 package require nitile
 
 set leaves [nitile::spec::read_leaves [file join $root leaves leaves.tcl]]
-set cases [file join $root tests cases junctions]
+
+# The committed leaf table with nfet_rf's junctions written otherwise, read
+# from a scratch file
+proc leaves_with {junctions} {
+    global root
+    set channel [open [file join $root leaves leaves.tcl]]
+    set text [read $channel]
+    close $channel
+    set old "junctions {D {0.42 3.28} S {0.87 6.58}}"
+    set at [string first $old $text]
+    if {$at < 0} {
+        error "leaves.tcl no longer declares nfet_rf's junctions as $old"
+    }
+    set path [file join [exec mktemp -d] leaves.tcl]
+    set channel [open $path w]
+    puts -nonewline $channel [string replace $text $at [expr {$at + [string length $old] - 1}] \
+        "junctions $junctions"]
+    close $channel
+    nitile::spec::read_leaves $path
+}
 
 # Rectangles of the named layers in a .mag file, in um
 proc mag_rects {path layers} {
@@ -91,19 +110,19 @@ test junctions-netlist {every finger of gm_pair carries the leaf's junctions} -b
 } -result {48 48}
 
 test junctions-source-missing {a leaf with a drain and no source junction} -body {
-    nitile::spec::read_leaves [file join $cases leaves_source_missing.tcl]
+    leaves_with {{D {0.42 3.28}}}
 } -returnCodes error -match glob -result {*: nfet_rf has junctions for other terminals than D and S}
 
 test junctions-gate {a leaf with a junction on its gate} -body {
-    nitile::spec::read_leaves [file join $cases leaves_gate_junction.tcl]
+    leaves_with {{D {0.42 3.28} S {0.87 6.58} G {0.1 1}}}
 } -returnCodes error -match glob -result {*: nfet_rf has junctions for other terminals than D and S}
 
 test junctions-garbled {a perimeter written with a comma} -body {
-    nitile::spec::read_leaves [file join $cases leaves_perimeter_garbled.tcl]
+    leaves_with {{D {0.42 3.28} S {0.87 6,58}}}
 } -returnCodes error -match glob -result {*: nfet_rf has junction S {0.87 6,58}, which is no positive area and perimeter}
 
 test junctions-negative {a negative source area} -body {
-    nitile::spec::read_leaves [file join $cases leaves_area_negative.tcl]
+    leaves_with {{D {0.42 3.28} S {-0.87 6.58}}}
 } -returnCodes error -match glob -result {*: nfet_rf has junction S {-0.87 6.58}, which is no positive area and perimeter}
 
 cleanupTests
