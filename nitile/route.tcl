@@ -270,10 +270,10 @@ proc nitile::route::plan {spec leaves placement} {
         }
         set stubbed [stubbed_row $spec $leaf $letters $ring_net]
         set stub [expr {$stubbed ? $ring_net : ""}]
+        set row_slots [slots $order $rf $stub $band_count $with_buses]
         set track_y {}
         foreach net $order {
-            set slot [dict get [slots $order $rf $stub $band_count $with_buses] $net]
-            set ty [expr {$y + $band_start + $slot * $band_pitch}]
+            set ty [expr {$y + $band_start + [dict get $row_slots $net] * $band_pitch}]
             dict set track_y $net $ty
             dict lappend tracks $net $ty
             if {$net eq $ring_net} {

@@ -428,9 +428,9 @@ proc nitile::spec::check {spec leaves leafdir} {
     return $errors
 }
 
-# Errors of the rf key: at most two nets, each on a terminal of a device
-# and neither the dummy nor the ring net. The router puts them on the band
-# edges, which only the strap router does.
+# Errors of the rf key: one or two nets, each on a terminal of a device
+# and neither the dummy nor the ring net. Only the router without buses
+# gives them the band edges, so the key cannot go with straps.
 proc nitile::spec::rf_errors {rf leaf devices dummy_net ring_net with_buses} {
     set errors {}
     if {[catch {llength $rf} count]} {
@@ -442,8 +442,10 @@ proc nitile::spec::rf_errors {rf leaf devices dummy_net ring_net with_buses} {
     if {$with_buses} {
         lappend errors "cannot go with straps"
     }
-    foreach net [repeated [concat {*}[lmap net $rf {list $net -}]]] {
-        lappend errors "names $net twice"
+    foreach net [lsort -unique $rf] {
+        if {[llength [lsearch -all -exact $rf $net]] > 1} {
+            lappend errors "names $net twice"
+        }
     }
     set used {}
     if {[dict exists $leaf terminals] && ![catch {dict size $devices}]} {
