@@ -12,7 +12,7 @@ VSN sn 0 sin(0 {-arf/2} {frf})
 .control
 set num_threads=1
 * 100 ns settling, then a 100 ns window of 2^13 points (bins of 10 MHz)
-save v(ifp) v(ifn) v(sp) v(sn) v(rfp) v(rfn) v(gp) v(gn) v(lop) v(lon)
+save v(ifp) v(ifn) v(xdut.vlob) v(sp) v(sn) v(rfp) v(rfn) v(gp) v(gn) v(lop) v(lon)
 tran 12.20703125p 200n 100n 10p
 let sif = v(ifp) - v(ifn)
 let semf = v(sp) - v(sn)
@@ -22,6 +22,7 @@ let slo = v(lop) - v(lon)
 set fftvecs = ( sif semf srf sgate slo )
 .endc
 
+.include drift.inc
 .include window.inc
 
 .control

@@ -15,12 +15,13 @@ VSN2 sn2 0 sin(0 {-atone/2} {flo + 40e6})
 
 .control
 set num_threads=1
-save v(ifp) v(ifn)
+save v(ifp) v(ifn) v(xdut.vlob)
 tran 12.20703125p 200n 100n 10p
 let sif = v(ifp) - v(ifn)
 set fftvecs = ( sif )
 .endc
 
+.include drift.inc
 .include window.inc
 
 .control

@@ -81,7 +81,7 @@ N 800 -30 800 -50 {lab=LGN}
 C {devices/lab_pin.sym} 800 -50 0 1 {name=l30 sig_type=std_logic lab=LGN}
 N 800 30 800 50 {lab=LON}
 C {devices/lab_pin.sym} 800 50 0 1 {name=l31 sig_type=std_logic lab=LON}
-C {sky130_fd_pr/res_high_po_0p35.sym} 600 200 0 0 {name=RLP
+C {sky130_fd_pr/res_high_po_0p35.sym} 600 200 0 0 {name=RLP[2:0]
 L=4
 model=res_high_po_0p35
 spiceprefix=X
@@ -92,7 +92,7 @@ N 600 230 600 250 {lab=LGP}
 C {devices/lab_pin.sym} 600 250 0 1 {name=l33 sig_type=std_logic lab=LGP}
 N 580 200 560 200 {lab=VSS}
 C {devices/lab_pin.sym} 560 200 0 0 {name=l34 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 800 200 0 0 {name=RLN
+C {sky130_fd_pr/res_high_po_0p35.sym} 800 200 0 0 {name=RLN[2:0]
 L=4
 model=res_high_po_0p35
 spiceprefix=X
@@ -104,7 +104,7 @@ C {devices/lab_pin.sym} 800 250 0 1 {name=l36 sig_type=std_logic lab=LGN}
 N 780 200 760 200 {lab=VSS}
 C {devices/lab_pin.sym} 760 200 0 0 {name=l37 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 600 400 0 0 {name=RCP
-L=9
+L=4
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -115,7 +115,7 @@ C {devices/lab_pin.sym} 600 450 0 1 {name=l39 sig_type=std_logic lab=IFP}
 N 580 400 560 400 {lab=VSS}
 C {devices/lab_pin.sym} 560 400 0 0 {name=l40 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 800 400 0 0 {name=RCN
-L=9
+L=4
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -125,7 +125,7 @@ N 800 430 800 450 {lab=IFN}
 C {devices/lab_pin.sym} 800 450 0 1 {name=l42 sig_type=std_logic lab=IFN}
 N 780 400 760 400 {lab=VSS}
 C {devices/lab_pin.sym} 760 400 0 0 {name=l43 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1000 200 0 0 {name=MLS[15:0]
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1000 200 0 0 {name=MLS[71:0]
 W=3
 L=0.15
 body=VSS
@@ -139,7 +139,7 @@ N 1020 170 1020 150 {lab=VLOB}
 C {devices/lab_pin.sym} 1020 150 0 1 {name=l45 sig_type=std_logic lab=VLOB}
 N 1020 230 1020 250 {lab=CMS}
 C {devices/lab_pin.sym} 1020 250 0 1 {name=l46 sig_type=std_logic lab=CMS}
-C {sky130_fd_pr/pfet3_01v8.sym} 1000 0 0 0 {name=MPL[2:0]
+C {sky130_fd_pr/pfet3_01v8.sym} 1000 0 0 0 {name=MPL[8:0]
 W=1
 L=2
 body=VDD

@@ -62,8 +62,8 @@ def main():
 
     fingers = [values for name, values in blocks.items() if name.startswith("m.xdut.xmpl[")]
     copies = [values for name, values in blocks.items() if name.startswith("m.xmplsense")]
-    if len(fingers) != 3 or len(copies) != 1:
-        fail(f"{log}: expected three MPL fingers and one copy in the show output, "
+    if len(fingers) != 9 or len(copies) != 1:
+        fail(f"{log}: expected nine MPL fingers and one copy in the show output, "
              f"found {len(fingers)} and {len(copies)}")
 
     error = 0.0

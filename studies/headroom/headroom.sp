@@ -28,6 +28,12 @@ op
 show m.xdut.xmpl[0].msky130_fd_pr__pfet_01v8 : vds vdsat id
 show m.xdut.xmpl[1].msky130_fd_pr__pfet_01v8 : vds vdsat id
 show m.xdut.xmpl[2].msky130_fd_pr__pfet_01v8 : vds vdsat id
+show m.xdut.xmpl[3].msky130_fd_pr__pfet_01v8 : vds vdsat id
+show m.xdut.xmpl[4].msky130_fd_pr__pfet_01v8 : vds vdsat id
+show m.xdut.xmpl[5].msky130_fd_pr__pfet_01v8 : vds vdsat id
+show m.xdut.xmpl[6].msky130_fd_pr__pfet_01v8 : vds vdsat id
+show m.xdut.xmpl[7].msky130_fd_pr__pfet_01v8 : vds vdsat id
+show m.xdut.xmpl[8].msky130_fd_pr__pfet_01v8 : vds vdsat id
 show m.xmplsense.msky130_fd_pr__pfet_01v8 : vds vdsat id
 
 * quad, one finger a device
@@ -63,11 +69,11 @@ let gm_vds_op = abs(@m.xdut.xgm.xm1_1.msky130_fd_pr__nfet_01v8[vds])
 let gm_vdsat_op = abs(@m.xdut.xgm.xm1_1.msky130_fd_pr__nfet_01v8[vdsat])
 print gm_vds_op gm_vdsat_op
 
-* MPL, three equal fingers
+* MPL, nine equal fingers
 let mpl_vds_op = abs(@m.xmplsense.msky130_fd_pr__pfet_01v8[vds])
 let mpl_vdsat_op = abs(@m.xmplsense.msky130_fd_pr__pfet_01v8[vdsat])
 let mpl_margin_op_mv = 1e3 * (mpl_vds_op - mpl_vdsat_op)
-let mpl_current_op_ua = 3e6 * abs(@m.xmplsense.msky130_fd_pr__pfet_01v8[id])
+let mpl_current_op_ua = 9e6 * abs(@m.xmplsense.msky130_fd_pr__pfet_01v8[id])
 let mpl_nodes_op = v(vdd) - v(xdut.vlob)
 let vlob_op = v(xdut.vlob)
 let ifcm_op = (v(ifp) + v(ifn)) / 2
@@ -231,7 +237,7 @@ end
 let mpl_margin = 1e3 * (mpl_vds - mpl_vdsat)
 let mpl_margin_lo_mv = mean(mpl_margin)
 let mpl_margin_lo_min_mv = vecmin(mpl_margin)
-let mpl_current_lo_ua = 3e6 * mean(mpl_id)
+let mpl_current_lo_ua = 9e6 * mean(mpl_id)
 let mpl_vds_lo = mean(mpl_vds)
 let mpl_vdsat_lo = mean(mpl_vdsat)
 let vlob_lo = mean(vlob)
