@@ -61,6 +61,13 @@ test: all
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
+# twotone against 300 ns of settling on the extracted cells at tt and ss,
+# outside CI; rewrites studies/settling/report.md
+.PHONY: study-settling
+study-settling: all
+	signoff extract signoff/rxfe.toml
+	JOBS=$(JOBS) bash studies/settling/run.sh
+
 # band switch sizing study
 .PHONY: study-switch
 study-switch:

@@ -28,6 +28,7 @@ The three input network cells have one row or column of VSS dummies on every sid
 | `make test` | the tcltest suites, `make check`, `signoff run signoff/rxfe.toml`, the gain and S11 cross-checks, then prints signoff/pending |
 | `make leaves` | redraws leaves/*.mag from leaves/draw.tcl and leaves/draw_*.tcl |
 | `make study-switch` | the band switch sizing sweep, which rewrites studies/band_switch/report.md |
+| `make study-settling` | outside CI: twotone at tt and ss with the cells extracted, at -25 and -20 dBm a tone, each after 100 ns and 300 ns of settling; rewrites studies/settling/report.md |
 | `make gm-source` | outside CI: gm_pair's current at op's pin voltages at tt, rc-extracted and as its schematic (signoff/gm_pair_rc.toml, benches/gm_source.sp) |
 | `make extracted-cells` | outside CI: `signoff extract` of every built cell, then op, conv, twotone, sparam and sparam5 at five corners on rxfe.spice with those extractions in place of the cells' schematics (signoff/rxfe_cells.toml); doc/front_end.md gives the figures |
 
@@ -154,12 +155,14 @@ signoff/rxfe.toml lists rxfe with no layout yet, so signoff holds its schematic 
 | bench | what it runs | figures |
 |---|---|---|
 | benches/op.sp | operating point with the LO at its common mode, AC probe of the IF nodes, 130 ns with the LO running, then a DC sweep of a test current into VBRF with the IF pins held at their operating point | gm_ms (from the supply current), rout_ohm, core_ma (mean over the window), and ifcm_v, vbrf_v, vlob_v, quad_vds_v for the design note |
-| benches/conv.sp | one tone at fLO + 10 MHz, -30 dBm | gain_db, core_gain_db, gain_sign, and gain_avail_db (IF over half the source EMF) |
-| benches/twotone.sp | tones at fLO + 30 and + 40 MHz, -20 dBm each | iip3_dbm, the worse of IM3 at 20 and 50 MHz |
+| benches/conv.sp | one tone at fLO + 10 MHz, -30 dBm | gain_db, core_gain_db, gain_sign, gain_avail_db (IF over half the source EMF) and vlob_drift_mv |
+| benches/twotone.sp | tones at fLO + 30 and + 40 MHz, -20 dBm each | iip3_dbm, the worse of IM3 at 20 and 50 MHz, and vlob_drift_mv |
 | benches/sparam.sp | .sp from 2.4 to 2.5 GHz, then from 1.5 to 3.5 GHz, and an AC run with a test current into the gates | s11_max_db over the band, and s11_min_db and s11_min_ghz of the wide sweep; writes sdd11.txt and zgate.txt for the cross-check |
 | benches/sparam5.sp | .sp from 5.15 to 5.85 GHz with BAND high and the inductors' R for Q = 8 at 5.5 GHz | s11_max_db, and band_v and r1_ohm to show the setting |
 
 Every bench includes benches/fixture.inc, which holds the 50 ohm ports, L1 (3.9 nH) and L2 (1.5 nH) with series R for Q = 8 at 2.45 GHz, the LO (0.55 V peak a side), 40 uA into IBIAS, 1 pF on each IF pin, BAND low and the DAC at mid code. Every transient steps at 10 ps at most and ends in a 100 ns window. conv and twotone settle for 100 ns before it, and op, which only takes the mean supply current, for 30 ns. benches/window.inc puts the simulator's points onto 2^13 + 1 grid points by cubic interpolation (ngspice's `interpolate` with `polydegree` 3), drops the closing point, refuses a window that is not a power of two or not 100 ns long, sets `specwindow=none` and runs ngspice's fft, so bin k is exactly k x 10 MHz. tests/fft.test runs the same window on ideal sources. doc/run_table.md gives where the time of a run goes (studies/profile/run.sh prints ngspice's counts for one run folder of signoff), the seconds of every run, and the check of the steps against half steps and of the settling against 50 ns more (studies/steps/check.sh). Each bench's `minutes` in signoff/rxfe.toml is only a guard against a hung run, at least three times the slowest run that the run table records on 2 loaded cores.
+
+conv and twotone also print vlob_drift_mv through benches/drift.inc: VLOB's mean over the second half of the window less its mean over the first, as a magnitude in mV. A bias network that is still moving in the window smears each tone into its neighbouring bins, which reads as a third-order product that grows 1:1 with the input. Our own row vlob_drift in signoff/rxfe.toml holds conv's figure to at most 0.15 mV at every corner. It reads conv and not twotone because a steady tone on an odd bin k of the window moves the two half means apart by 4 / (pi k) of its amplitude, while an even bin cancels. conv's tone puts nothing on an odd bin of the common mode, but twotone's two tones put their 10 MHz difference product there (about 1.7 mV on VLOB at tt on the schematic, which reads as 0.84 mV of drift on a settled network). tests/drift.test runs drift.inc on ideal ramps and tones, and `make study-settling` checks twotone itself against a run with 300 ns of settling (doc/front_end.md, section LO bias).
 
 The two S-parameter benches drive RFP and RFN as two 50 ohm ports, because ngspice's .sp needs at least two, and take Sdd11 = (S11 - S12 - S21 + S22) / 2. A port source has its 50 ohm inside, so the ports sit on RFP and RFN and the fixture's own source resistors hang open. sparam5 reaches the 5 GHz band through `alterparam` (band_on and f0) and `reset`, so the fixture stays the same for every bench.
 
@@ -167,7 +170,7 @@ The two S-parameter benches drive RFP and RFN as two 50 ohm ports, because ngspi
 
 ## Tests
 
-`tclsh tests/all.tcl` runs every tests/*.test in its own tclsh and prints `tcltest: N passed, N failed`. Test inputs we write are in tests/cases/. The checks have small hand-written .mag and .ext cases in tests/cases/checks/centroid, edges and ring, and built cases in tests/cases/checks/built. Each built case is a patch, marked as a deliberate test bug in its first lines, that the test applies to a scratch copy of the repository before it builds and extracts one cell and runs the checks. Most are one grid step past the limit (a unit, a column or a ring tile moved by 5 nm, a gate 0.155 um long, a resistor body 3.955 um long, a capm 10.005 um wide). tests/res.test and tests/mim.test hold the built cases of bias_res and match_cap, and tests/build.test those of the pfet_pair test cell. tests/study.test tests the band switch study's ngspice reader, cross-checks and optimum picker on hand-written logs in tests/cases/study, and runs the short sweep. tests/fft.test runs the benches' FFT window on ideal sources, a window one point too long and a window that joins the points with straight lines. tests/run_table.test tests the run table's slowest-run pick, its guard check (a bench one second past three times its slowest run fails) and its comparison of two runs' figures (0.05 dB, 0.5 %) on hand-written cases, and holds signoff/rxfe.toml to doc/run_table.md. tests/profile.test runs the profile script on a small deck and on a missing, a garbled and a transient-free one. tests/crosscheck.test feeds the gain cross-check logs cut from a real op and conv run, just past 1.5 dB either way, and missing or garbled figures. tests/junctions.test works out the nfet_rf and pfet junction figures from the drawn diffusion and gates, checks that every finger of gm_pair carries them, and refuses a garbled, negative or missing junction. tests/rf.test holds the RF routing of gm_pair and lo_quad: the slots of the rf tracks and the stub beside them, no met2 over a gate bar, straps on leaf edges with the drain straps in the middle, no body vias in lo_quad's device rows, the ring straps, the slot planner in both orders of the rf nets, and the spec checker's refusals of the rf key and of ring straps. tests/s11.test runs the S11 cross-check on the sweep of a tt run, on reflections just past 0.02, minima at either sweep end and minima just past 2 % apart either way, and on missing or garbled inputs. tests/symbol.test netlists a one-instance schematic of gm_pair and the rxfe schematic with xschem. tests/figures.test holds the hand calculations that reported figures are compared with: the gm_pair centroid, the switch's Ron at 108 um by the square law (5.60 ohm against 5.90 simulated), bias_res from the resistor card (50.02 ohm a side) and one MIM unit (207.6 fF against 206.6 fF in the kit's model). A failing test that is listed in tests/misses.txt with its reason is a known miss: it is printed and does not fail the run. Tests that need Magic, KLayout, xschem, ngspice, scikit-rf or signoff fail when the tool is missing, and are never skipped.
+`tclsh tests/all.tcl` runs every tests/*.test in its own tclsh and prints `tcltest: N passed, N failed`. Test inputs we write are in tests/cases/. The checks have small hand-written .mag and .ext cases in tests/cases/checks/centroid, edges and ring, and built cases in tests/cases/checks/built. Each built case is a patch, marked as a deliberate test bug in its first lines, that the test applies to a scratch copy of the repository before it builds and extracts one cell and runs the checks. Most are one grid step past the limit (a unit, a column or a ring tile moved by 5 nm, a gate 0.155 um long, a resistor body 3.955 um long, a capm 10.005 um wide). tests/res.test and tests/mim.test hold the built cases of bias_res and match_cap, and tests/build.test those of the pfet_pair test cell. tests/study.test tests the band switch study's ngspice reader, cross-checks and optimum picker on hand-written logs in tests/cases/study, and runs the short sweep. tests/fft.test runs the benches' FFT window on ideal sources, a window one point too long and a window that joins the points with straight lines. tests/settling.test runs the settling study's checker (studies/settling/check.py) on hand-written logs: differences of 0.099 and 0.101 dB, slopes just inside and just past 2.9 and 3.1, worst values in both orders, and missing, garbled, doubled and failed logs. tests/drift.test runs benches/drift.inc on ramps of 0.3 mV either way and just above and below it, a tone on an even bin under a ramp, a sine on the 10 MHz bin (4 / pi of its amplitude) and a probe without a VLOB net. tests/run_table.test tests the run table's slowest-run pick, its guard check (a bench one second past three times its slowest run fails) and its comparison of two runs' figures (0.05 dB, 0.5 %) on hand-written cases, and holds signoff/rxfe.toml to doc/run_table.md. tests/profile.test runs the profile script on a small deck and on a missing, a garbled and a transient-free one. tests/crosscheck.test feeds the gain cross-check logs cut from a real op and conv run, just past 1.5 dB either way, and missing or garbled figures. tests/junctions.test works out the nfet_rf and pfet junction figures from the drawn diffusion and gates, checks that every finger of gm_pair carries them, and refuses a garbled, negative or missing junction. tests/rf.test holds the RF routing of gm_pair and lo_quad: the slots of the rf tracks and the stub beside them, no met2 over a gate bar, straps on leaf edges with the drain straps in the middle, no body vias in lo_quad's device rows, the ring straps, the slot planner in both orders of the rf nets, and the spec checker's refusals of the rf key and of ring straps. tests/s11.test runs the S11 cross-check on the sweep of a tt run, on reflections just past 0.02, minima at either sweep end and minima just past 2 % apart either way, and on missing or garbled inputs. tests/symbol.test netlists a one-instance schematic of gm_pair and the rxfe schematic with xschem. tests/figures.test holds the hand calculations that reported figures are compared with: the gm_pair centroid, the switch's Ron at 108 um by the square law (5.60 ohm against 5.90 simulated), bias_res from the resistor card (50.02 ohm a side) and one MIM unit (207.6 fF against 206.6 fF in the kit's model). A failing test that is listed in tests/misses.txt with its reason is a known miss: it is printed and does not fail the run. Tests that need Magic, KLayout, xschem, ngspice, scikit-rf or signoff fail when the tool is missing, and are never skipped.
 
 The planted faults are patches in tests/cases/faults/. signoff applies each to a copy, runs `make`, and requires `make check-ring` to fail and print `ring open`.
 

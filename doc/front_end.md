@@ -34,13 +34,19 @@ The gm replica is fed by MPR, a PMOS leg of the bleeder reference, since an NMOS
 
 ## LO bias
 
-The LO reaches the quad gates through two MIM capacitors (CLP, CLN, 20 x 20 um), and each gate is biased from VLOB through 5 kohm (res_high_po_0p35, L = 4 um). VLOB follows the IF common mode. RCP and RCN (10.6 kohm each) take the common mode of IFP and IFN at CMS, and MLS, a diode-connected nfet_01v8_lvt of sixteen 3 um fingers at L = 0.15 um, stands on CMS and is fed about 5.2 uA by MPL, three DAC units. VLOB is therefore the IF common mode plus one NMOS gate-source voltage, so the quad's source sits a nearly constant drain-source voltage below its drains while the IF common mode moves by 0.2 V over the corners. The slow NMOS corners get a larger step, as their quad needs.
+The LO reaches the quad gates through two MIM capacitors (CLP, CLN, 20 x 20 um), and each gate is biased from VLOB through 1.65 kohm (RLP, RLN, three res_high_po_0p35 segments of L = 4 um in parallel, all values at tt). VLOB follows the IF common mode. RCP and RCN (one such segment each, 4.9 kohm) take the common mode of IFP and IFN at CMS, and MLS, a diode-connected nfet_01v8_lvt of 72 fingers of 3 um at L = 0.15 um, stands on CMS and is fed about 15.6 uA by MPL, nine DAC units. VLOB is therefore the IF common mode plus one NMOS gate-source voltage and the 39 mV that MLS's current drops across RCP and RCN in parallel, so the quad's source sits a nearly constant drain-source voltage below its drains while the IF common mode moves by 0.2 V over the corners. The slow NMOS corners get a larger step, as their quad needs.
 
 We chose this over the two other ways. A fixed LO common mode was ruled out by the plan's own runs (no value held 2 dB of IIP3 margin at sf and ff together). A common-mode loop on VLOAD would move the load share, which sets IIP3 more than anything else, and VLOAD is the pin through which the loadbias bench overrides the share.
 
-The network must settle within the 100 ns before the window. In our first tuning runs, with 20 kohm gate resistors and a single DAC unit feeding MLS, it did not. The gain still drifted during the window and smeared each tone into its neighbouring bins. That read as a third-order product that grew 1:1 with the input, and at low tone levels it hid the real products. When the settling was lengthened to 300 ns the floor went away, so it was the bias network and not the mixer. The 5 kohm resistors and three units in MPL settle it. twotone drives -20 dBm a tone, which keeps the products well above what is left of that floor and still stays 20 dB below every IIP3 it reads here.
+The network must settle within the 100 ns before each bench window. The transient starts from the operating point with the LO off. Once the LO runs, the IF common mode drops by 80 to 100 mV as the quad switches, and VLOB follows it down by 84 to 105 mV (studies/headroom). It settles with one time constant, the capacitance of LGP and LGN (CLP or CLN and the quad gates, about 1 pF each) charged through MLS's 1/gm, half of RCP and RCN and half of RLP and RLN. If it still moves in the window, the gain drifts and smears each tone into its neighbouring bins, which reads as a third-order product that grows 1:1 with the input. conv and twotone therefore print vlob_drift_mv, VLOB's mean over the second half of the window less its mean over the first half, and our own row vlob_drift holds conv's figure to at most 0.15 mV at every corner. At that drift the residue lies about 39 dB below twotone's IM3 products, and every bin reads within 0.1 dB of a settled one.
 
-MLS was first eight fingers of nfet_01v8. Its source sits about 0.88 V above the substrate, and the body effect gave it about 0.68 V of gate-source voltage at tt, so VLOB sat at 1.56 V and left MPL (W / L = 1 / 2, on the DAC's gate voltage VDAC, with about 0.29 V of VDSAT) only 0.24 V. MPL was in triode at the operating point at four corners and at fs also with the LO running, where MLS got 3.7 uA against 4.8 uA at tt (studies/headroom, its before table). The lvt device with twice the width lowers VLOB by 0.10 to 0.14 V at the operating point and by 0.13 to 0.18 V with the LO running, which gives the quad 0.27 to 0.32 V of static drain-source voltage against 0.18 to 0.21 V. The gm pair keeps at least 0.43 V. With the LO running MPL is now saturated at every corner with at least 32 mV to spare (fs). At the operating point, where the LO is off and the IF common mode is about 90 mV higher, it is still 50 mV short at fs. Every bench that measures a row runs with the LO on, so we left it there. The larger MLS settles more slowly on the schematic. twotone at tt reads 0.80 dBm at -30 dBm a tone and 6.72 dBm at -20 dBm, and with 300 ns of settling 4.43 and 6.29 dBm, so at -30 dBm the window still sees VLOB move. With the cells extracted the same test reads 2.72 against 2.70 dBm at tt and 1.76 against 1.69 dBm at ss, so the extracted figures below are settled. These are scratch copies of the runs of commit 261294b with `tran` changed to 400 ns with a 300 ns start.
+The row reads conv because a steady tone on an odd bin k of the window moves the two half means apart by 4 / (pi k) of its amplitude, while an even bin cancels (tests/drift.test). conv's single tone puts nothing on an odd bin of the common mode. twotone's tones put their difference product, at 10 MHz, on the IF common mode, and VLOB follows it with about 1.7 mV at tt on the schematic. In a settled window that reads 0.84 mV of drift, the same from 200 to 300 ns as from 100 to 200 ns, so twotone's figure cannot tell settling from this product. It is printed for the record.
+
+The first design (MPL three units, MLS sixteen fingers, RCP and RCN 9.9 kohm, RLP and RLN 4.9 kohm) settled with a time constant of 29.5 ns at tt and 34.8 ns at ss. Its conv drift was 0.53 to 1.66 mV on the schematic and 0.55 to 1.73 mV with the cells extracted, and twotone's low IM3 bin read 0.99 dB low at tt and 1.29 dB low at ss at -25 dBm a tone (against 300 ns of settling), so the extracted figures of commit 261294b were not settled. We made the network faster rather than the settling longer, which every transient run would pay for. MPL went from three to nine DAC units, which takes MLS's 1/gm from about 7 to 2.3 kohm at tt. RCP and RCN went from 9.9 to 4.9 kohm and RLP and RLN from 4.9 to 1.65 kohm. MLS went from sixteen to 72 fingers, which lowers its gate-source voltage by about as much as the larger current raises the drop across RCP and RCN, so VLOB moved by less than 3 mV at every corner and MPL's margin by less than 2 mV (studies/headroom). The time constant is now 13.2 ns at tt and 15.7 ns at ss, and every resistor of lo_res is a whole 4 um segment.
+
+The change costs about 0.3 dB of gain, because RCP and RCN in series now load the IF with 9.9 kohm instead of 19.8 kohm, and 10.4 uA of supply current. VLOB now follows the IF common mode at 10 MHz about twice as strongly, so twotone's difference product reaches the quad gates and costs about 0.1 to 0.2 dB of settled IIP3 with the cells extracted (Results with the cells extracted). twotone drives -20 dBm a tone, which keeps its products well above the floor the bench leaves and still stays 20 dB below every IIP3 it reads here.
+
+MLS was at first eight fingers of nfet_01v8. Its source sits about 0.88 V above the substrate, and the body effect gave it about 0.68 V of gate-source voltage at tt, so VLOB sat at 1.56 V and left MPL (W / L = 1 / 2, on the DAC's gate voltage VDAC, with about 0.29 V of VDSAT) only 0.24 V. MPL was in triode at the operating point at four corners and at fs also with the LO running, where MLS got 3.7 uA against 4.8 uA at tt (studies/headroom, its before table). The lvt device with twice the width lowers VLOB by 0.10 to 0.14 V at the operating point and by 0.13 to 0.18 V with the LO running, which gives the quad 0.27 to 0.32 V of static drain-source voltage against 0.18 to 0.21 V. The gm pair keeps at least 0.43 V. With the LO running MPL is now saturated at every corner with at least 32 mV to spare (fs). At the operating point, where the LO is off and the IF common mode is about 90 mV higher, it is still 50 mV short at fs. Every bench that measures a row runs with the LO on, so we left it there. With the settling change MLS grew again, to 72 fingers, with the figures above.
 
 The LO source in fixture.inc is 0.55 V peak a side. The coupling capacitors pass about 90 % of it to the gates. In the tuning runs a larger LO bought IIP3 at every corner for little gain, and 0.55 V is where we stopped.
 
@@ -101,43 +107,66 @@ These are from `make test`'s command on the run of commit 261294b. Before the st
 
 ## Results on the schematic
 
-The figures below come from `signoff run signoff/rxfe.toml -j 4` on commit 261294b, 2026-12-24 01:14 UTC. Margins are against the specification's limits (at least 6 dB of gain, at least -2 dBm of IIP3, at least 0.5 of gain_sign, at most 5 mA, at most -10 dB of S11). gain_db is the specification's gain from the RF pins, and gain_avail_db the IF voltage over half the source EMF, which a mismatched input does not raise.
+The figures below come from `signoff run signoff/rxfe.toml -j 6` on the tree of commit e4ba17f, 2026-12-24 06:12 to 06:19 UTC. Margins are against the specification's limits (at least 6 dB of gain, at least -2 dBm of IIP3, at least 0.5 of gain_sign, at most 5 mA, at most -10 dB of S11) and against our own vlob_drift row (at most 0.15 mV). gain_db is the specification's gain from the RF pins, and gain_avail_db the IF voltage over half the source EMF, which a mismatched input does not raise.
 
-| corner | gain_db | margin | gain_avail_db | iip3_dbm | margin | gain_sign | core_ma | core_gain_db | rout_ohm | IF common mode (V) | quad_vds_v |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 9.64 | 3.64 | 9.74 | 6.72 | 8.72 | 0.933 | 3.18 | 10.66 | 428 | 0.862 | 0.296 |
-| ss | 9.53 | 3.53 | 10.13 | 5.40 | 7.40 | 0.928 | 3.09 | 10.44 | 463 | 0.803 | 0.274 |
-| ff | 9.58 | 3.58 | 9.18 | 6.98 | 8.98 | 0.939 | 3.29 | 10.93 | 393 | 0.925 | 0.323 |
-| sf | 9.54 | 3.54 | 9.76 | 7.71 | 9.71 | 0.939 | 3.17 | 10.66 | 432 | 0.795 | 0.300 |
-| fs | 9.75 | 3.75 | 9.75 | 5.56 | 7.56 | 0.928 | 3.18 | 10.69 | 427 | 0.926 | 0.295 |
+| corner | gain_db | margin | gain_avail_db | iip3_dbm | margin | gain_sign | core_ma | core_gain_db | rout_ohm | IF common mode (V) | quad_vds_v | conv vlob_drift_mv |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 9.35 | 3.35 | 9.46 | 5.05 | 7.05 | 0.921 | 3.18 | 10.38 | 414 | 0.865 | 0.297 | 0.031 |
+| ss | 9.27 | 3.27 | 9.87 | 4.13 | 6.13 | 0.918 | 3.10 | 10.18 | 448 | 0.806 | 0.274 | 0.060 |
+| ff | 9.26 | 3.26 | 8.87 | 5.74 | 7.74 | 0.925 | 3.29 | 10.61 | 379 | 0.928 | 0.326 | 0.018 |
+| sf | 9.26 | 3.26 | 9.48 | 5.78 | 7.78 | 0.928 | 3.18 | 10.37 | 417 | 0.799 | 0.301 | 0.033 |
+| fs | 9.46 | 3.46 | 9.47 | 4.32 | 6.32 | 0.916 | 3.19 | 10.41 | 412 | 0.930 | 0.297 | 0.032 |
 
-Over the ten mismatch samples at tt IIP3 lies between 3.95 and 8.69 dBm. The schematic's IIP3 is not what the design is centred on. It rose by 3 to 5 dB with the lvt level shifter, against 1.5 dB with the cells extracted, and it depends on the tone level (LO bias, above), so the schematic sits near a point where third-order terms cancel, which the cells' capacitance on DP and DN takes away.
+Over the ten mismatch samples at tt IIP3 lies between 4.19 and 5.52 dBm. S11 is unchanged by the LO bias (-17.39 dB at ff, Input match). Before the settling change (the LO bias of commit 261294b, whose run of 01:14 UTC gave every figure but the drift, and conv run alone on commit 90aa6cd with drift.inc added, `signoff sim signoff/rxfe.toml conv --schematic`, 05:37 UTC) the same rows read:
 
-The gain cross-check (crosscheck/gain.py, run by `make test`) compares core_gain_db at tt with (2/pi) gm R_L from op. op now takes gm from a DC sweep of a test current into VBRF with the IF pins held, since the cells' devices cannot be named after extraction: 10.66 dB against 10.78 dB (gm 12.69 mS, R_L 428.4 ohm), 0.12 dB apart, inside its 1.5 dB. This gm reads 8 % below the sum of M1's finger gm that op printed before (13.96 against 12.83 mS at tt on the same netlist), because the gm drains follow the quad's sources through M1's output conductance (6.4 %) and each finger's source resistance takes another 1.6 %. When op summed 16 of M1's 24 fingers, the check read 3.26 dB apart and failed, which is the factor of 1.5 it should catch.
+| corner | gain_db, before / after | iip3_dbm, before / after | conv vlob_drift_mv, before / after |
+|---|---|---|---|
+| tt | 9.64 / 9.35 | 6.72 / 5.05 | 1.024 / 0.031 |
+| ss | 9.53 / 9.27 | 5.40 / 4.13 | 1.655 / 0.060 |
+| ff | 9.58 / 9.26 | 6.98 / 5.74 | 0.530 / 0.018 |
+| sf | 9.54 / 9.26 | 7.71 / 5.78 | 1.098 / 0.033 |
+| fs | 9.75 / 9.46 | 5.56 / 4.32 | 0.922 / 0.032 |
+
+The schematic's IIP3 is not what the design is centred on. It rose by 3 to 5 dB with the lvt level shifter, against 1.5 dB with the cells extracted, and it fell by 1.2 to 1.9 dB with the settling change, against 0.1 to 0.2 dB of settled IIP3 with the cells extracted. The schematic sits near a point where third-order terms cancel, which the cells' capacitance on DP and DN takes away, and the stronger 10 MHz common mode on VLOB moves it off that point.
+
+The gain cross-check (crosscheck/gain.py, run by `make test`) compares core_gain_db at tt with (2/pi) gm R_L from op. op now takes gm from a DC sweep of a test current into VBRF with the IF pins held, since the cells' devices cannot be named after extraction: 10.38 dB against 10.48 dB (gm 12.69 mS, R_L 413.7 ohm), 0.10 dB apart, inside its 1.5 dB. This gm reads 8 % below the sum of M1's finger gm that op printed before (13.96 against 12.83 mS at tt on the same netlist), because the gm drains follow the quad's sources through M1's output conductance (6.4 %) and each finger's source resistance takes another 1.6 %. When op summed 16 of M1's 24 fingers, the check read 3.26 dB apart and failed, which is the factor of 1.5 it should catch.
 
 ## Results with the cells extracted
 
-`make extracted-cells` runs the benches on rxfe.spice with every built cell (gm_pair, lo_quad, band_switch, match_cap, bias_res) replaced by its `signoff extract` netlist (C only), through `signoff sim signoff/rxfe_cells.toml`. The rest of rxfe is still its schematic, and the top's own wiring is not in it. The figures are from `make extracted-cells JOBS=3` on commit 261294b, 2026-12-24 01:17 UTC.
+`make extracted-cells` runs the benches on rxfe.spice with every built cell (gm_pair, lo_quad, band_switch, match_cap, bias_res) replaced by its `signoff extract` netlist (C only), through `signoff sim signoff/rxfe_cells.toml`. The rest of rxfe is still its schematic, and the top's own wiring is not in it. The figures are from `signoff sim signoff/rxfe_cells.toml op conv twotone sparam sparam5 --schematic -j 8` (what `make extracted-cells` runs after its extraction, whose cells are those of commit 261294b) on the tree of commit e4ba17f, 2026-12-24 06:20 to 06:28 UTC.
 
-| corner | gain_db | margin | gain_avail_db | iip3_dbm | margin | gain_sign | core_ma | core_gain_db | rout_ohm | s11_2g4 (dB) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 9.55 | 3.55 | 8.27 | 2.70 | 4.70 | 0.886 | 3.17 | 9.70 | 428 | -16.92 |
-| ss | 9.38 | 3.38 | 8.56 | 1.69 | 3.69 | 0.878 | 3.09 | 9.29 | 463 | -19.54 |
-| ff | 9.79 | 3.79 | 7.86 | 3.73 | 5.73 | 0.896 | 3.28 | 10.19 | 393 | -13.74 |
-| sf | 9.58 | 3.58 | 8.37 | 3.15 | 5.15 | 0.893 | 3.17 | 9.75 | 432 | -17.43 |
-| fs | 9.55 | 3.55 | 8.21 | 2.33 | 4.33 | 0.880 | 3.18 | 9.67 | 427 | -16.40 |
+| corner | gain_db | margin | gain_avail_db | iip3_dbm | margin | gain_sign | core_ma | core_gain_db | rout_ohm | s11_2g4 (dB) | conv vlob_drift_mv |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 9.29 | 3.29 | 8.02 | 2.54 | 4.54 | 0.872 | 3.18 | 9.44 | 414 | -16.92 | 0.029 |
+| ss | 9.14 | 3.14 | 8.33 | 1.60 | 3.60 | 0.867 | 3.09 | 9.05 | 448 | -19.54 | 0.005 |
+| ff | 9.50 | 3.50 | 7.57 | 3.59 | 5.59 | 0.880 | 3.28 | 9.90 | 379 | -13.69 | 0.026 |
+| sf | 9.32 | 3.32 | 8.12 | 2.94 | 4.94 | 0.880 | 3.17 | 9.49 | 417 | -17.52 | 0.027 |
+| fs | 9.29 | 3.29 | 7.95 | 2.17 | 4.17 | 0.866 | 3.18 | 9.42 | 412 | -16.40 | 0.025 |
 
-Every core row passes at every corner, with at least 3.38 dB of margin on gain (ss) and 3.69 dB on IIP3 (ss). Over the ten mismatch samples at tt IIP3 lies between 2.53 and 3.76 dBm. op runs on this netlist without an ngspice error, and its DC figures equal the schematic's, because a C-only extraction changes no DC. The gain cross-check on this run reads 9.70 dB against 10.78 dB, 1.09 dB apart and inside its limit. The difference is the RF current that the cells' capacitance on DP and DN diverts, which op's low-frequency gm and R_L cannot see. The pin gain is 1.3 to 1.9 dB above gain_avail_db, because the extracted match is no longer exact (S11 of -13.7 to -19.5 dB).
+Every core row passes at every corner, with at least 3.14 dB of margin on gain (ss) and 3.60 dB on IIP3 (ss). Over the ten mismatch samples at tt IIP3 lies between 2.31 and 2.81 dBm. op runs on this netlist without an ngspice error, and its DC figures equal the schematic's, because a C-only extraction changes no DC. The gain cross-check on this run reads 9.44 dB against 10.48 dB, 1.04 dB apart and inside its limit. The difference is the RF current that the cells' capacitance on DP and DN diverts, which op's low-frequency gm and R_L cannot see. The pin gain is 1.2 to 1.9 dB above gain_avail_db, because the extracted match is no longer exact (S11 of -13.7 to -19.5 dB).
 
-The design was centred on these figures in two steps. The table gives the worst corner of each row with all five cells extracted. The first line is the layout and schematic of commit 427a0e3 (run on a worktree of it with this commit's signoff/rxfe_cells.toml, 2026-12-24 02:00 UTC), the second the RF routing of gm_pair and lo_quad with junction areas in the netlists (commit f1c54dc, `signoff sim signoff/rxfe_cells.toml op conv twotone --schematic -j 3`, 00:45 UTC), and the third the lvt level shifter (commit 261294b, the table above).
+Before the settling change, the same command on commit 90aa6cd with drift.inc added (05:53 to 06:05 UTC) gave the figures of commit 261294b to the last printed digit, and the drift:
+
+| corner | gain_db, before / after | iip3_dbm, before / after | conv vlob_drift_mv, before / after |
+|---|---|---|---|
+| tt | 9.55 / 9.29 | 2.70 / 2.54 | 1.076 / 0.029 |
+| ss | 9.37 / 9.14 | 1.69 / 1.60 | 1.729 / 0.005 |
+| ff | 9.79 / 9.50 | 3.73 / 3.59 | 0.554 / 0.026 |
+| sf | 9.58 / 9.32 | 3.15 / 2.94 | 1.160 / 0.027 |
+| fs | 9.55 / 9.29 | 2.33 / 2.17 | 0.962 / 0.025 |
+
+The before column of iip3_dbm was not settled. The bench took the 50 MHz bin, which happened to read near its settled value, while the 20 MHz bin read 0.33 dB (tt) and 0.43 dB (ss) low. `make study-settling` (studies/settling/run.sh) checks that the after column is settled. It runs twotone at tt and ss with the cells extracted at -25 and -20 dBm a tone, each with the bench's 100 ns of settling and with 300 ns, and requires every bin within 0.1 dB of the 300 ns run and an IM3 slope from 2.9 to 3.1 between the two levels. On the design before the change (commit 90aa6cd, 06:00 to 06:17 UTC, with JOBS=2) it missed 8 of its 12 figures (the 20 MHz bin 0.99 dB low at tt and 1.29 dB low at ss at -25 dBm, slopes down to 2.61). On commit e4ba17f every figure passes: the bins lie within 0.040 dB of the 300 ns runs (ss, 20 MHz bin, -25 dBm), and the slopes are 2.92 to 2.98 (studies/settling/report.md). Against the settled figures of the design before (the 300 ns runs, 2.72 dBm at tt and 1.76 dBm at ss), the change cost 0.18 and 0.16 dB of IIP3.
+
+The design was centred on these figures in three steps. The table gives the worst corner of each row with all five cells extracted. The first line is the layout and schematic of commit 427a0e3 (run on a worktree of it with this commit's signoff/rxfe_cells.toml, 2026-12-24 02:00 UTC), the second the RF routing of gm_pair and lo_quad with junction areas in the netlists (commit f1c54dc, `signoff sim signoff/rxfe_cells.toml op conv twotone --schematic -j 3`, 00:45 UTC), the third the lvt level shifter (commit 261294b, the before column above), and the fourth the settling change (commit e4ba17f, the table above).
 
 | design | gain_db, least (corner) | iip3_dbm, least (corner) | iip3_dbm at tt | s11_2g4, worst (corner) |
 |---|---|---|---|---|
 | commit 427a0e3 | 7.56 (ss) | 0.15 (ss) | 0.82 | -13.61 dB (ff) |
 | RF routing, lo_quad drains on DP and DN | 8.62 (ss) | 0.23 (ss) | 0.97 | -13.69 dB (ff) |
-| MLS sixteen fingers of nfet_01v8_lvt | 9.38 (ss) | 1.69 (ss) | 2.70 | -13.74 dB (ff) |
+| MLS sixteen fingers of nfet_01v8_lvt | 9.38 (ss) | 1.69 (ss), not settled | 2.70 | -13.74 dB (ff) |
+| LO bias settled (MPL nine units, MLS 72 fingers) | 9.14 (ss) | 1.60 (ss) | 2.54 | -13.69 dB (ff) |
 
-The RF routing bought about 1 dB of gain at every corner and little IIP3. The level shifter bought 0.6 to 1.0 dB of gain and 1.3 to 1.9 dB of IIP3, because the quad now has the headroom to switch (Quad and MPL headroom, below). Gain and IIP3 rose together in both steps, unlike the trade at the output that the plan describes. At tt we also moved the core current, the load share and the LO bias one at a time on the extracted cells (`signoff sim signoff/rxfe_cells.toml op conv twotone --schematic --corner tt --at ibias=36e-6,44e-6`, and copies of rxfe.spice with other finger counts of MVP and MVN, on commit 261294b; the MLS rows are copies of rxfe.spice of commit f1c54dc, whose cells are the same, run the same way at 01:00 UTC):
+The RF routing bought about 1 dB of gain at every corner and little IIP3. The level shifter bought 0.6 to 1.0 dB of gain and 1.3 to 1.9 dB of IIP3, because the quad now has the headroom to switch (Quad and MPL headroom, below). Gain and IIP3 rose together in both steps, unlike the trade at the output that the plan describes. At tt, before the settling change, we also moved the core current, the load share and the LO bias one at a time on the extracted cells (`signoff sim signoff/rxfe_cells.toml op conv twotone --schematic --corner tt --at ibias=36e-6,44e-6`, and copies of rxfe.spice with other finger counts of MVP and MVN, on commit 261294b; the MLS rows are copies of rxfe.spice of commit f1c54dc, whose cells are the same, run the same way at 01:00 UTC):
 
 | change at tt | core_ma | rout_ohm | gain_db | iip3_dbm |
 |---|---|---|---|---|
@@ -170,10 +199,10 @@ The leaves' share is what one extracted leaf puts on the terminal (an nfet_rf dr
 
 ## Quad and MPL headroom
 
-studies/headroom measures on the schematic how much of each conduction the quad spends below VDSAT with the LO running, and MPL's margin (studies/headroom/report.md has the tables and the command). With the lvt level shifter the worst quad device spends 58 % (ff) to 70 % (ss) of its conduction below VDSAT (77 to 82 % before), and its least drain-source voltage while conducting is 47 to 54 mV (31 to 35 mV before). The static quad_vds_v of 0.27 to 0.32 V says little about this, because the conducting device takes the whole tail current at the LO peaks. M1 never leaves saturation and keeps at least 0.43 V. MPL is saturated with the LO running at every corner (least margin 32 mV at fs, at least 142 mV elsewhere) and 50 mV short at fs at the operating point with the LO off.
+studies/headroom measures on the schematic how much of each conduction the quad spends below VDSAT with the LO running, and MPL's margin (studies/headroom/report.md has the tables and the command). With the lvt level shifter and the settled LO bias of commit e4ba17f the worst quad device spends 58 % (ff) to 70 % (ss) of its conduction below VDSAT (77 to 82 % with the first level shifter), and its least drain-source voltage while conducting is 47 to 55 mV (31 to 35 mV before). The static quad_vds_v of 0.27 to 0.32 V says little about this, because the conducting device takes the whole tail current at the LO peaks. M1 never leaves saturation and keeps at least 0.43 V. MPL, now nine DAC units at 15.5 to 15.8 uA, is saturated with the LO running at every corner (least margin 34 mV at fs, at least 143 mV elsewhere) and 51 mV short at fs at the operating point with the LO off. The settling change moved none of these by more than 2 mV or 0.01.
 
 ## Where the design stands
 
-The rows that need the layout (every row after extraction, s11_2g4 among them) stay on signoff/pending with signoff's own reason, and so do dac_dnl and the two trim rows, whose benches are not written yet. The DAC is in the schematic and runs at mid code (code 16) in every bench, but its full-scale offset is not measured yet. R_L now lies between 393 and 463 ohm at the operating point, so 31 units of 1.77 uA would give about 22 to 25 mV against the 20 mV the trim rows ask, once the trim bench measures it with the LO running.
+The rows that need the layout (every row after extraction, s11_2g4 among them) stay on signoff/pending with signoff's own reason, and so do dac_dnl and the two trim rows, whose benches are not written yet. The DAC is in the schematic and runs at mid code (code 16) in every bench, but its full-scale offset is not measured yet. R_L now lies between 379 and 448 ohm at the operating point, so 31 units of 1.77 uA would give about 21 to 25 mV against the 20 mV the trim rows ask, once the trim bench measures it with the LO running.
 
-Against the extracted figures the core has more than 3 dB of margin on gain and IIP3, which leaves room for the top's wiring (the layout plan's review measured 1.81 dB of gain per 100 fF on DP and DN). What is left open is listed on signoff/pending: DP and DN a little over 60 fF, GP and GN at 140 fF, gm_pair's rc current 9.3 % short, MPL at the operating point at fs and the 5 GHz band with the cells extracted. MLS is now an lvt device, so gm_replica needs an lvt leaf when it is tiled.
+Against the extracted figures the core has more than 3 dB of margin on gain and IIP3, read from a window in which the LO bias has settled, which leaves room for the top's wiring (the layout plan's review measured 1.81 dB of gain per 100 fF on DP and DN). What is left open is listed on signoff/pending: DP and DN a little over 60 fF, GP and GN at 140 fF, gm_pair's rc current 9.3 % short, MPL at the operating point at fs and the 5 GHz band with the cells extracted. MLS is now 72 fingers of an lvt device, so the level shifter needs an lvt leaf when it is tiled, and MPL's nine units join the DAC array, which sets them from VDAC.

@@ -1,6 +1,6 @@
 # LO quad and MPL headroom
 
-The LO quad (M3 to M6, 12 fingers of nfet_01v8 3 / 0.15 each, in lo_quad) steers the drain current of the gm pair between IFP and IFN. Its gates sit at VLOB plus the LO, which the MIM capacitors pass at about 90 % of 0.55 V a side. VLOB is the IF common mode plus the gate-source voltage of MLS (a diode of sixteen fingers of nfet_01v8_lvt, 3 / 0.15), and MPL (three DAC units, pfet_01v8 1 / 2, drain on VLOB, gate on VDAC, source on VDD) feeds MLS. This study asks three things on the rxfe schematic at tt, ss, ff, sf and fs. How much of its conduction time does each quad device spend below vdsat with the LO running? Does M1 of the gm pair stay saturated? Is MPL saturated?
+The LO quad (M3 to M6, 12 fingers of nfet_01v8 3 / 0.15 each, in lo_quad) steers the drain current of the gm pair between IFP and IFN. Its gates sit at VLOB plus the LO, which the MIM capacitors pass at about 90 % of 0.55 V a side. VLOB is the IF common mode plus the gate-source voltage of MLS (a diode of 72 fingers of nfet_01v8_lvt, 3 / 0.15) and the drop that MLS's current makes across RCP and RCN, and MPL (nine DAC units, pfet_01v8 1 / 2, drain on VLOB, gate on VDAC, source on VDD) feeds MLS. This study asks three things on the rxfe schematic at tt, ss, ff, sf and fs. How much of its conduction time does each quad device spend below vdsat with the LO running? Does M1 of the gm pair stay saturated? Is MPL saturated?
 
 ## Method
 
@@ -14,33 +14,33 @@ lo_quad puts each quad drain on the gm side, so its drawn source is on IFP or IF
 
 ### MPL
 
-ngspice cannot address a device parameter when the instance name holds brackets (`@m.xdut.xmpl[0]...[vds]` is read as device `m.xdut.xmpl`). The deck therefore holds one copy of an MPL finger with the same instance parameters. Two unity VCVSs drive its gate from VDAC and its drain from VLOB, so it loads neither net. Its source and bulk are on VDD, as for MPL. After each run, check.py compares the copy with the three real fingers, as printed by `show` at the operating point. It fails the run if they differ by more than 1e-5 (they agreed in every printed digit at all five corners). It also fails the run on a missing or non-finite figure and on any ngspice warning about an unknown vector or device, so a renamed device cannot read as zero. The MPL current below is the sum of the three fingers, and the margin is |vds| - |vdsat|.
+ngspice cannot address a device parameter when the instance name holds brackets (`@m.xdut.xmpl[0]...[vds]` is read as device `m.xdut.xmpl`). The deck therefore holds one copy of an MPL finger with the same instance parameters. Two unity VCVSs drive its gate from VDAC and its drain from VLOB, so it loads neither net. Its source and bulk are on VDD, as for MPL. After each run, check.py compares the copy with the nine real fingers, as printed by `show` at the operating point. It fails the run if they differ by more than 1e-5 (they agreed in every printed digit at all five corners). It also fails the run on a missing or non-finite figure and on any ngspice warning about an unknown vector or device, so a renamed device cannot read as zero. The MPL current below is the sum of the nine fingers, and the margin is |vds| - |vdsat|.
 
 ## Results
 
-The figures are for MLS as sixteen fingers of nfet_01v8_lvt (commit 261294b). Worst of the four quad devices unless noted:
+The figures are for the LO bias of commit e4ba17f (MPL nine units, MLS 72 fingers of nfet_01v8_lvt, RCP and RCN 4.9 kohm). Worst of the four quad devices unless noted:
 
 | corner | static vds (mV) | vdsat at op (mV) | below vdsat, 10 %, M3 / M4 / M5 / M6 | worst, 10 % | worst, 30 % | charge below vdsat | least vds while conducting (mV) |
 |---|---:|---:|---|---:|---:|---:|---:|
-| tt | 294.1 | 91.0 | 0.650 / 0.649 / 0.650 / 0.649 | 0.650 | 0.775 | 0.717 | 49.1 |
-| ss | 272.2 | 95.6 | 0.699 / 0.699 / 0.699 / 0.698 | 0.699 | 0.819 | 0.768 | 47.1 |
-| ff | 321.5 | 85.9 | 0.583 / 0.582 / 0.583 / 0.582 | 0.583 | 0.709 | 0.649 | 53.5 |
-| sf | 297.9 | 90.1 | 0.634 / 0.633 / 0.634 / 0.633 | 0.634 | 0.760 | 0.702 | 49.0 |
-| fs | 293.0 | 91.8 | 0.664 / 0.663 / 0.664 / 0.663 | 0.664 | 0.787 | 0.730 | 49.4 |
+| tt | 295.8 | 90.9 | 0.646 / 0.645 / 0.646 / 0.645 | 0.646 | 0.772 | 0.712 | 49.7 |
+| ss | 272.7 | 95.6 | 0.697 / 0.696 / 0.697 / 0.695 | 0.697 | 0.817 | 0.766 | 47.5 |
+| ff | 324.6 | 85.8 | 0.576 / 0.575 / 0.576 / 0.575 | 0.576 | 0.703 | 0.642 | 54.6 |
+| sf | 299.6 | 90.0 | 0.630 / 0.629 / 0.630 / 0.629 | 0.630 | 0.756 | 0.698 | 49.6 |
+| fs | 295.5 | 91.8 | 0.660 / 0.659 / 0.659 / 0.658 | 0.660 | 0.783 | 0.726 | 50.0 |
 
-The static vds is that of M3 and M5 (IFN side). M4 and M6 sit 0.7 to 0.8 mV higher. Each device conducts for 48.5 % to 49.2 % of the window at the 10 % threshold.
+The static vds is that of M3 and M5 (IFN side). M4 and M6 sit 0.7 to 0.8 mV higher. Each device conducts for 48.5 % to 49.1 % of the window at the 10 % threshold.
 
-At the operating point the quad has 177 to 236 mV of margin over vdsat. With the LO running it is still below vdsat for most of its conduction time, with vds down to 47 to 53 mV. The source node follows the higher gate, so for most of each half period the gate is more than a threshold above the IF node and the device is a closed switch in triode. It is saturated only near the LO crossings, where its current is small. The fraction therefore depends on the threshold. It moves by about 12 points between 10 % and 30 % of the peak, and the charge share lies in between. ss is the worst corner and ff the best.
+At the operating point the quad has 177 to 239 mV of margin over vdsat. With the LO running it is still below vdsat for most of its conduction time, with vds down to 47 to 55 mV. The source node follows the higher gate, so for most of each half period the gate is more than a threshold above the IF node and the device is a closed switch in triode. It is saturated only near the LO crossings, where its current is small. The fraction therefore depends on the threshold. It moves by about 12 points between 10 % and 30 % of the peak, and the charge share lies in between. ss is the worst corner and ff the best.
 
 gm pair, M1:
 
 | corner | vds at op (mV) | vdsat at op (mV) | least vds with the LO running (mV) | below vdsat |
 |---|---:|---:|---:|---:|
-| tt | 563.7 | 100.6 | 510.9 | 0 |
-| ss | 526.7 | 105.8 | 483.7 | 0 |
-| ff | 599.2 | 95.1 | 530.8 | 0 |
-| sf | 493.4 | 102.1 | 434.2 | 0 |
-| fs | 629.5 | 99.4 | 584.8 | 0 |
+| tt | 565.4 | 100.6 | 511.6 | 0 |
+| ss | 529.9 | 105.7 | 486.0 | 0 |
+| ff | 599.6 | 95.1 | 530.3 | 0 |
+| sf | 495.3 | 102.0 | 434.7 | 0 |
+| fs | 630.3 | 99.4 | 585.2 | 0 |
 
 M1 stays saturated. The lower VLOB moves about 0.1 V of its vds to the quad, but its least vds (434 mV at sf) is still more than four times its vdsat.
 
@@ -48,23 +48,25 @@ MPL, operating point and LO running (mean over the window, and the least margin 
 
 | corner | op \|vds\| (mV) | op \|vdsat\| (mV) | op margin (mV) | op current (uA) | LO \|vds\| (mV) | LO margin, mean (mV) | LO margin, least (mV) | LO current (uA) |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|
-| tt | 361.1 | 291.9 | +69.2 | 5.20 | 452.2 | +160.3 | +157.4 | 5.25 |
-| ss | 362.4 | 298.9 | +63.5 | 5.18 | 445.1 | +146.2 | +142.5 | 5.23 |
-| ff | 364.9 | 285.4 | +79.5 | 5.23 | 469.1 | +183.7 | +181.4 | 5.27 |
-| sf | 486.3 | 292.2 | +194.1 | 5.24 | 582.0 | +289.8 | +286.7 | 5.26 |
-| fs | 241.6 | 291.8 | -50.2 | 4.86 | 326.1 | +34.4 | +31.7 | 5.17 |
+| tt | 359.3 | 291.9 | +67.4 | 15.60 | 452.0 | +160.1 | +159.3 | 15.75 |
+| ss | 358.9 | 298.9 | +60.0 | 15.52 | 443.5 | +144.6 | +143.8 | 15.68 |
+| ff | 364.8 | 285.4 | +79.4 | 15.68 | 470.3 | +185.0 | +184.2 | 15.82 |
+| sf | 484.3 | 292.2 | +192.1 | 15.71 | 581.7 | +289.6 | +288.7 | 15.77 |
+| fs | 240.9 | 291.8 | -50.9 | 14.58 | 326.1 | +34.4 | +33.6 | 15.52 |
 
 VLOB and the IF common mode:
 
 | corner | VLOB at op (V) | VLOB, LO running (V) | IF common mode at op (V) | IF common mode, LO running (V) |
 |---|---:|---:|---:|---:|
-| tt | 1.437 | 1.346 | 0.862 | 0.774 |
-| ss | 1.436 | 1.353 | 0.803 | 0.724 |
-| ff | 1.433 | 1.329 | 0.925 | 0.825 |
-| sf | 1.312 | 1.216 | 0.795 | 0.704 |
-| fs | 1.557 | 1.472 | 0.926 | 0.842 |
+| tt | 1.439 | 1.346 | 0.865 | 0.777 |
+| ss | 1.439 | 1.355 | 0.806 | 0.726 |
+| ff | 1.433 | 1.328 | 0.928 | 0.827 |
+| sf | 1.314 | 1.216 | 0.799 | 0.707 |
+| fs | 1.557 | 1.472 | 0.930 | 0.844 |
 
-MPL is still out of saturation at fs at the operating point, where the LO sits at its common mode. There it has 50 mV too little and delivers 4.86 uA against 5.20 uA at tt. Every other corner is saturated at the operating point with at least 63 mV to spare. With the LO running the IF common mode falls by 79 to 100 mV and VLOB by 83 to 104 mV, which gives MPL that much more room. It is then saturated at every corner, with a least margin of 31.7 mV at fs and at least 142 mV elsewhere, and its current stays within 5.17 to 5.27 uA.
+MPL is still out of saturation at fs at the operating point, where the LO sits at its common mode. There it has 51 mV too little and delivers 14.58 uA against 15.60 uA at tt. Every other corner is saturated at the operating point with at least 60 mV to spare. With the LO running the IF common mode falls by 80 to 101 mV and VLOB by 84 to 105 mV, which gives MPL that much more room. It is then saturated at every corner, with a least margin of 33.6 mV at fs and at least 143 mV elsewhere, and its current stays within 15.52 to 15.82 uA.
+
+The LO bias of commit 261294b (MPL three units, MLS sixteen fingers, RCP and RCN 9.9 kohm, RLP and RLN 4.9 kohm) gave the same picture within 2 mV and 0.01 of every fraction: a least MPL margin of 31.7 mV at fs with the LO running and 50.2 mV short there at the operating point, the quad below vdsat for 58.3 % (ff) to 69.9 % (ss) of its conduction, at 5.17 to 5.27 uA. The faster network runs MLS at two thirds of its former current a finger, and the lower gate-source voltage that gives offsets the larger drop across RCP and RCN (39 against 26 mV), so VLOB stays where it was.
 
 ### Before the lvt level shifter
 
@@ -94,6 +96,6 @@ From the project root:
 
 `--corner tt` runs one corner. The run takes about 3 minutes on two cores. Each corner leaves its deck, log and check in studies/headroom/run/spec/headroom/CORNER/, and the folder is ignored by git. `--out` keeps the runs out of build/signoff, which the project's own benches use.
 
-The current figures are from a run of 2026-12-24 01:38 to 01:41 UTC on commit 261294b. The tree had uncommitted changes by others in doc/design_review.rst and studies/band_switch/study.tcl, neither of which reaches the netlist. build/netlist/rxfe.spice was up to date with rxfe/rxfe.sch of the commit (md5 1a289fc1, lo_quad.spice md5 ae2c7e30), and the cells.spice that signoff wrote was identical at all five corners.
+The current figures are from a run of 2026-12-24 06:30 to 06:31 UTC on the tree that became commit e4ba17f (`signoff sim studies/headroom/headroom.toml headroom --schematic -j 4 --out studies/headroom/run`), with build/netlist/rxfe.spice up to date with its rxfe/rxfe.sch (md5 186e1b6d, lo_quad.spice md5 ae2c7e30). The figures of commit 261294b quoted above are from a run of 2026-12-24 01:38 to 01:41 UTC on that commit (rxfe.spice md5 1a289fc1).
 
 The earlier figures are from a run of 2026-12-23 23:58 to 2026-12-24 00:02 UTC on commit 427a0e3. That tree had uncommitted changes by others, among them specs/lo_quad.tcl, rxfe/rxfe.sch, specs/gm_pair.tcl and nitile/netlist.tcl. The run used build/netlist as rebuilt from that tree at 23:49 UTC (rxfe.spice md5 ed560c8d, lo_quad.spice md5 ae2c7e30).
