@@ -305,5 +305,5 @@ This table follows every finding of the plan's design review (rows 1 to 12), the
    * - 59
      - After 100 ns of settling VLOB still fell 2.3 mV (tt) and 3.5 mV (ss) across twotone's window with the cells extracted. The residue in the IM3 bins grew 1:1 with the tones, so at -25 dBm a tone the 20 MHz bin read 0.99 dB (tt) and 1.29 dB (ss) low, the IM3 slope was 2.65 and 2.61, and the design note's extracted IIP3 rested on the 50 MHz bin alone (row 4.7).
      - high
-     - The LO bias is faster rather than the settling longer: MPL nine DAC units instead of three, MLS 72 fingers instead of sixteen, RCP and RCN 4.9 kohm instead of 9.9 kohm, RLP and RLN 1.65 kohm instead of 4.9 kohm. The time constant fell from 29.5 to 13.2 ns at tt and from 34.8 to 15.7 ns at ss, VLOB and MPL's margin moved by less than 3 mV, and gain fell by 0.23 to 0.32 dB. conv and twotone print vlob_drift_mv (benches/drift.inc), and our own row vlob_drift holds conv's to at most 0.15 mV at every corner. It reads conv because twotone's 10 MHz difference product sits on VLOB (1.7 mV at tt on the schematic) and moves the half means by 0.84 mV on a settled network.
+     - The LO bias is faster rather than the settling longer: MPL nine DAC units instead of three, MLS 72 fingers instead of sixteen, RCP and RCN 4.9 kohm instead of 9.9 kohm, RLP and RLN 1.65 kohm instead of 4.9 kohm. The time constant fell from 29.5 to 13.2 ns at tt and from 34.8 to 15.7 ns at ss, VLOB moved by less than 4 mV and MPL's margin by less than 2 mV, and gain fell by 0.23 to 0.32 dB. conv and twotone print vlob_drift_mv (benches/drift.inc), and our own row vlob_drift holds conv's to at most 0.15 mV at every corner. It reads conv because twotone's 10 MHz difference product sits on VLOB (1.7 mV at tt on the schematic) and moves the half means by 0.84 mV on a settled network.
      - The vlob_drift/schematic item of signoff at five corners (0.018 to 0.060 mV). After extraction the row is judged once rxfe has a layout, and stands on signoff/pending until then as a 'tool:' row, because the locked list takes no other new row. The extracted-cell run gives 0.005 to 0.029 mV (doc/front_end.md). ``make study-settling`` (outside CI) at tt and ss with the cells extracted: every bin at -25 and -20 dBm within 0.040 dB of a 300 ns run and IM3 slopes of 2.92 to 2.98, against 8 of 12 figures missed before (studies/settling/report.md). tests/drift.test runs drift.inc on ideal ramps and tones, and tests/settling.test runs the study's checker on hand-written logs. The compression cross-check of IIP3 that the row also names is not written yet (nitile:independent:iip3_vs_p1db).

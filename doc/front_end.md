@@ -42,9 +42,9 @@ The network must settle within the 100 ns before each bench window. The transien
 
 The row reads conv because a steady tone on an odd bin k of the window moves the two half means apart by 4 / (pi k) of its amplitude, while an even bin cancels (tests/drift.test). conv's single tone puts nothing on an odd bin of the common mode. twotone's tones put their difference product, at 10 MHz, on the IF common mode, and VLOB follows it with about 1.7 mV at tt on the schematic. In a settled window that reads 0.84 mV of drift, the same from 200 to 300 ns as from 100 to 200 ns, so twotone's figure cannot tell settling from this product. It is printed for the record.
 
-The first design (MPL three units, MLS sixteen fingers, RCP and RCN 9.9 kohm, RLP and RLN 4.9 kohm) settled with a time constant of 29.5 ns at tt and 34.8 ns at ss. Its conv drift was 0.53 to 1.66 mV on the schematic and 0.55 to 1.73 mV with the cells extracted, and twotone's low IM3 bin read 0.99 dB low at tt and 1.29 dB low at ss at -25 dBm a tone (against 300 ns of settling), so the extracted figures of commit 261294b were not settled. We made the network faster rather than the settling longer, which every transient run would pay for. MPL went from three to nine DAC units, which takes MLS's 1/gm from about 7 to 2.3 kohm at tt. RCP and RCN went from 9.9 to 4.9 kohm and RLP and RLN from 4.9 to 1.65 kohm. MLS went from sixteen to 72 fingers, which lowers its gate-source voltage by about as much as the larger current raises the drop across RCP and RCN, so VLOB moved by less than 3 mV at every corner and MPL's margin by less than 2 mV (studies/headroom). The time constant is now 13.2 ns at tt and 15.7 ns at ss, and every resistor of lo_res is a whole 4 um segment.
+The first design (MPL three units, MLS sixteen fingers, RCP and RCN 9.9 kohm, RLP and RLN 4.9 kohm) settled with a time constant of 29.5 ns at tt and 34.8 ns at ss. Its conv drift was 0.53 to 1.66 mV on the schematic and 0.55 to 1.73 mV with the cells extracted, and twotone's low IM3 bin read 0.99 dB low at tt and 1.29 dB low at ss at -25 dBm a tone (against 300 ns of settling), so the extracted figures of commit 261294b were not settled. We made the network faster rather than the settling longer, which every transient run would pay for. MPL went from three to nine DAC units, which takes MLS's 1/gm from about 7 to 2.3 kohm at tt. RCP and RCN went from 9.9 to 4.9 kohm and RLP and RLN from 4.9 to 1.65 kohm. MLS went from sixteen to 72 fingers, which lowers its gate-source voltage by about as much as the larger current raises the drop across RCP and RCN, so VLOB moved by less than 4 mV at every corner and MPL's margin by less than 2 mV (studies/headroom). The time constant is now 13.2 ns at tt and 15.7 ns at ss, and every resistor of lo_res is a whole 4 um segment.
 
-The change costs about 0.3 dB of gain, because RCP and RCN in series now load the IF with 9.9 kohm instead of 19.8 kohm, and 10.4 uA of supply current. VLOB now follows the IF common mode at 10 MHz about twice as strongly, so twotone's difference product reaches the quad gates and costs about 0.1 to 0.2 dB of settled IIP3 with the cells extracted (Results with the cells extracted). twotone drives -20 dBm a tone, which keeps its products well above the floor the bench leaves and still stays 20 dB below every IIP3 it reads here.
+The change costs about 0.3 dB of gain, because RCP and RCN in series now load the IF with 9.9 kohm instead of 19.8 kohm, and 10.4 uA of supply current. VLOB now follows the IF common mode at 10 MHz about twice as strongly, so twotone's difference product reaches the quad gates and costs about 0.2 dB of settled IIP3 with the cells extracted (Results with the cells extracted). twotone drives -20 dBm a tone, which keeps its products well above the floor the bench leaves and still stays 20 dB below every IIP3 it reads here.
 
 MLS was at first eight fingers of nfet_01v8. Its source sits about 0.88 V above the substrate, and the body effect gave it about 0.68 V of gate-source voltage at tt, so VLOB sat at 1.56 V and left MPL (W / L = 1 / 2, on the DAC's gate voltage VDAC, with about 0.29 V of VDSAT) only 0.24 V. MPL was in triode at the operating point at four corners and at fs also with the LO running, where MLS got 3.7 uA against 4.8 uA at tt (studies/headroom, its before table). The lvt device with twice the width lowers VLOB by 0.10 to 0.14 V at the operating point and by 0.13 to 0.18 V with the LO running, which gives the quad 0.27 to 0.32 V of static drain-source voltage against 0.18 to 0.21 V. The gm pair keeps at least 0.43 V. With the LO running MPL is now saturated at every corner with at least 32 mV to spare (fs). At the operating point, where the LO is off and the IF common mode is about 90 mV higher, it is still 50 mV short at fs. Every bench that measures a row runs with the LO on, so we left it there. With the settling change MLS grew again, to 72 fingers, with the figures above.
 
