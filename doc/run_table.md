@@ -23,7 +23,7 @@ A run costs 2.3 to 2.5 ms per time point, and three quarters of it is the evalua
 - conv steps at 10 ps instead of 5 ps. It stepped at 5 ps because `linearize` joins the points with straight lines, which reads a 2.45 GHz tone 0.017 dB low from 10 ps steps (Design review table, row 44). window.inc now interpolates with cubics (`interpolate` with `polydegree` 3), which reads the same tone within 0.0001 dB from 10 ps steps. tests/fft.test runs the window on ideal tones at 10 ps and keeps a window with straight lines as a case that must misread them.
 - op settles for 30 ns instead of 100 ns. Its mean current after 30 ns reads 0.11 % below the mean after 300 ns of settling at tt (3.0770 mA in signoff's run against 3.0805 mA in a run by hand with the longer settle), inside the 0.5 % that core_ma may move, and the step check below runs it with 50 ns more.
 - Every bench saves only the vectors its window reads. This made no difference to the time that we could measure, but it keeps the memory of a run small.
-- The LO bias of commit e4ba17f settles within the same 100 ns, so no bench settles longer, but the schematic has 62 more MOSFETs (MLS 72 fingers instead of 16, MPL nine units instead of three). conv at tt took 51.6 s against 44.2 s for the design before, a run folder of each run side by side with `/usr/bin/time taskset -c N ngspice -b run.sp` on cores 2 and 3 of an otherwise idle machine (2026-12-24 06:48 UTC), so every transient run costs about 17 % more. Applied to the loaded runs below, the spec stage on 2 loaded cores would take about 1150 s and `.ci/run` about 24 minutes, which we have not measured on 2 loaded cores. The tables below are from the design before.
+- The LO bias of commit e4ba17f settles within the same 100 ns, so no bench settles longer, but the schematic has 62 more MOSFETs (MLS 72 fingers instead of 16, MPL nine units instead of three). conv at tt took 51.6 s against 44.2 s for the design before, a run folder of each run side by side with `/usr/bin/time taskset -c N ngspice -b run.sp` on cores 2 and 3 of an otherwise idle machine (2026-12-24 06:48 UTC), so every transient run costs about 17 % more. Applied to the loaded runs below, the spec stage on 2 loaded cores would take about 1150 s and `.ci/run` about 24 minutes. `.ci/run` on a clean clone of commit c66cbd2 (empty HOME, `CI=true`, `taskset -c 0,1`, 2026-12-24 06:50 to 07:05 UTC) took 904 s with a spec stage of 641 s, but the other six cores were loaded only by busy loops, which take less from the two pinned cores than the signoff runs that loaded them below, so that run is no like-for-like figure. The tables below are from the design before.
 
 These were tried and not kept. Their figures come from runs by hand on the decks of commit 5dccf77 at tt, 2026-12-23, and no script of them is kept:
 
