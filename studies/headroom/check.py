@@ -20,6 +20,9 @@ FIGURES += [f"quad_m{device}_{name}" for device in (3, 4, 5, 6)
             for name in ("conducting", "below_vdsat", "below_vdsat_30",
                          "charge_below_vdsat", "vds_min")]
 
+# headroom.sp shows each MPL finger and scales the copy's current by this
+MPL_FINGERS = 9
+
 # ngspice goes on after these, so the run must be stopped here
 TROUBLE = ("Warning from checkvalid", "unrecognized variable", "Error", "no such device")
 
@@ -62,9 +65,18 @@ def main():
 
     fingers = [values for name, values in blocks.items() if name.startswith("m.xdut.xmpl[")]
     copies = [values for name, values in blocks.items() if name.startswith("m.xmplsense")]
-    if len(fingers) != 9 or len(copies) != 1:
-        fail(f"{log}: expected nine MPL fingers and one copy in the show output, "
+    if len(fingers) != MPL_FINGERS or len(copies) != 1:
+        fail(f"{log}: expected {MPL_FINGERS} MPL fingers and one copy in the show output, "
              f"found {len(fingers)} and {len(copies)}")
+
+    # a schematic with another MPL count would be read with a wrong current
+    netlist = os.path.join(os.environ["SIGNOFF_DIR"], "cells.spice")
+    if not os.path.isfile(netlist):
+        fail(f"no netlist {netlist}")
+    with open(netlist) as handle:
+        drawn = sum(1 for line in handle if re.match(r"^XMPL\[\d+\] ", line))
+    if drawn != MPL_FINGERS:
+        fail(f"{netlist}: MPL has {drawn} fingers, headroom.sp reads {MPL_FINGERS}")
 
     error = 0.0
     for finger in fingers:

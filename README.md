@@ -162,7 +162,7 @@ signoff/rxfe.toml lists rxfe with no layout yet, so signoff holds its schematic 
 
 Every bench includes benches/fixture.inc, which holds the 50 ohm ports, L1 (3.9 nH) and L2 (1.5 nH) with series R for Q = 8 at 2.45 GHz, the LO (0.55 V peak a side), 40 uA into IBIAS, 1 pF on each IF pin, BAND low and the DAC at mid code. Every transient steps at 10 ps at most and ends in a 100 ns window. conv and twotone settle for 100 ns before it, and op, which only takes the mean supply current, for 30 ns. benches/window.inc puts the simulator's points onto 2^13 + 1 grid points by cubic interpolation (ngspice's `interpolate` with `polydegree` 3), drops the closing point, refuses a window that is not a power of two or not 100 ns long, sets `specwindow=none` and runs ngspice's fft, so bin k is exactly k x 10 MHz. tests/fft.test runs the same window on ideal sources. doc/run_table.md gives where the time of a run goes (studies/profile/run.sh prints ngspice's counts for one run folder of signoff), the seconds of every run, and the check of the steps against half steps and of the settling against 50 ns more (studies/steps/check.sh). Each bench's `minutes` in signoff/rxfe.toml is only a guard against a hung run, at least three times the slowest run that the run table records on 2 loaded cores.
 
-conv and twotone also print vlob_drift_mv through benches/drift.inc: VLOB's mean over the second half of the window less its mean over the first, as a magnitude in mV. A bias network that is still moving in the window smears each tone into its neighbouring bins, which reads as a third-order product that grows 1:1 with the input. Our own row vlob_drift in signoff/rxfe.toml holds conv's figure to at most 0.15 mV at every corner. It reads conv and not twotone because a steady tone on an odd bin k of the window moves the two half means apart by 4 / (pi k) of its amplitude, while an even bin cancels. conv's tone puts nothing on an odd bin of the common mode, but twotone's two tones put their 10 MHz difference product there (about 1.7 mV on VLOB at tt on the schematic, which reads as 0.84 mV of drift on a settled network). tests/drift.test runs drift.inc on ideal ramps and tones, and `make study-settling` checks twotone itself against a run with 300 ns of settling (doc/front_end.md, section LO bias).
+conv and twotone also print vlob_drift_mv through benches/drift.inc: VLOB's mean over the second half of the window less its mean over the first, as a magnitude in mV. Our own row vlob_drift in signoff/rxfe.toml holds conv's figure to at most 0.15 mV at every corner, so that the LO bias has settled before the window opens. doc/front_end.md (LO bias) says why the row reads conv and not twotone, and `make study-settling` checks twotone itself against a run with 300 ns of settling.
 
 The two S-parameter benches drive RFP and RFN as two 50 ohm ports, because ngspice's .sp needs at least two, and take Sdd11 = (S11 - S12 - S21 + S22) / 2. A port source has its 50 ohm inside, so the ports sit on RFP and RFN and the fixture's own source resistors hang open. sparam5 reaches the 5 GHz band through `alterparam` (band_on and f0) and `reset`, so the fixture stays the same for every bench.
 
