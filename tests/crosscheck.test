@@ -50,6 +50,11 @@ test gain-negative {a negative gm} -body {
     gain op_negative.out conv.out
 } -match glob -result {1 {gain cross-check: FAIL: gm_ms -12.829165403 and rout_ohm 378.93016102 must be positive}}
 
+# a gm well under 1 mS is small but still a transconductance
+test gain-small-gm {a gm of 0.5 mS with a conv gain to match} -body {
+    gain op_small_gm.out conv_small_gm.out
+} -result {0 {gain cross-check: PASS: core_gain_db -18.40 dB, (2/pi) gm R_L -18.37 dB (gm 0.500 mS, R_L 378.9 ohm), difference -0.03 dB (limit 1.5 dB)}}
+
 test gain-empty {an empty op log} -body {
     gain op_empty.out conv.out
 } -match glob -result {1 {gain cross-check: FAIL: */op_empty.out: no gm_ms, rout_ohm}}
@@ -61,5 +66,24 @@ test gain-absent {no op log at all} -body {
 test gain-conv-missing {a conv log without core_gain_db} -body {
     gain op.out op.out
 } -match glob -result {1 {gain cross-check: FAIL: */op.out: no core_gain_db}}
+
+# Gives the exit code and output of the reader called with ARGS as they are
+proc gain_call {args} {
+    global root
+    if {[catch {exec python3 [file join $root crosscheck gain.py] {*}$args 2>@1} output options]} {
+        set code [lindex [dict get $options -errorcode] 2]
+        regsub {\nchild process exited abnormally$} $output {} output
+        return [list $code $output]
+    }
+    return [list 0 $output]
+}
+
+test gain-third-argument {a third argument is refused, not ignored} -body {
+    gain_call [file join $cases op.out] [file join $cases conv.out] [file join $cases conv.out]
+} -result {2 {usage: gain.py OP_LOG CONV_LOG}}
+
+test gain-one-argument {the op log alone} -body {
+    gain_call [file join $cases op.out]
+} -result {2 {usage: gain.py OP_LOG CONV_LOG}}
 
 cleanupTests
