@@ -161,6 +161,16 @@ test s11-r1n {a fixture with R1N for Q = 10} -body {
     s11 tt -fixture fixture_r1n.inc
 } -match glob -result {1 {s11 cross-check: FAIL: */fixture_r1n.inc: R1N is not 2 pi f0 l1 / 8}}
 
+foreach {case text} {l1_zero {l1 = 0} l2_negative {l2 = -1.5n} f0_zero {f0 = 0}} {
+    test s11-$case "a fixture with $text" -body {
+        s11 tt -fixture fixture_$case.inc
+    } -match glob -result "1 {s11 cross-check: FAIL: */fixture_$case.inc: $text must be positive}"
+}
+
+test s11-meg {the tt run with f0 written as 2450meg} -body {
+    s11 tt -fixture fixture_f0_meg.inc
+} -result {0 {s11 cross-check: PASS: worst |dGamma| 0.0051 at 2.330 GHz (limit 0.02), minimum 2.480 GHz (.sp) against 2.470 GHz (scikit-rf), -0.40 % (limit 2 %)}}
+
 # Band switch report
 test s11-no-bold {a results table with no chosen width} -body {
     s11 tt -switch switch_no_bold.md
@@ -169,6 +179,31 @@ test s11-no-bold {a results table with no chosen width} -body {
 test s11-two-bold {a results table with two chosen widths} -body {
     s11 tt -switch switch_two_bold.md
 } -match glob -result {1 {s11 cross-check: FAIL: */switch_two_bold.md: 2 chosen widths, expected 1}}
+
+test s11-switch-zero {the chosen row with a series Cp of 0.0 fF} -body {
+    s11 tt -switch switch_zero.md
+} -match glob -result {1 {s11 cross-check: FAIL: */switch_zero.md: Cp of row **108** must be positive}}
+
+test s11-switch-negative {the chosen row with a source shunt of -53.2 fF} -body {
+    s11 tt -switch switch_negative.md
+} -match glob -result {1 {s11 cross-check: FAIL: */switch_negative.md: Cp of row **108** must be positive}}
+
+# The 48 um row has 0.9 fF in series. The tt run was made with the 108 um
+# switch, so it fails on the reflection, not on the report.
+test s11-switch-small-read {the 48 um row read as the chosen width} -body {
+    exec python3 -c {
+import importlib.util
+import sys
+spec = importlib.util.spec_from_file_location("s11", sys.argv[1])
+s11 = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(s11)
+print(" ".join(f"{value * 1e15:.1f}" for value in s11.switch_off(sys.argv[2])))
+} [file join $root crosscheck s11.py] [file join $cases switch_small.md]
+} -result {0.9 21.9 23.6}
+
+test s11-switch-small-run {the tt run against the 48 um switch} -body {
+    s11 tt -switch switch_small.md
+} -result {1 {s11 cross-check: FAIL: worst |dGamma| 0.0333 at 1.520 GHz (limit 0.02), minimum 2.480 GHz (.sp) against 2.460 GHz (scikit-rf), -0.81 % (limit 2 %)}}
 
 # Capacitor card and match_cap
 test s11-no-ca {a card without sw_cap_mim_ca} -body {
