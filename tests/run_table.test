@@ -93,6 +93,31 @@ test run-table-sp {a deck of S-parameter sweeps and no transient} -setup {
     removeDirectory sweeps
 } -result {| sparam | run 1 | sp | - | 3 |}
 
+# signoff writes values.csv and table.md beside the bench folders
+test run-table-files-beside {a spec folder that also holds files} -setup {
+    set spec [spec_folder files_beside conv {100}]
+    foreach name {values.csv table.md} {
+        set channel [open [file join $spec $name] w]
+        puts $channel "row"
+        close $channel
+    }
+} -body {
+    summary [run_table runs $spec] conv
+} -cleanup {
+    removeDirectory files_beside
+} -result {1 100 100 5}
+
+test run-table-relative {a spec folder named from the working directory, as the docs do} -setup {
+    spec_folder relative conv {100 130}
+    set here [pwd]
+    cd $scratch
+} -body {
+    summary [run_table runs relative] conv
+} -cleanup {
+    cd $here
+    removeDirectory relative
+} -result {2 100 130 7}
+
 test run-table-no-folder {a spec folder that is not there} -body {
     run_table runs [file join $scratch absent]
 } -returnCodes error -match glob -result {run_table: no folder */absent}
@@ -154,6 +179,38 @@ test run-table-figures-garbled {a value with a letter in it} -body {
 test run-table-figures-absent {no second run} -body {
     run_table figures [file join $cases before.csv] [file join $cases absent.csv]
 } -returnCodes error -match glob -result {run_table: no figures */absent.csv}
+
+# calls
+
+set usage {run_table: usage: run_table.py runs SPEC_FOLDER | guards CONFIG TABLE | figures BEFORE AFTER}
+
+test run-table-unknown-one {an unknown subcommand with a spec folder} -setup {
+    set spec [spec_folder unknown_one conv {100}]
+} -body {
+    run_table list $spec
+} -cleanup {
+    removeDirectory unknown_one
+} -returnCodes error -result $usage
+
+test run-table-unknown-two {an unknown subcommand with two figure files} -body {
+    run_table figure [file join $cases before.csv] [file join $cases after_inside.csv]
+} -returnCodes error -result $usage
+
+test run-table-unknown-guard {guard for guards, on the project's own files} -body {
+    run_table guard [file join $root signoff rxfe.toml] [file join $root doc run_table.md]
+} -returnCodes error -result $usage
+
+test run-table-runs-extra {runs with a second folder} -setup {
+    set spec [spec_folder runs_extra conv {100}]
+} -body {
+    run_table runs $spec $spec
+} -cleanup {
+    removeDirectory runs_extra
+} -returnCodes error -result $usage
+
+test run-table-no-subcommand {no arguments at all} -body {
+    run_table
+} -returnCodes error -result $usage
 
 # the project's own benches against the committed table
 
