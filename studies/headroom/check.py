@@ -22,6 +22,7 @@ FIGURES += [f"quad_m{device}_{name}" for device in (3, 4, 5, 6)
 
 # headroom.sp shows each MPL finger and scales the copy's current by this
 MPL_FINGERS = 9
+COPY_LIMIT = 1e-5
 
 # ngspice goes on after these, so the run must be stopped here
 TROUBLE = ("Warning from checkvalid", "unrecognized variable", "Error", "no such device")
@@ -32,25 +33,42 @@ def fail(message):
     sys.exit(1)
 
 
-def main():
-    log = os.path.join(os.environ["SIGNOFF_DIR"], "run.log")
-    with open(log) as handle:
-        lines = handle.read().splitlines()
+def read_lines(path):
+    try:
+        with open(path) as handle:
+            return handle.read().splitlines()
+    except OSError as error:
+        fail(f"{path}: {error.strerror}")
+    except UnicodeDecodeError:
+        fail(f"{path}: not a text file")
 
-    for line in lines:
-        if any(word in line for word in TROUBLE):
-            fail(f"{log}: {line.strip()}")
 
-    figures = {}
+def number(log, text, what):
+    try:
+        value = float(text)
+    except ValueError:
+        fail(f"{log}: {what} = {text} is no number")
+    return value
+
+
+def check_figures(log, lines):
+    found = {}
     for line in lines:
         match = re.match(r"^(\w+) = (\S+)$", line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
+        if not match:
+            continue
+        name, text = match.groups()
+        if name in found:
+            fail(f"{log}: {name} is printed twice")
+        found[name] = number(log, text, name)
     for name in FIGURES:
-        if name not in figures or not math.isfinite(figures[name]):
+        if name not in found or not math.isfinite(found[name]):
             fail(f"{log}: no finite {name}")
 
-    # show blocks: a "device NAME" line, then "PARAMETER VALUE" lines
+
+def show_blocks(log, lines):
+    """Device name to vds, vdsat and id: a "device NAME" line, then
+    "PARAMETER VALUE" lines."""
     blocks = {}
     device = None
     for line in lines:
@@ -59,10 +77,25 @@ def main():
             device = words[1]
             blocks[device] = {}
         elif device and len(words) == 2 and words[0] in ("vds", "vdsat", "id"):
-            blocks[device][words[0]] = float(words[1])
+            blocks[device][words[0]] = number(log, words[1], f"{device} {words[0]}")
         elif device and words and words[0] != "model":
             device = None
+    return blocks
 
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        fail("SIGNOFF_DIR is not set")
+    log = os.path.join(folder, "run.log")
+    lines = read_lines(log)
+
+    for line in lines:
+        if any(word in line for word in TROUBLE):
+            fail(f"{log}: {line.strip()}")
+    check_figures(log, lines)
+
+    blocks = show_blocks(log, lines)
     fingers = [values for name, values in blocks.items() if name.startswith("m.xdut.xmpl[")]
     copies = [values for name, values in blocks.items() if name.startswith("m.xmplsense")]
     if len(fingers) != MPL_FINGERS or len(copies) != 1:
@@ -70,11 +103,8 @@ def main():
              f"found {len(fingers)} and {len(copies)}")
 
     # a schematic with another MPL count would be read with a wrong current
-    netlist = os.path.join(os.environ["SIGNOFF_DIR"], "cells.spice")
-    if not os.path.isfile(netlist):
-        fail(f"no netlist {netlist}")
-    with open(netlist) as handle:
-        drawn = sum(1 for line in handle if re.match(r"^XMPL\[\d+\] ", line))
+    netlist = os.path.join(folder, "cells.spice")
+    drawn = sum(1 for line in read_lines(netlist) if re.match(r"^XMPL\[\d+\] ", line))
     if drawn != MPL_FINGERS:
         fail(f"{netlist}: MPL has {drawn} fingers, headroom.sp reads {MPL_FINGERS}")
 
@@ -83,10 +113,13 @@ def main():
         for name in ("vds", "vdsat", "id"):
             if name not in finger or name not in copies[0]:
                 fail(f"{log}: MPL {name} missing from the show output")
+            if copies[0][name] == 0:
+                fail(f"{log}: the MPL copy's {name} is zero")
             error = max(error, abs(finger[name] / copies[0][name] - 1))
+    if error > COPY_LIMIT:
+        fail(f"the MPL copy differs from MPL by {error:.3e} at the operating point "
+             f"(limit {COPY_LIMIT:.0e})")
     print(f"mpl_copy_error = {error:.3e}")
-    if error > 1e-5:
-        fail("the MPL copy does not match MPL at the operating point")
 
 
 main()
