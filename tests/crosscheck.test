@@ -55,6 +55,14 @@ test gain-small-gm {a gm of 0.5 mS with a conv gain to match} -body {
     gain op_small_gm.out conv_small_gm.out
 } -result {0 {gain cross-check: PASS: core_gain_db -18.40 dB, (2/pi) gm R_L -18.37 dB (gm 0.500 mS, R_L 378.9 ohm), difference -0.03 dB (limit 1.5 dB)}}
 
+test gain-zero-gm {a gm of zero} -body {
+    gain op_zero_gm.out conv.out
+} -result {1 {gain cross-check: FAIL: gm_ms 0.0 and rout_ohm 378.93016102 must be positive}}
+
+test gain-nan {a gm_ms of nan} -body {
+    gain op_nan.out conv.out
+} -match glob -result {1 {gain cross-check: FAIL: */op_nan.out: gm_ms = nan is not finite}}
+
 test gain-empty {an empty op log} -body {
     gain op_empty.out conv.out
 } -match glob -result {1 {gain cross-check: FAIL: */op_empty.out: no gm_ms, rout_ohm}}

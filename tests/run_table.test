@@ -118,6 +118,27 @@ test run-table-relative {a spec folder named from the working directory, as the 
     removeDirectory relative
 } -result {2 100 130 7}
 
+test run-table-tran-row {the stop time and largest step of a transient} -body {
+    lindex [split [run_table runs [spec_folder tran_row conv {100}]] \n] 2
+} -cleanup {
+    removeDirectory tran_row
+} -result {| conv | run 1 | 200n | 10p | 100 |}
+
+test run-table-empty-spec {a spec folder without bench folders} -body {
+    run_table runs [makeDirectory empty_spec]
+} -cleanup {
+    removeDirectory empty_spec
+} -returnCodes error -match glob -result {run_table: no bench folders in */empty_spec}
+
+test run-table-empty-bench {a bench folder without runs} -setup {
+    set spec [makeDirectory empty_bench]
+    file mkdir [file join $spec conv]
+} -body {
+    run_table runs $spec
+} -cleanup {
+    removeDirectory empty_bench
+} -returnCodes error -result {run_table: conv has no runs}
+
 test run-table-no-folder {a spec folder that is not there} -body {
     run_table runs [file join $scratch absent]
 } -returnCodes error -match glob -result {run_table: no folder */absent}
@@ -146,6 +167,18 @@ test run-table-guard-no-table {a run table without a per-run table} -body {
     run_table guards [file join $cases five_minutes.toml] [file join $cases no_table.md]
 } -returnCodes error -match glob -result {run_table: */no_table.md holds no per-run table}
 
+test run-table-guard-no-table-file {no run table} -body {
+    run_table guards [file join $cases five_minutes.toml] [file join $cases absent.md]
+} -returnCodes error -match glob -result {run_table: no run table */absent.md}
+
+test run-table-guard-no-bench {a configuration without [[bench]]} -body {
+    run_table guards [file join $cases no_bench.toml] [file join $cases at_limit.md]
+} -returnCodes error -match glob -result {run_table: */no_bench.toml has no \[\[bench\]\]}
+
+test run-table-guard-no-minutes {a bench without minutes} -body {
+    run_table guards [file join $cases no_minutes.toml] [file join $cases at_limit.md]
+} -returnCodes error -result {run_table: conv has no minutes}
+
 test run-table-guard-garbled-config {a configuration that is no TOML} -body {
     run_table guards [file join $cases garbled.toml] [file join $cases at_limit.md]
 } -returnCodes error -match glob -result {run_table: */garbled.toml: *}
@@ -167,6 +200,31 @@ test run-table-figures-db-past {a gain 0.0501 dB down} -body {
 test run-table-figures-relative-past {a current 0.501 % up} -body {
     run_table figures [file join $cases before.csv] [file join $cases after_relative_past.csv]
 } -returnCodes error -match glob -result {*run_table: core_current at tt moved by +0.501 %}
+
+test run-table-figures-relative-down {a current 0.501 % down} -body {
+    run_table figures [file join $cases before.csv] [file join $cases after_relative_down.csv]
+} -returnCodes error -match glob -result {*run_table: core_current at tt moved by -0.501 %}
+
+test run-table-figures-dbm-past {an IIP3 0.0501 dBm up} -body {
+    run_table figures [file join $cases before_signs.csv] [file join $cases after_dbm_past.csv]
+} -returnCodes error -match glob -result {*run_table: iip3 at ss moved by +0.0501 dBm}
+
+# the change is taken relative to the size of the old value
+test run-table-figures-negative {an offset from -2 to -2.00998 mV} -body {
+    lindex [split [run_table figures [file join $cases before_signs.csv] [file join $cases after_negative_inside.csv]] \n] 3
+} -result {| offset | tt | -2.0000 | -2.0100 | -0.499 % | 0.5 % |}
+
+test run-table-figures-nan {a value of nan} -body {
+    run_table figures [file join $cases before.csv] [file join $cases after_nan.csv]
+} -returnCodes error -match glob -result {run_table: */after_nan.csv line 2: value 'nan' is no number}
+
+test run-table-figures-header-only {a figures file with its header alone} -body {
+    run_table figures [file join $cases before.csv] [file join $cases header_only.csv]
+} -returnCodes error -match glob -result {run_table: */header_only.csv holds no figures}
+
+test run-table-figures-no-unit {a figures file without its unit column} -body {
+    run_table figures [file join $cases before.csv] [file join $cases no_unit.csv]
+} -returnCodes error -match glob -result {run_table: */no_unit.csv has no row, where, value and unit columns}
 
 test run-table-figures-missing {a row that only one run holds} -body {
     run_table figures [file join $cases before.csv] [file join $cases after_missing.csv]

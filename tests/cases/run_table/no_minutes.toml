@@ -1,0 +1,4 @@
+[[bench]]
+name = "conv"
+deck = "benches/conv.sp"
+cell = "rxfe"

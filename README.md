@@ -170,7 +170,7 @@ The two S-parameter benches drive RFP and RFN as two 50 ohm ports, because ngspi
 
 ## Tests
 
-`tclsh tests/all.tcl` runs every tests/*.test in its own tclsh and prints `tcltest: N passed, N failed`. Test inputs we write are in tests/cases/. The checks have small hand-written .mag and .ext cases in tests/cases/checks/centroid, edges and ring, and built cases in tests/cases/checks/built. Each built case is a patch, marked as a deliberate test bug in its first lines, that the test applies to a scratch copy of the repository before it builds and extracts one cell and runs the checks. Most are one grid step past the limit (a unit, a column or a ring tile moved by 5 nm, a gate 0.155 um long, a resistor body 3.955 um long, a capm 10.005 um wide). tests/res.test and tests/mim.test hold the built cases of bias_res and match_cap, and tests/build.test those of the pfet_pair test cell. tests/study.test tests the band switch study's ngspice reader, cross-checks and optimum picker on hand-written logs in tests/cases/study, and runs the short sweep. tests/fft.test runs the benches' FFT window on ideal sources, a window one point too long and a window that joins the points with straight lines. tests/settling.test runs the settling study's checker (studies/settling/check.py) on hand-written logs: differences of 0.099 and 0.101 dB, slopes just inside and just past 2.9 and 3.1, worst values in both orders, and missing, garbled, doubled and failed logs. tests/drift.test runs benches/drift.inc on ramps of 0.3 mV either way and just above and below it, a tone on an even bin under a ramp, a sine on the 10 MHz bin (4 / pi of its amplitude) and a probe without a VLOB net. tests/run_table.test tests the run table's slowest-run pick, its guard check (a bench one second past three times its slowest run fails) and its comparison of two runs' figures (0.05 dB, 0.5 %) on hand-written cases, and holds signoff/rxfe.toml to doc/run_table.md. tests/profile.test runs the profile script on a small deck and on a missing, a garbled and a transient-free one. tests/crosscheck.test feeds the gain cross-check logs cut from a real op and conv run, just past 1.5 dB either way, and missing or garbled figures. tests/junctions.test works out the nfet_rf and pfet junction figures from the drawn diffusion and gates, checks that every finger of gm_pair carries them, and refuses a garbled, negative or missing junction. tests/rf.test holds the RF routing of gm_pair and lo_quad: the slots of the rf tracks and the stub beside them, no met2 over a gate bar, straps on leaf edges with the drain straps in the middle, no body vias in lo_quad's device rows, the ring straps, the slot planner in both orders of the rf nets, and the spec checker's refusals of the rf key and of ring straps. tests/s11.test runs the S11 cross-check on the sweep of a tt run, on reflections just past 0.02, minima at either sweep end and minima just past 2 % apart either way, and on missing or garbled inputs. tests/symbol.test netlists a one-instance schematic of gm_pair and the rxfe schematic with xschem. tests/figures.test holds the hand calculations that reported figures are compared with: the gm_pair centroid, the switch's Ron at 108 um by the square law (5.60 ohm against 5.90 simulated), bias_res from the resistor card (50.02 ohm a side) and one MIM unit (207.6 fF against 206.6 fF in the kit's model). A failing test that is listed in tests/misses.txt with its reason is a known miss: it is printed and does not fail the run. Tests that need Magic, KLayout, xschem, ngspice, scikit-rf or signoff fail when the tool is missing, and are never skipped.
+`tclsh tests/all.tcl` runs every tests/*.test in its own tclsh and prints `tcltest: N passed, N failed`. Test inputs we write are in tests/cases/. The checks have small hand-written .mag and .ext cases in tests/cases/checks/centroid, edges and ring, and built cases in tests/cases/checks/built. Each built case is a patch, marked as a deliberate test bug in its first lines, that the test applies to a scratch copy of the repository before it builds and extracts one cell and runs the checks. Most are one grid step past the limit (a unit, a column or a ring tile moved by 5 nm, a gate 0.155 um long, a resistor body 3.955 um long, a capm 10.005 um wide). tests/res.test and tests/mim.test hold the built cases of bias_res and match_cap, and tests/build.test those of the pfet_pair test cell. tests/study.test tests the band switch study's ngspice reader, cross-checks and optimum picker on hand-written logs in tests/cases/study, and runs the short sweep. tests/fft.test runs the benches' FFT window on ideal sources, a window one point too long and a window that joins the points with straight lines. tests/settling.test runs the settling study's checker (studies/settling/check.py) on hand-written logs: differences of 0.099 and 0.101 dB, slopes just inside and just past 2.9 and 3.1, worst values in both orders, and missing, garbled, doubled and failed logs. tests/drift.test runs benches/drift.inc on ramps of 0.3 mV either way and just above and below it, a tone on an even bin under a ramp, a sine on the 10 MHz bin (4 / pi of its amplitude) and a probe without a VLOB net. tests/run_table.test tests the run table's slowest-run pick, its guard check (a bench one second past three times its slowest run fails) and its comparison of two runs' figures (0.05 dB, 0.5 %) on hand-written cases, and holds signoff/rxfe.toml to doc/run_table.md. It reads a spec folder named from the working directory, and an unknown subcommand or a wrong argument count fails with the usage. tests/profile.test runs the profile script on a small deck and on a missing, a garbled and a transient-free one. tests/crosscheck.test feeds the gain cross-check logs cut from a real op and conv run, just past 1.5 dB either way, a gm of 0.5 mS, missing or garbled figures and a wrong argument count. tests/junctions.test works out the nfet_rf and pfet junction figures from the drawn diffusion and gates, checks that every finger of gm_pair carries them, and refuses a garbled, negative or missing junction. tests/rf.test holds the RF routing of gm_pair and lo_quad: the slots of the rf tracks and the stub beside them, no met2 over a gate bar, straps on leaf edges with the drain straps in the middle, no body vias in lo_quad's device rows, the ring straps, the slot planner in both orders of the rf nets, and the spec checker's refusals of the rf key and of ring straps. tests/s11.test runs the S11 cross-check on the sweep of a tt run, on reflections just past 0.02, minima at either sweep end and minima just past 2 % apart either way, and on missing or garbled inputs, among them a zero or negative L1, L2, f0 or switch Cp and f0 written as 2450meg. tests/headroom.test runs the headroom study's reader (studies/headroom/check.py) on edited copies of a tt log: an MPL finger just inside and just past 1e-5 of its copy, first or last, finger and copy counts one off either way, each figure left out in turn, and missing, garbled, repeated and non-finite figures, ngspice warnings and a missing log or netlist. tests/symbol.test netlists a one-instance schematic of gm_pair and the rxfe schematic with xschem. tests/figures.test holds the hand calculations that reported figures are compared with: the gm_pair centroid, the switch's Ron at 108 um by the square law (5.60 ohm against 5.90 simulated), bias_res from the resistor card (50.02 ohm a side) and one MIM unit (207.6 fF against 206.6 fF in the kit's model). A failing test that is listed in tests/misses.txt with its reason is a known miss: it is printed and does not fail the run. Tests that need Magic, KLayout, xschem, ngspice, scikit-rf or signoff fail when the tool is missing, and are never skipped.
 
 The planted faults are patches in tests/cases/faults/. signoff applies each to a copy, runs `make`, and requires `make check-ring` to fail and print `ring open`.
 
