@@ -10,6 +10,11 @@ set card [file join $pdk_root sky130A libs.tech combined continuous parameters_c
 # Gives {STATUS FIRST-LINE} of one run on a run folder of the cases. Any
 # other input can be swapped for a case file, as in -fixture fixture_r1p.inc.
 proc s11 {run args} {
+    lassign [s11_output $run {*}$args] status output
+    return [list $status [lindex [split $output \n] 0]]
+}
+
+proc s11_output {run args} {
     global root cases card
     set inputs [dict merge [dict create -fixture fixture.inc -switch switch.md \
         -card $card -match-cap match_cap.spice] $args]
@@ -18,7 +23,7 @@ proc s11 {run args} {
         lappend command -$option [file join $cases $name]
     }
     set status [catch {exec {*}$command [file join $cases $run] 2>@1} output]
-    return [list $status [lindex [split $output \n] 0]]
+    return [list $status $output]
 }
 
 # judge() on POINTS frequencies from 1.5 to 3.5 GHz. Both curves are numpy
@@ -62,6 +67,15 @@ proc judge {points sp skrf} {
 test s11-pass {the tt run agrees with scikit-rf} -body {
     s11 tt
 } -result {0 {s11 cross-check: PASS: worst |dGamma| 0.0051 at 2.330 GHz (limit 0.02), minimum 2.480 GHz (.sp) against 2.470 GHz (scikit-rf), -0.40 % (limit 2 %)}}
+
+# the network the tt run was judged against, and the gap without MS
+test s11-details {the second line of the tt run} -body {
+    lindex [split [lindex [s11_output tt] 1] \n] 1
+} -result {L1 3.900 nH, L2 1.500 nH, C 824.2 fF, MS off 2.1 fF series, 49.2 / 53.2 fF shunt; without MS the worst |dGamma| is 0.0634}
+
+test s11-three-points {the tt run cut to 2.45, 2.48 and 2.50 GHz} -body {
+    s11 three_points
+} -result {0 {s11 cross-check: PASS: worst |dGamma| 0.0051 at 2.450 GHz (limit 0.02), minimum 2.480 GHz (.sp) against 2.480 GHz (scikit-rf), +0.00 % (limit 2 %)}}
 
 test s11-short {the tt run cut to 2.40 to 2.56 GHz still agrees} -body {
     s11 short
@@ -130,7 +144,19 @@ test s11-garbled {a letter O for a zero in sdd11.txt} -body {
 
 test s11-bad-byte {a byte that is no UTF-8 in sdd11.txt} -body {
     s11 bad_byte
-} -match glob -result {1 {s11 cross-check: FAIL: */bad_byte/sdd11.txt: *}}
+} -match glob -result {1 {s11 cross-check: FAIL: */bad_byte/sdd11.txt: not a text file}}
+
+test s11-nan {a nan in sdd11.txt} -body {
+    s11 nan
+} -match glob -result {1 {s11 cross-check: FAIL: */nan/sdd11.txt: line 8 is garbled}}
+
+test s11-columns {a fourth column on one line of sdd11.txt} -body {
+    s11 columns
+} -match glob -result {1 {s11 cross-check: FAIL: */columns/sdd11.txt: line 8 is garbled}}
+
+test s11-repeated {1.56 GHz twice in both files} -body {
+    s11 repeated
+} -match glob -result {1 {s11 cross-check: FAIL: */repeated/sdd11.txt: frequencies do not rise}}
 
 test s11-header {zgate.txt with its columns named the other way round} -body {
     s11 header
@@ -152,6 +178,10 @@ test s11-grids {zgate.txt in 20 MHz steps against 10 MHz} -body {
 test s11-no-l2 {a fixture without .param l2} -body {
     s11 tt -fixture fixture_no_l2.inc
 } -match glob -result {1 {s11 cross-check: FAIL: */fixture_no_l2.inc: no .param l2}}
+
+test s11-fixture-garbled {a fixture with l1 = 3.9x} -body {
+    s11 tt -fixture fixture_garbled.inc
+} -match glob -result {1 {s11 cross-check: FAIL: */fixture_garbled.inc: l1: 3.9x is no number}}
 
 test s11-r1p {a fixture with R1P for Q = 10} -body {
     s11 tt -fixture fixture_r1p.inc
@@ -179,6 +209,18 @@ test s11-no-bold {a results table with no chosen width} -body {
 test s11-two-bold {a results table with two chosen widths} -body {
     s11 tt -switch switch_two_bold.md
 } -match glob -result {1 {s11 cross-check: FAIL: */switch_two_bold.md: 2 chosen widths, expected 1}}
+
+test s11-no-table {a band switch report without its results table} -body {
+    s11 tt -switch switch_no_table.md
+} -match glob -result {1 {s11 cross-check: FAIL: */switch_no_table.md: no results table}}
+
+test s11-no-columns {a results table whose off-state series column is renamed} -body {
+    s11 tt -switch switch_no_columns.md
+} -match glob -result {1 {s11 cross-check: FAIL: */switch_no_columns.md: no off-state Cp columns}}
+
+test s11-switch-garbled {a letter l in the chosen row's series Cp} -body {
+    s11 tt -switch switch_garbled.md
+} -match glob -result {1 {s11 cross-check: FAIL: */switch_garbled.md: garbled row **108**}}
 
 test s11-switch-zero {the chosen row with a series Cp of 0.0 fF} -body {
     s11 tt -switch switch_zero.md
@@ -209,6 +251,14 @@ test s11-switch-small-run {the tt run against the 48 um switch} -body {
 test s11-no-ca {a card without sw_cap_mim_ca} -body {
     s11 tt -card card_no_ca.spice
 } -match glob -result {1 {s11 cross-check: FAIL: */card_no_ca.spice: no sw_cap_mim_ca}}
+
+test s11-card-garbled {a card with a letter O in sw_cap_mim_ca} -body {
+    s11 tt -card card_garbled.spice
+} -match glob -result {1 {s11 cross-check: FAIL: */card_garbled.spice: garbled sw_cap_mim_ca}}
+
+test s11-unit-garbled {a CP unit with w=10x} -body {
+    s11 tt -match-cap match_cap_garbled.spice
+} -match glob -result {1 {s11 cross-check: FAIL: */match_cap_garbled.spice: 10x is no number}}
 
 test s11-no-cp {a match_cap netlist without XCP units} -body {
     s11 tt -match-cap match_cap_no_cp.spice
