@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table follows every finding of the plan's design review (rows 1 to 12), the cases of the second review of the plan (rows 13 and 14), what we found ourselves while building (row 15), the review of the changed plan of the core (rows 16 to 20), the probe of the layout checks, router and spec checker at review (rows 21 to 31), what the band switch study and the input network cells found (rows 32 to 41) what the front end schematic found (rows 42 to 45), what the repair of the benches' time-outs found (rows 46 to 48), what the S-parameter benches found (rows 49 and 50) the design review of the layout plan (rows 51 to 58, its rows 3.1 to 3.8) and the audit of the extracted-cell run in the review of the top layout plan (row 59, its row 4.7). A row whose part is not built yet names the part and the step of the order of work that will cover it, and the part stays on signoff/pending until then.
+This table follows every finding of the plan's design review (rows 1 to 12), the cases of the second review of the plan (rows 13 and 14), what we found ourselves while building (row 15), the review of the changed plan of the core (rows 16 to 20), the probe of the layout checks, router and spec checker at review (rows 21 to 31), what the band switch study and the input network cells found (rows 32 to 41) what the front end schematic found (rows 42 to 45), what the repair of the benches' time-outs found (rows 46 to 48), what the S-parameter benches found (rows 49 and 50) the design review of the layout plan (rows 51 to 58, its rows 3.1 to 3.8) the audit of the extracted-cell run in the review of the top layout plan (row 59, its row 4.7) and a mutation score of our own check code (row 60). A row whose part is not built yet names the part and the step of the order of work that will cover it, and the part stays on signoff/pending until then.
 
 .. list-table::
    :header-rows: 1
@@ -307,3 +307,8 @@ This table follows every finding of the plan's design review (rows 1 to 12), the
      - high
      - The LO bias is faster rather than the settling longer: MPL nine DAC units instead of three, MLS 72 fingers instead of sixteen, RCP and RCN 4.9 kohm instead of 9.9 kohm, RLP and RLN 1.65 kohm instead of 4.9 kohm. The time constant fell from 29.5 to 13.2 ns at tt and from 34.8 to 15.7 ns at ss, VLOB moved by less than 4 mV and MPL's margin by less than 2 mV, and gain fell by 0.23 to 0.32 dB. conv and twotone print vlob_drift_mv (benches/drift.inc), and our own row vlob_drift holds conv's to at most 0.15 mV at every corner. It reads conv because twotone's 10 MHz difference product sits on VLOB (1.7 mV at tt on the schematic) and moves the half means by 0.84 mV on a settled network.
      - The vlob_drift/schematic item of signoff at five corners (0.018 to 0.060 mV). After extraction the row is judged once rxfe has a layout, and stands on signoff/pending until then as a 'tool:' row, because the locked list takes no other new row. The extracted-cell run gives 0.005 to 0.029 mV (doc/front_end.md). ``make study-settling`` (outside CI) at tt and ss with the cells extracted: every bin at -25 and -20 dBm within 0.040 dB of a 300 ns run and IM3 slopes of 2.92 to 2.98, against 8 of 12 figures missed before (studies/settling/report.md). tests/drift.test runs drift.inc on ideal ramps and tones, and tests/settling.test runs the study's checker on hand-written logs. The compression cross-check of IIP3 that the row also names is not written yet (nitile:independent:iip3_vs_p1db).
+   * - 60
+     - A mutation score of crosscheck/gain.py, crosscheck/s11.py, doc/run_table.py, parts of nitile/spec.tcl and checks/ring.tcl (seed 20261227, commit 90aa6cd) left nine mutants that change what a user sees and that no test noticed. Among them, a gm below 1 mS refused as non-positive, a third argument to the gain cross-check ignored with exit 0, the meg suffix misread, a zero inductor or Cp let through, and a relative spec folder or an unknown subcommand of the run table misread or accepted. studies/headroom/check.py had no test and stopped with a Python traceback on a missing or garbled log.
+     - medium
+     - A test for each of the nine. The headroom reader now fails with a message on a missing log, netlist or SIGNOFF_DIR, on a garbled or repeated figure or show value and on a copy value of zero. Its MPL limit is named, and the difference is printed in the failure.
+     - tests/crosscheck.test, tests/s11.test, tests/run_table.test and tests/headroom.test. Each of the nine mutants was applied to a scratch copy and is killed. A second pass of operator mutants on the four readers (comparisons, and/or, negations, constants, deleted error lines, changed strings) found further gaps, which now have tests too. It leaves alive only mutants of docstrings, table headers and names, comparisons against a float limit at exactly the limit, and a few that change no result (commit of this row, 2026-12-24).

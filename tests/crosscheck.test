@@ -19,8 +19,8 @@ test gain-pass {the bench and the hand figure agree} -body {
 } -result {0 {gain cross-check: PASS: core_gain_db 9.72 dB, (2/pi) gm R_L 9.81 dB (gm 12.829 mS, R_L 378.9 ohm), difference -0.09 dB (limit 1.5 dB)}}
 
 test gain-high-past {core gain 1.501 dB above the hand figure} -body {
-    lindex [gain op.out conv_11.314.out] 0
-} -result 1
+    gain op.out conv_11.314.out
+} -match glob -result {1 {gain cross-check: FAIL: core_gain_db 11.31 dB, * difference +1.50 dB (limit 1.5 dB)}}
 
 test gain-high-inside {core gain 1.499 dB above the hand figure} -body {
     lindex [gain op.out conv_11.312.out] 0

@@ -226,6 +226,10 @@ test run-table-figures-no-unit {a figures file without its unit column} -body {
     run_table figures [file join $cases before.csv] [file join $cases no_unit.csv]
 } -returnCodes error -match glob -result {run_table: */no_unit.csv has no row, where, value and unit columns}
 
+test run-table-figures-four-columns {figure files with the four columns it reads and no other} -body {
+    lindex [split [run_table figures [file join $cases four_columns.csv] [file join $cases four_columns.csv]] \n] 2
+} -result {| conversion_gain | tt | 9.0000 | 9.0000 | +0.0000 dB | 0.05 dB |}
+
 test run-table-figures-missing {a row that only one run holds} -body {
     run_table figures [file join $cases before.csv] [file join $cases after_missing.csv]
 } -returnCodes error -result {run_table: not in both runs: core_current at tt}
