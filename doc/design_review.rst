@@ -311,4 +311,4 @@ This table follows every finding of the plan's design review (rows 1 to 12), the
      - A mutation score of crosscheck/gain.py, crosscheck/s11.py, doc/run_table.py, parts of nitile/spec.tcl and checks/ring.tcl (seed 20261227, commit 90aa6cd) left nine mutants that change what a user sees and that no test noticed. Among them, a gm below 1 mS refused as non-positive, a third argument to the gain cross-check ignored with exit 0, the meg suffix misread, a zero inductor or Cp let through, and a relative spec folder or an unknown subcommand of the run table misread or accepted. studies/headroom/check.py had no test and stopped with a Python traceback on a missing or garbled log.
      - medium
      - A test for each of the nine. The headroom reader now fails with a message on a missing log, netlist or SIGNOFF_DIR, on a garbled or repeated figure or show value and on a copy value of zero. Its MPL limit is named, and the difference is printed in the failure.
-     - tests/crosscheck.test, tests/s11.test, tests/run_table.test and tests/headroom.test. Each of the nine mutants was applied to a scratch copy and is killed. A second pass of operator mutants on the four readers (comparisons, and/or, negations, constants, deleted error lines, changed strings) found further gaps, which now have tests too. It leaves alive only mutants of docstrings, table headers and names, comparisons against a float limit at exactly the limit, and a few that change no result (commit of this row, 2026-12-24).
+     - tests/crosscheck.test, tests/s11.test, tests/run_table.test and tests/headroom.test. Each of the nine mutants was applied to a scratch copy and is killed. A second pass of operator mutants on the four readers (comparisons, and/or, negations, constants, deleted error lines, changed strings) found further gaps, which now have tests too. It leaves alive only mutants of docstrings, table headers and names, comparisons against a float limit at exactly the limit, and a few that change no result. Both trials were run on 2026-12-24 on the tree of this row's commit by a scratch script that is not committed.
