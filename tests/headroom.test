@@ -8,14 +8,24 @@ set script [file join $root studies headroom check.py]
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] nitile_headroom_[pid]]
 file mkdir $scratch
 
+# A run folder as signoff leaves it, from the tt log (tt.out, since .log
+# files are not committed) and the netlist cut to MPL
+proc run_folder {name} {
+    global cases scratch
+    set folder [file join $scratch $name]
+    file delete -force $folder
+    file mkdir $folder
+    file copy [file join $cases tt.out] [file join $folder run.log]
+    file copy [file join $cases cells.spice] [file join $folder cells.spice]
+    return $folder
+}
+
 # Runs check.py on a copy of the tt run in tests/cases/headroom and gives
 # {EXIT-CODE OUTPUT}. Each edit is FILE PATTERN REPLACEMENT for regsub -all,
 # and an edit that matches nothing is an error of the test itself.
 proc headroom {name args} {
-    global cases script scratch
-    set folder [file join $scratch $name]
-    file delete -force $folder
-    file copy $cases $folder
+    global script
+    set folder [run_folder $name]
     foreach {file pattern replacement} $args {
         set path [file join $folder $file]
         set channel [open $path]
@@ -145,8 +155,7 @@ test headroom-drawn-10 {a netlist with ten MPL fingers} -body {
 } -match glob -result {1 {check.py: */cells.spice: MPL has 10 fingers, headroom.sp reads 9}}
 
 test headroom-no-netlist {a run folder without cells.spice} -setup {
-    file delete -force [file join $scratch no_netlist]
-    file copy $cases [file join $scratch no_netlist]
+    run_folder no_netlist
     file delete [file join $scratch no_netlist cells.spice]
 } -body {
     check [file join $scratch no_netlist]
@@ -217,8 +226,7 @@ test headroom-trouble-alone {each phrase alone, without Error in the line} -body
 # the log and the folder
 
 test headroom-no-log {a run folder without run.log} -setup {
-    file delete -force [file join $scratch no_log]
-    file copy $cases [file join $scratch no_log]
+    run_folder no_log
     file delete [file join $scratch no_log run.log]
 } -body {
     check [file join $scratch no_log]
@@ -229,8 +237,7 @@ test headroom-empty-log {an empty run.log} -body {
 } -match glob -result {1 {check.py: */run.log: no finite quad_vds_op}}
 
 test headroom-bad-byte {a byte that is no UTF-8 in run.log} -setup {
-    file delete -force [file join $scratch bad_byte]
-    file copy $cases [file join $scratch bad_byte]
+    run_folder bad_byte
     set channel [open [file join $scratch bad_byte run.log] a]
     fconfigure $channel -translation binary
     puts -nonewline $channel "vlob_op = 1.4\xff\n"

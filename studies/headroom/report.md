@@ -14,7 +14,7 @@ lo_quad puts each quad drain on the gm side, so its drawn source is on IFP or IF
 
 ### MPL
 
-ngspice cannot address a device parameter when the instance name holds brackets (`@m.xdut.xmpl[0]...[vds]` is read as device `m.xdut.xmpl`). The deck therefore holds one copy of an MPL finger with the same instance parameters. Two unity VCVSs drive its gate from VDAC and its drain from VLOB, so it loads neither net. Its source and bulk are on VDD, as for MPL. After each run, check.py compares the copy with the nine real fingers, as printed by `show` at the operating point. It fails the run if they differ by more than 1e-5 (they agreed in every printed digit at all five corners). It also fails the run on a missing, garbled, repeated or non-finite figure, on any ngspice warning about an unknown vector or device, so a renamed device cannot read as zero, and on a netlist whose MPL has another finger count than the deck reads. tests/headroom.test runs check.py on edited copies of the tt log (tests/cases/headroom) in `make test`. The MPL current below is the sum of the nine fingers, and the margin is |vds| - |vdsat|.
+ngspice cannot address a device parameter when the instance name holds brackets (`@m.xdut.xmpl[0]...[vds]` is read as device `m.xdut.xmpl`). The deck therefore holds one copy of an MPL finger with the same instance parameters. Two unity VCVSs drive its gate from VDAC and its drain from VLOB, so it loads neither net. Its source and bulk are on VDD, as for MPL. After each run, check.py compares the copy with the nine real fingers, as printed by `show` at the operating point. It fails the run if they differ by more than 1e-5 (they agreed in every printed digit at all five corners). It also fails the run on a missing, garbled, repeated or non-finite figure, on any ngspice warning about an unknown vector or device, so a renamed device cannot read as zero, and on a netlist whose MPL has another finger count than the deck reads. tests/headroom.test runs check.py on edited copies of the tt log (tests/cases/headroom/tt.out) in `make test`. The MPL current below is the sum of the nine fingers, and the margin is |vds| - |vdsat|.
 
 ## Results
 
