@@ -154,7 +154,7 @@ test s11-columns {a fourth column on one line of sdd11.txt} -body {
     s11 columns
 } -match glob -result {1 {s11 cross-check: FAIL: */columns/sdd11.txt: line 8 is garbled}}
 
-test s11-repeated {1.56 GHz twice in both files} -body {
+test s11-repeated {2.46 GHz twice in both files} -body {
     s11 repeated
 } -match glob -result {1 {s11 cross-check: FAIL: */repeated/sdd11.txt: frequencies do not rise}}
 
