@@ -1,7 +1,8 @@
-# pfet: the PMOS counterpart of nfet_rf, in an n-well that fills the box
-proc draw_pfet {} {
-    new_cell pfet
-    set width 2.70
+# pfet leaves: the PMOS counterpart of nfet_rf, in an n-well that fills
+# the box, at L = 0.15 um and at the mirrors' longer channels
+proc draw_pfet {name length} {
+    new_cell $name
+    set width [expr {2.70 + 2 * ($length - 0.15)}]
     set height 4.50
 
     rect nwell 0 0 $width $height
@@ -15,22 +16,11 @@ proc draw_pfet {} {
     rect li 0 0 $width 0.40
     rect mcon 0.20 0.13 [expr {$width - 0.20}] 0.30
 
-    # Channel, source and drain columns. The li strap that joins the sources
-    # sits 0.17 um above the body li, so the drain li and its contact start
-    # higher than in nfet_rf.
-    rect pdiff 0.77 0.85 1.93 3.85
-    foreach {x0 x1} {0.835 1.005 1.695 1.865} {
-        rect pdc $x0 0.91 $x1 3.79
-        rect li $x0 0.57 $x1 3.87
-        rect mcon $x0 0.91 $x1 3.79
-    }
-    rect pdc 1.265 0.99 1.435 3.79
-    rect li 1.265 0.91 1.435 3.87
-    rect mcon 1.265 0.99 1.435 3.79
-    rect li 0.835 0.57 1.865 0.74
-
-    draw_finger_pair $width $height
-    save leaves/pfet
+    draw_finger_columns pdiff pdc $length 0.04
+    draw_finger_pair $width $height $length
+    save leaves/$name
 }
 
-draw_pfet
+draw_pfet pfet 0.15
+draw_pfet pfet_l0p3 0.30
+draw_pfet pfet_l0p5 0.50

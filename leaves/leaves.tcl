@@ -46,6 +46,44 @@ dict create \
         junctions {D {0.42 3.28} S {0.87 6.58}}
         well n
     } \
+    nfet_l1 {
+        kind mos
+        model sky130_fd_pr__nfet_01v8
+        w 3 l 1 fingers 2
+        width 4.50 height 4.50
+        terminals {D G S B}
+        stripes {D {2.25} G {0.51 3.99} S {0.97 3.53}}
+        body {B abut}
+        band {0.75 0.46 7}
+        corners {{1.11 0.85 2.11 3.85 S D} {2.39 0.85 3.39 3.85 D S}}
+        junctions {D {0.42 3.28} S {0.87 6.58}}
+    } \
+    pfet_l0p3 {
+        kind mos
+        model sky130_fd_pr__pfet_01v8
+        w 3 l 0.3 fingers 2
+        width 3.00 height 4.50
+        terminals {D G S B}
+        stripes {D {1.50} G {0.46 2.54} S {0.92 2.08}}
+        body {B abut}
+        band {0.75 0.46 7}
+        corners {{1.06 0.85 1.36 3.85 S D} {1.64 0.85 1.94 3.85 D S}}
+        junctions {D {0.42 3.28} S {0.87 6.58}}
+        well n
+    } \
+    pfet_l0p5 {
+        kind mos
+        model sky130_fd_pr__pfet_01v8
+        w 3 l 0.5 fingers 2
+        width 3.40 height 4.50
+        terminals {D G S B}
+        stripes {D {1.70} G {0.46 2.94} S {0.92 2.48}}
+        body {B abut}
+        band {0.75 0.46 7}
+        corners {{1.06 0.85 1.56 3.85 S D} {1.84 0.85 2.34 3.85 D S}}
+        junctions {D {0.42 3.28} S {0.87 6.58}}
+        well n
+    } \
     cap_mim_unit {
         kind cap
         model sky130_fd_pr__cap_mim_m3_1

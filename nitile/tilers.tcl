@@ -15,6 +15,9 @@ proc nitile::tilers::expand {call letters} {
         cross_quad {
             return [cross_quad $letters {*}$options]
         }
+        mirror {
+            return [mirror $letters {*}$options]
+        }
         default {
             error "unknown tiler $name"
         }
@@ -94,4 +97,101 @@ proc nitile::tilers::cross_quad {letters args} {
         }
     }
     return [list $top $bottom]
+}
+
+# Spreads the letters of counts evenly along a run of their total length:
+# each place takes the letter furthest behind its share so far, the
+# earlier letter on a tie.
+proc nitile::tilers::spread {counts} {
+    set length 0
+    foreach {letter count} $counts {
+        incr length $count
+    }
+    set placed [dict map {letter count} $counts {set count 0}]
+    set run {}
+    for {set place 1} {$place <= $length} {incr place} {
+        set best ""
+        foreach {letter count} $counts {
+            set behind [expr {$count * $place - [dict get $placed $letter] * $length}]
+            if {[dict get $placed $letter] < $count && ($best eq "" || $behind > $most)} {
+                set best $letter
+                set most $behind
+            }
+        }
+        lappend run $best
+        dict incr placed $best
+    }
+    return $run
+}
+
+# A reference and its outputs at the ratio of their leaf counts. Every
+# device sits point-symmetric about the array's centre, so each centroid
+# lies on it. In two rows the bottom row is the top row read backwards,
+# which needs every count even. In one row the right half mirrors the
+# left, and one device with an odd count takes the middle place.
+proc nitile::tilers::mirror {letters args} {
+    set options $args
+    foreach key {rows counts} {
+        if {![dict exists $options $key]} {
+            error "needs $key"
+        }
+    }
+    dict for {key value} $options {
+        if {$key ni {rows counts}} {
+            error "unknown option $key"
+        }
+    }
+    set rows [dict get $options rows]
+    if {$rows ni {1 2}} {
+        error "rows $rows is not 1 or 2"
+    }
+    set counts [dict get $options counts]
+    if {[catch {dict size $counts}] || [llength $counts] % 2} {
+        error "counts must be letter and count pairs"
+    }
+    if {[dict size $counts] * 2 != [llength $counts]} {
+        error "counts names a letter twice"
+    }
+    foreach letter $letters {
+        if {![dict exists $counts $letter]} {
+            error "counts has no count for $letter"
+        }
+    }
+    set odd {}
+    dict for {letter count} $counts {
+        if {$letter ni $letters} {
+            error "counts names $letter, which is no device"
+        }
+        if {![string is integer -strict $count] || $count < 1} {
+            error "count $count of $letter is not a positive integer"
+        }
+        if {$count % 2} {
+            lappend odd "$letter $count"
+        }
+    }
+    if {[llength $letters] < 2} {
+        error "mirror needs a reference and at least one output, not [llength $letters] device"
+    }
+
+    if {$rows == 2 && [llength $odd] > 0} {
+        error "counts [join $odd {, }] cannot share the centre of two rows, which needs every count even"
+    }
+    if {$rows == 1 && [llength $odd] > 1} {
+        error "counts [join $odd {, }] cannot all lie symmetric about the middle of one row, which holds one odd count"
+    }
+
+    set half {}
+    set middle {}
+    foreach letter $letters {
+        set count [dict get $counts $letter]
+        lappend half $letter [expr {$count / 2}]
+        if {$count % 2} {
+            set middle $letter
+        }
+    }
+    set run [spread $half]
+    if {$rows == 2} {
+        return [list $run [lreverse $run]]
+    }
+    return [list [concat $run $middle [lreverse $run]]]
 }

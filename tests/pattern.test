@@ -152,6 +152,96 @@ test tilers-cross-quad-three {cross_quad of three devices} -body {
     nitile::tilers::expand {cross_quad columns 4} {A B C}
 } -returnCodes error -result {cross_quad takes two or four devices, not 3}
 
+# mirror
+test tilers-mirror-two-rows {fal_load's counts in two rows} -body {
+    nitile::tilers::expand {mirror rows 2 counts {A 2 B 8 C 8}} {A B C}
+} -result {{B C A B C B C B C} {C B C B C B A C B}}
+
+test tilers-mirror-one-row {the same counts in one row} -body {
+    nitile::tilers::expand {mirror rows 1 counts {A 2 B 8 C 8}} {A B C}
+} -result {{B C A B C B C B C C B C B C B A C B}}
+
+test tilers-mirror-odd-middle {one odd count takes the middle of one row} -body {
+    nitile::tilers::expand {mirror rows 1 counts {A 1 B 4 C 4}} {A B C}
+} -result {{B C B C A C B C B}}
+
+test tilers-mirror-ratio {leaf counts follow the counts option} -body {
+    set pattern [nitile::tilers::expand {mirror rows 2 counts {A 4 B 10 C 12 D 2}} {A B C D}]
+    set found {}
+    foreach letter {A B C D} {
+        lappend found $letter [llength [lsearch -all [concat {*}$pattern] $letter]]
+    }
+    set found
+} -result {A 4 B 10 C 12 D 2}
+
+test tilers-mirror-odd-two-rows {one count past even in two rows} -body {
+    nitile::tilers::expand {mirror rows 2 counts {A 2 B 9 C 8}} {A B C}
+} -returnCodes error -result {counts B 9 cannot share the centre of two rows, which needs every count even}
+
+test tilers-mirror-first-bias {the first schematic's bias mirror in leaves} -body {
+    nitile::tilers::expand {mirror rows 2 counts {A 2 B 5 C 6 D 1}} {A B C D}
+} -returnCodes error -result {counts B 5, D 1 cannot share the centre of two rows, which needs every count even}
+
+test tilers-mirror-two-odd-one-row {two odd counts in one row} -body {
+    nitile::tilers::expand {mirror rows 1 counts {A 1 B 4 C 3}} {A B C}
+} -returnCodes error -result {counts A 1, C 3 cannot all lie symmetric about the middle of one row, which holds one odd count}
+
+test tilers-mirror-two-odd-one-row-reversed {the same with the odd counts on the other letters} -body {
+    nitile::tilers::expand {mirror rows 1 counts {A 3 B 4 C 1}} {A B C}
+} -returnCodes error -result {counts A 3, C 1 cannot all lie symmetric about the middle of one row, which holds one odd count}
+
+test tilers-mirror-three-rows {rows past two} -body {
+    nitile::tilers::expand {mirror rows 3 counts {A 2 B 2}} {A B}
+} -returnCodes error -result {rows 3 is not 1 or 2}
+
+test tilers-mirror-rows-zero {rows 0} -body {
+    nitile::tilers::expand {mirror rows 0 counts {A 2 B 2}} {A B}
+} -returnCodes error -result {rows 0 is not 1 or 2}
+
+test tilers-mirror-no-rows {rows missing} -body {
+    nitile::tilers::expand {mirror counts {A 2 B 2}} {A B}
+} -returnCodes error -result {needs rows}
+
+test tilers-mirror-no-counts {counts missing} -body {
+    nitile::tilers::expand {mirror rows 2} {A B}
+} -returnCodes error -result {needs counts}
+
+test tilers-mirror-unknown-option {an option the tiler lacks} -body {
+    nitile::tilers::expand {mirror rows 2 counts {A 2 B 2} columns 4} {A B}
+} -returnCodes error -result {unknown option columns}
+
+test tilers-mirror-count-missing {a device without a count} -body {
+    nitile::tilers::expand {mirror rows 2 counts {A 2}} {A B}
+} -returnCodes error -result {counts has no count for B}
+
+test tilers-mirror-count-stray {a count for a letter that is no device} -body {
+    nitile::tilers::expand {mirror rows 2 counts {A 2 B 2 E 2}} {A B}
+} -returnCodes error -result {counts names E, which is no device}
+
+test tilers-mirror-count-twice {a letter counted twice} -body {
+    nitile::tilers::expand {mirror rows 2 counts {A 2 B 2 A 4}} {A B}
+} -returnCodes error -result {counts names a letter twice}
+
+test tilers-mirror-count-odd-list {counts without pairs} -body {
+    nitile::tilers::expand {mirror rows 2 counts {A 2 B}} {A B}
+} -returnCodes error -result {counts must be letter and count pairs}
+
+test tilers-mirror-count-garbled {counts that is no list} -body {
+    nitile::tilers::expand {mirror rows 2 counts "A \{2 B 2"} {A B}
+} -returnCodes error -result {counts must be letter and count pairs}
+
+test tilers-mirror-count-zero {a count of zero} -body {
+    nitile::tilers::expand {mirror rows 2 counts {A 0 B 2}} {A B}
+} -returnCodes error -result {count 0 of A is not a positive integer}
+
+test tilers-mirror-count-word {a count that is a word} -body {
+    nitile::tilers::expand {mirror rows 2 counts {A two B 2}} {A B}
+} -returnCodes error -result {count two of A is not a positive integer}
+
+test tilers-mirror-one-device {a reference without outputs} -body {
+    nitile::tilers::expand {mirror rows 2 counts {A 4}} {A}
+} -returnCodes error -result {mirror needs a reference and at least one output, not 1 device}
+
 # every tiler output is common-centroid
 test tilers-centred {each expansion centres all its letters} -body {
     set verdicts {}
@@ -164,11 +254,15 @@ test tilers-centred {each expansion centres all its letters} -body {
         {cross_quad columns 4} {A B C D}
         {cross_quad columns 8} {A B C D}
         {cross_quad columns 12} {A B C D}
+        {mirror rows 2 counts {A 2 B 8 C 8}} {A B C}
+        {mirror rows 2 counts {A 2 B 10 C 10 D 6}} {A B C D}
+        {mirror rows 2 counts {A 4 B 10 C 12 D 2}} {A B C D}
+        {mirror rows 1 counts {A 1 B 4 C 4}} {A B C}
     } {
         lappend verdicts [nitile::pattern::centred [nitile::tilers::expand $call $letters] $letters]
     }
     set verdicts
-} -result {1 1 1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1 1 1 1}
 
 # call errors
 test tilers-unknown {unknown tiler} -body {

@@ -197,6 +197,10 @@ test spec-tiler-bad-options {a tiler option that cross_quad lacks} -body {
     errors_of tiler_bad_options
 } -result {{tiler {unknown option rows}}}
 
+test spec-tiler-mirror-odd {mirror counts that cannot share the centre of two rows} -body {
+    errors_of mirror_counts_odd
+} -result {{tiler {counts B 5, D 1 cannot share the centre of two rows, which needs every count even}}}
+
 # body and tracks
 test spec-body-differs {B on tail while dummies and ring are on VSS} -body {
     keys_of body_net_differs
