@@ -3,8 +3,8 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 JOBS ?= $(shell nproc)
 
-CELLS := gm_pair lo_quad band_switch match_cap bias_res
-RING_CELLS := gm_pair lo_quad
+CELLS := gm_pair lo_quad band_switch match_cap bias_res fal_load bleeders bias_mirror
+RING_CELLS := gm_pair lo_quad bias_mirror
 NITILE := $(wildcard nitile/*.tcl)
 LEAVES := $(wildcard leaves/*.mag) leaves/leaves.tcl
 

@@ -209,4 +209,50 @@ test build-pfet-dummy-drain-on-ifp {a top-row dummy with its drain on ifp fails 
 } -match glob -result {1 edges: FAIL: pfet_pair: u_r0_c3 at row 0, column 3 is on the edge and has a device on VDD ifp, not a dummy on VDD
 1 centroid: FAIL: pfet_pair: u_r0_c3 device * has D ifp G VDD S VDD B VDD, which no spec device has}
 
+# The long-channel leaves of the mirrors, two devices of each in an array
+# with dummies on every side, so every leaf abuts copies of itself on all
+# four sides. nfet_l1 sits in a p-tap ring.
+test build-long-leaves {nfet_l1, pfet_l0p3 and pfet_l0p5 pass drc and lvs} -setup {
+    set work [exec mktemp -d]
+    foreach part {Makefile nitile leaves specs checks} {
+        file copy [file join $root $part] $work
+    }
+    set cells {leaf_nfet_l1 leaf_pfet_l0p3 leaf_pfet_l0p5}
+    foreach cell $cells {
+        file copy [file join $root tests cases specs $cell.tcl] [file join $work specs]
+    }
+    file mkdir [file join $work tests cases signoff]
+    file copy [file join $root tests cases signoff long_leaves.toml] \
+        [file join $work tests cases signoff]
+} -body {
+    foreach tool {make magic signoff} {
+        if {[auto_execok $tool] eq ""} {
+            return "$tool is not installed"
+        }
+    }
+
+    foreach cell $cells {
+        lassign [run_in $work make build/gds/$cell.gds] status output
+        if {$status ne "0"} {
+            return "make $cell: exit $status\n$output"
+        }
+    }
+
+    lassign [run_in $work signoff run tests/cases/signoff/long_leaves.toml \
+        --only drc,lvs] status output
+    set checks {}
+    foreach line [split $output \n] {
+        if {[regexp {^(PASS|FAIL|ERROR)\s+(\S+)\s+(\d+) of (\d+) items passed} $line -> verdict check passed items]} {
+            lappend checks $check "$verdict $passed/$items"
+        }
+    }
+    set checks [lsort -stride 2 $checks]
+    if {$status ne "0" || $checks ne {drc {PASS 6/6} lvs {PASS 3/3}}} {
+        return "signoff: exit $status\n$output"
+    }
+    list $checks [lindex [split [string trim $output] \n] end]
+} -cleanup {
+    file delete -force $work
+} -match glob -result {{drc {PASS 6/6} lvs {PASS 3/3}} {SIGNOFF PARTIAL long_leaves (not signed off): 2 passed; not run: *}}
+
 cleanupTests

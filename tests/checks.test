@@ -368,6 +368,24 @@ test built-right-column-moved {the right dummy column moved by one grid step} -b
     built right_column_moved gm_pair edges
 } -result {exit 1: edges: FAIL: gm_pair: u_r0_c9 is off the grid by 0.005 um in x and 0.000 um in y, at 24.905 14.100 um}
 
+# the mirror cells
+test built-mirror-gate-longer {poly in the top cell makes one MVP gate of fal_load 0.505 um long} -body {
+    built mirror_gate_longer fal_load centroid
+} -result {exit 1: centroid: FAIL: fal_load: u_r1_c1 device 1 is sky130_fd_pr__pfet_01v8 W 3.000 L 0.505 um, and pfet_l0p5 declares sky130_fd_pr__pfet_01v8 W 3.000 L 0.500 um}
+
+test built-mirror-unit-moved {one M7 unit of bleeders moved by one grid step} -body {
+    built mirror_unit_moved bleeders edges centroid
+} -result {exit 1: edges: FAIL: bleeders: u_r1_c1 is off the grid by 0.005 um in x and 0.000 um in y, at 3.505 9.000 um
+exit 1: centroid: FAIL: bleeders: centroids differ: A at 24.3500 7.6000 um and B at 24.3505 7.6000 um}
+
+test built-mirror-drain-source-exchanged {one MNV unit of bias_mirror routed with drain and source exchanged} -body {
+    built mirror_drain_source_exchanged bias_mirror centroid
+} -match glob -result {exit 1: centroid: FAIL: bias_mirror: u_r1_c1 device * has D and S exchanged against C (MNV): D on VSS, S on vload}
+
+test built-mirror-ring-tile-moved {a bottom edge tile of bias_mirror moved by one grid step} -body {
+    built mirror_ring_tile_moved bias_mirror ring
+} -match glob -result {exit 1: ring: FAIL: bias_mirror: ring open, the outside reaches the array, through * um}
+
 # flattening and extraction
 
 proc flatten {source} {
@@ -422,12 +440,12 @@ test ext-cap-without-w {a MIM line without w} -body {
 } -result {1 1}
 
 # make check passes on the cells as built, then each ring fault opens the ring
-test checks-make-check {make check on every cell: two checks each, and the ring check on gm_pair and lo_quad} -body {
+test checks-make-check {make check on every cell: two checks each, and the ring check on gm_pair, lo_quad and bias_mirror} -body {
     set work [scratch_copy]
     lassign [make_in $work check] status output
     file delete -force $work
     list $status [regexp -all {: pass: } $output]
-} -result {0 12}
+} -result {0 19}
 
 foreach fault {cut_tap_ring cut_tap_ring_bottom} {
     test checks-$fault "the $fault fault opens the ring" -body {
