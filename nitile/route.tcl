@@ -4,8 +4,10 @@ namespace eval nitile::route {
     variable via1 26
     variable via2 28
     variable strap 40
-    # half length of a track end past its last via1, for met2.5's 0.085 um
+    # half length of a track end past its last via1, for met2.5's 0.085 um,
+    # and past a via2, for via2.4a's 0.085 um beyond the 0.2 um cut
     variable end 36
+    variable end2 38
     # least distance of a via2 from a via1 on its track, and of two straps
     variable clear1 60
     variable clear3 140
@@ -207,25 +209,7 @@ proc nitile::route::slots {order rf stub count with_buses} {
 # Every shape the router draws: a list of {layer x0 y0 x1 y1} in internal
 # units, and the port labels as {net index layer x0 y0 x1 y1}.
 proc nitile::route::plan {spec leaves placement} {
-    variable end
-    variable track
-    variable via1
-    variable via2
-    variable strap
-    variable clear1
-    variable clear3
-
     set leaf [dict get $leaves [dict get $spec unit]]
-    set stripes [dict get $leaf stripes]
-    lassign [dict get $leaf band] band_start band_pitch band_count
-    set band_start [nitile::place::internal $band_start]
-    set band_pitch [nitile::place::internal $band_pitch]
-    lassign [dict get $placement array] ax0 ay0 ax1 ay1
-    lassign [dict get $placement bbox] bx0 by0 bx1 by1
-    set width [dict get $placement width]
-    set height [dict get $placement height]
-    set rows [dict get $placement rows]
-    set columns [dict get $placement columns]
     set ports [nitile::netlist::ports $spec $leaves]
 
     # the net whose tracks leave the array: onto the ring, or without a
@@ -237,79 +221,151 @@ proc nitile::route::plan {spec leaves placement} {
     } else {
         set rail_net [dict get $spec dummies net]
     }
+
+    # tracks and via1s, row by row
+    set tracks {}
+    set spans {}
+    set vias {}
+    for {set row 0} {$row < [dict get $placement rows]} {incr row} {
+        set assigned [row_tracks $spec $leaf $placement $ports $row $ring_net $rail_net]
+        set levels [dict get $assigned levels]
+        dict for {net ty} $levels {
+            dict lappend tracks $net $ty
+        }
+        set spans [dict merge $spans [dict get $assigned spans]]
+        lappend vias {*}[dict get $assigned vias] \
+            {*}[via1_drops $spec $leaf $placement $row $levels [dict get $assigned stubbed]]
+    }
+    set pieces [track_pieces $spans $vias $placement]
+    set shapes [lmap rail [dict get $placement rails] {list m2 {*}$rail}]
+    lappend shapes {*}[via1_shapes $vias]
+
+    # one met3 strap per net, from its lowest track to the top edge, or
+    # with the straps key several per net, joined by met4 buses
+    set strap_nets [lmap net $ports {
+        expr {$net ni [list $ring_net $rail_net] && [dict exists $tracks $net] ? $net : [continue]}
+    }]
+    set straps {}
+    set buses {}
+    if {[dict exists $spec straps]} {
+        set bused [bus_plan $spec $leaf $placement $strap_nets $tracks $vias]
+        lappend shapes {*}[dict get $bused shapes]
+        set buses [dict get $bused buses]
+    } else {
+        set strapped [met3_straps $spec $leaf $placement $strap_nets $tracks $vias $pieces]
+        lappend shapes {*}[dict get $strapped shapes]
+        set pieces [dict get $strapped pieces]
+        set placed [dict get $strapped placed]
+        set straps [lmap net $strap_nets {dict get $placed $net}]
+        set shapes [ring_straps $spec $placement $ring_net $tracks $placed $shapes]
+    }
+    lappend shapes {*}[track_shapes $pieces]
+
+    set labels [port_labels $spec $placement $ports $ring_net $rail_net $strap_nets $straps $buses]
+    set uses [port_uses $leaf $ports $ring_net $rail_net]
+    set routing [dict create shapes $shapes labels $labels ports $ports ring_net $ring_net \
+        rail_net $rail_net uses $uses]
+    if {[dict exists $spec straps]} {
+        dict set routing straps [dict get $bused straps]
+        dict set routing buses $buses
+    }
+    return $routing
+}
+
+# Tracks of one row in port order. Gives the y of each net's track
+# (levels), what each track spans, the via1s that take the ring net's
+# track onto the ring and whether the ring track is stubbed.
+proc nitile::route::row_tracks {spec leaf placement ports row ring_net rail_net} {
+    lassign [dict get $leaf band] band_start band_pitch band_count
+    set band_start [nitile::place::internal $band_start]
+    set band_pitch [nitile::place::internal $band_pitch]
+    lassign [dict get $placement array] ax0 ay0 ax1 ay1
+    lassign [dict get $placement bbox] bx0 by0 bx1 by1
+    set rows [dict get $placement rows]
+    set y [expr {$ay0 + ($rows - 1 - $row) * [dict get $placement height]}]
+    set letters [lindex [dict get $placement grid] $row]
+    set with_buses [dict exists $spec straps]
+    set rf [expr {[dict exists $spec rf] ? [dict get $spec rf] : {}}]
+
+    set used {}
+    foreach letter $letters {
+        dict for {terminal net} [terminal_nets $spec $leaf $letter] {
+            lappend used $net
+        }
+    }
+    set order {}
+    foreach net $ports {
+        if {$net in $used} {
+            lappend order $net
+        }
+    }
+    if {[llength $order] > $band_count} {
+        error "row $row needs [llength $order] tracks and the leaf has $band_count"
+    }
+    set stubbed [stubbed_row $spec $leaf $letters $ring_net]
+    set stub [expr {$stubbed ? $ring_net : ""}]
+    set row_slots [slots $order $rf $stub $band_count $with_buses]
+
+    set levels {}
+    set spans {}
+    set vias {}
+    foreach net $order {
+        set ty [expr {$y + $band_start + [dict get $row_slots $net] * $band_pitch}]
+        dict set levels $net $ty
+        if {$net eq $ring_net} {
+            set margin [expr {($ax0 - $bx0) / 2}]
+            lappend vias [list $net $ty [expr {$ax0 - $margin}]] [list $net $ty [expr {$ax1 + $margin}]]
+            dict set spans $net,$ty [expr {$stubbed ? "stub" : [list $bx0 $bx1]}]
+        } elseif {$net eq $rail_net} {
+            dict set spans $net,$ty [list $bx0 $bx1]
+        } elseif {$with_buses} {
+            dict set spans $net,$ty [list $ax0 $ax1]
+        } else {
+            dict set spans $net,$ty landings
+        }
+    }
+    return [dict create levels $levels spans $spans vias $vias stubbed $stubbed]
+}
+
+# via1 on every terminal strip of a row, and on the body between leaves
+# unless the row is stubbed. Each via is {net y x}.
+proc nitile::route::via1_drops {spec leaf placement row levels stubbed} {
+    lassign [dict get $placement array] ax0
+    set width [dict get $placement width]
+    set letters [lindex [dict get $placement grid] $row]
     set body ""
     if {[dict exists $leaf body]} {
         set body [lindex [dict get $leaf body] 0]
     }
-
-    set with_buses [dict exists $spec straps]
-    set rf [expr {[dict exists $spec rf] ? [dict get $spec rf] : {}}]
-    set shapes {}
-    set tracks {}
-    set spans {}
     set vias {}
-    for {set row 0} {$row < $rows} {incr row} {
-        set y [expr {$ay0 + ($rows - 1 - $row) * $height}]
-        set letters [lindex [dict get $placement grid] $row]
-
-        # tracks in port order
-        set used {}
-        foreach letter $letters {
-            dict for {terminal net} [terminal_nets $spec $leaf $letter] {
-                lappend used $net
+    set column 0
+    foreach letter $letters {
+        set x [expr {$ax0 + $column * $width}]
+        set nets [terminal_nets $spec $leaf $letter]
+        dict for {terminal centres} [dict get $leaf stripes] {
+            set net [dict get $nets $terminal]
+            foreach centre $centres {
+                lappend vias [list $net [dict get $levels $net] \
+                    [expr {$x + [nitile::place::internal $centre]}]]
             }
         }
-        set order {}
-        foreach net $ports {
-            if {$net in $used} {
-                lappend order $net
-            }
+        if {$body ne "" && $column > 0 && !$stubbed} {
+            set net [dict get $nets $body]
+            lappend vias [list $net [dict get $levels $net] $x]
         }
-        if {[llength $order] > $band_count} {
-            error "row $row needs [llength $order] tracks and the leaf has $band_count"
-        }
-        set stubbed [stubbed_row $spec $leaf $letters $ring_net]
-        set stub [expr {$stubbed ? $ring_net : ""}]
-        set row_slots [slots $order $rf $stub $band_count $with_buses]
-        set track_y {}
-        foreach net $order {
-            set ty [expr {$y + $band_start + [dict get $row_slots $net] * $band_pitch}]
-            dict set track_y $net $ty
-            dict lappend tracks $net $ty
-            if {$net eq $ring_net} {
-                set margin [expr {($ax0 - $bx0) / 2}]
-                lappend vias [list $net $ty [expr {$ax0 - $margin}]] [list $net $ty [expr {$ax1 + $margin}]]
-                dict set spans $net,$ty [expr {$stubbed ? "stub" : [list $bx0 $bx1]}]
-            } elseif {$net eq $rail_net} {
-                dict set spans $net,$ty [list $bx0 $bx1]
-            } elseif {$with_buses} {
-                dict set spans $net,$ty [list $ax0 $ax1]
-            } else {
-                dict set spans $net,$ty landings
-            }
-        }
-
-        # via1 on every terminal strip
-        set column 0
-        foreach letter $letters {
-            set x [expr {$ax0 + $column * $width}]
-            set nets [terminal_nets $spec $leaf $letter]
-            dict for {terminal centres} $stripes {
-                set net [dict get $nets $terminal]
-                foreach centre $centres {
-                    lappend vias [list $net [dict get $track_y $net] \
-                        [expr {$x + [nitile::place::internal $centre]}]]
-                }
-            }
-            if {$body ne "" && $column > 0 && !$stubbed} {
-                set net [dict get $nets $body]
-                lappend vias [list $net [dict get $track_y $net] $x]
-            }
-            incr column
-        }
+        incr column
     }
-    # Without buses a signal track ends at its outermost landings, and a
-    # stubbed ring track runs from the ring to the outer columns only.
+    return $vias
+}
+
+# The met2 pieces of each track, keyed net,y. Without buses a signal track
+# ends at its outermost landings, and a stubbed ring track runs from the
+# ring to the outer columns only.
+proc nitile::route::track_pieces {spans vias placement} {
+    variable end
+    lassign [dict get $placement array] ax0 - ax1
+    lassign [dict get $placement bbox] bx0 - bx1
+    set width [dict get $placement width]
     set ends {}
     foreach via $vias {
         lassign $via net ty x
@@ -329,170 +385,208 @@ proc nitile::route::plan {spec leaves placement} {
             dict set pieces $key [list $span]
         }
     }
-    foreach rail [dict get $placement rails] {
-        lappend shapes [list m2 {*}$rail]
-    }
+    return $pieces
+}
+
+proc nitile::route::via1_shapes {vias} {
+    variable via1
+    set shapes {}
     foreach via $vias {
         lassign $via net ty x
         lappend shapes [list via1 [expr {$x - $via1}] [expr {$ty - $via1}] \
             [expr {$x + $via1}] [expr {$ty + $via1}]]
     }
+    return $shapes
+}
 
-    # one met3 strap per net, from its lowest track to the top edge, or
-    # with the straps key several per net, joined by met4 buses
-    set strap_nets {}
-    foreach net $ports {
-        if {$net ni [list $ring_net $rail_net] && [dict exists $tracks $net]} {
-            lappend strap_nets $net
+# x of the leaf edges inside the array
+proc nitile::route::leaf_edges {placement} {
+    lassign [dict get $placement array] ax0
+    set edges {}
+    for {set column 1} {$column < [dict get $placement columns]} {incr column} {
+        lappend edges [expr {$ax0 + $column * [dict get $placement width]}]
+    }
+    return $edges
+}
+
+# One met3 strap per net without buses, from its lowest track to the top
+# edge. Gives the shapes, the x of each net's strap (placed) and the track
+# pieces grown to reach the straps.
+proc nitile::route::met3_straps {spec leaf placement strap_nets tracks vias pieces} {
+    variable end2
+    variable via2
+    variable strap
+    lassign [dict get $placement array] ax0 - ax1
+    lassign [dict get $placement bbox] - - - by1
+    set rf [expr {[dict exists $spec rf] ? [dict get $spec rf] : {}}]
+
+    # straps on the leaf edges, where only the body lies under them,
+    # and only where the edges run out anywhere else in the array
+    set candidates [leaf_edges $placement]
+    set elsewhere [lmap x [sites $leaf [dict get $placement columns] $strap] {expr {$ax0 + $x}}]
+    # rf straps first, nearest the middle, which halves the longest
+    # run of their tracks
+    set shapes {}
+    set placed {}
+    set count [llength $strap_nets]
+    set first [lmap net $strap_nets {expr {$net in $rf ? $net : [continue]}}]
+    set rest [lmap net $strap_nets {expr {$net in $rf ? [continue] : $net}}]
+    foreach net [concat $first $rest] {
+        set index [lsearch $strap_nets $net]
+        set blocked {}
+        foreach via $vias {
+            lassign $via via_net ty x
+            if {$via_net eq $net} {
+                lappend blocked $x
+            }
+        }
+        set ideal [expr {$ax0 + (2 * $index + 1) * ($ax1 - $ax0) / (2 * $count)}]
+        if {$net in $rf} {
+            set ideal [expr {($ax0 + $ax1) / 2}]
+        }
+        set best [strap_site $net $ideal $candidates $elsewhere $blocked [dict values $placed] \
+            $tracks $pieces]
+        if {$best eq ""} {
+            error "no place for the met3 strap of $net"
+        }
+        foreach ty [dict get $tracks $net] {
+            lassign [lindex [dict get $pieces $net,$ty] 0] x0 x1
+            dict set pieces $net,$ty [list [list [expr {min($x0, $best - $end2)}] \
+                [expr {max($x1, $best + $end2)}]]]
+        }
+        dict set placed $net $best
+        set levels [lsort -integer [dict get $tracks $net]]
+        lappend shapes [list m3 [expr {$best - $strap}] [expr {[lindex $levels 0] - $strap}] \
+            [expr {$best + $strap}] $by1]
+        foreach ty $levels {
+            lappend shapes [list via2 [expr {$best - $via2}] [expr {$ty - $via2}] \
+                [expr {$best + $via2}] [expr {$ty + $via2}]]
         }
     }
-    if {[dict exists $spec straps]} {
-        set bused [bus_plan $spec $leaf $placement $strap_nets $tracks $vias]
-        lappend shapes {*}[dict get $bused shapes]
-    } else {
-        # straps on the leaf edges, where only the body lies under them,
-        # and only where the edges run out anywhere else in the array
-        set candidates {}
-        for {set column 1} {$column < $columns} {incr column} {
-            lappend candidates [expr {$ax0 + $column * $width}]
-        }
-        set elsewhere [lmap x [sites $leaf $columns $strap] {expr {$ax0 + $x}}]
-        # rf straps first, nearest the middle, which halves the longest
-        # run of their tracks
-        set placed {}
-        set count [llength $strap_nets]
-        set first [lmap net $strap_nets {expr {$net in $rf ? $net : [continue]}}]
-        set rest [lmap net $strap_nets {expr {$net in $rf ? [continue] : $net}}]
-        foreach net [concat $first $rest] {
-            set index [lsearch $strap_nets $net]
-            set blocked {}
-            foreach via $vias {
-                lassign $via via_net ty x
-                if {$via_net eq $net} {
-                    lappend blocked $x
-                }
-            }
-            set ideal [expr {$ax0 + (2 * $index + 1) * ($ax1 - $ax0) / (2 * $count)}]
-            if {$net in $rf} {
-                set ideal [expr {($ax0 + $ax1) / 2}]
-            }
-            # A strap inside the span of every track of its net needs no
-            # longer track. Failing that, the tracks grow to the strap.
-            set best ""
-            foreach pass {inside anywhere off_edges} {
-                foreach x [expr {$pass eq "off_edges" ? $elsewhere : $candidates}] {
-                    set free 1
-                    foreach other $blocked {
-                        if {abs($x - $other) < $clear1} {
-                            set free 0
-                            break
-                        }
-                    }
-                    foreach other [dict values $placed] {
-                        if {abs($x - $other) < $clear3} {
-                            set free 0
-                            break
-                        }
-                    }
-                    if {$free && $pass eq "inside"} {
-                        foreach ty [dict get $tracks $net] {
-                            lassign [lindex [dict get $pieces $net,$ty] 0] x0 x1
-                            if {$x < $x0 + $end || $x > $x1 - $end} {
-                                set free 0
-                            }
-                        }
-                    }
-                    if {$free && ($best eq "" || abs($x - $ideal) < abs($best - $ideal))} {
-                        set best $x
-                    }
-                }
-                if {$best ne ""} {
+    return [dict create shapes $shapes placed $placed pieces $pieces]
+}
+
+# The x nearest IDEAL for the strap of NET, clear of the net's via1s
+# (BLOCKED) and the straps placed so far (TAKEN), or "" when none is free.
+# A strap inside the span of every track of its net needs no longer track.
+# Failing that, the tracks grow to the strap.
+proc nitile::route::strap_site {net ideal candidates elsewhere blocked taken tracks pieces} {
+    variable end2
+    variable clear1
+    variable clear3
+    set best ""
+    foreach pass {inside anywhere off_edges} {
+        foreach x [expr {$pass eq "off_edges" ? $elsewhere : $candidates}] {
+            set free 1
+            foreach other $blocked {
+                if {abs($x - $other) < $clear1} {
+                    set free 0
                     break
                 }
             }
-            if {$best eq ""} {
-                error "no place for the met3 strap of $net"
+            foreach other $taken {
+                if {abs($x - $other) < $clear3} {
+                    set free 0
+                    break
+                }
             }
-            foreach ty [dict get $tracks $net] {
-                lassign [lindex [dict get $pieces $net,$ty] 0] x0 x1
-                dict set pieces $net,$ty [list [list [expr {min($x0, $best - $end)}] \
-                    [expr {max($x1, $best + $end)}]]]
+            if {$free && $pass eq "inside"} {
+                foreach ty [dict get $tracks $net] {
+                    lassign [lindex [dict get $pieces $net,$ty] 0] x0 x1
+                    if {$x < $x0 + $end2 || $x > $x1 - $end2} {
+                        set free 0
+                    }
+                }
             }
-            dict set placed $net $best
-            set levels [lsort -integer [dict get $tracks $net]]
-            lappend shapes [list m3 [expr {$best - $strap}] [expr {[lindex $levels 0] - $strap}] \
-                [expr {$best + $strap}] $by1]
-            foreach ty $levels {
-                lappend shapes [list via2 [expr {$best - $via2}] [expr {$ty - $via2}] \
-                    [expr {$best + $via2}] [expr {$ty + $via2}]]
+            if {$free && ($best eq "" || abs($x - $ideal) < abs($best - $ideal))} {
+                set best $x
             }
         }
-        set straps [lmap net $strap_nets {dict get $placed $net}]
-
-        # Ring straps carry the ring net's current from its tracks to the
-        # ring above and below the array. Each takes a leaf edge of its own,
-        # where it replaces the body via1 of the ring tracks by a via2.
-        set ring_spec [dict get $spec ring]
-        if {$ring_net ne "" && [dict exists $ring_spec straps]} {
-            set count [dict get $ring_spec straps]
-            set levels [lsort -integer [dict get $tracks $ring_net]]
-            set taken [dict values $placed]
-            set ring_straps {}
-            for {set index 0} {$index < $count} {incr index} {
-                set ideal [expr {$ax0 + (2 * $index + 1) * ($ax1 - $ax0) / (2 * $count)}]
-                set best ""
-                foreach x $candidates {
-                    set free 1
-                    foreach other [concat $taken $ring_straps] {
-                        if {abs($x - $other) < $clear3} {
-                            set free 0
-                        }
-                    }
-                    if {$free && ($best eq "" || abs($x - $ideal) < abs($best - $ideal))} {
-                        set best $x
-                    }
-                }
-                if {$best eq ""} {
-                    error "no place for ring strap [expr {$index + 1}] of $ring_net"
-                }
-                lappend ring_straps $best
-            }
-
-            set low [expr {$ay0 - ($ay0 - $by0) / 2}]
-            set high [expr {$ay1 + ($ay0 - $by0) / 2}]
-            set kept {}
-            foreach shape $shapes {
-                lassign $shape layer x0 y0 x1 y1
-                set centre_x [expr {($x0 + $x1) / 2}]
-                set centre_y [expr {($y0 + $y1) / 2}]
-                if {$layer eq "via1" && $centre_x in $ring_straps && $centre_y in $levels} {
-                    continue
-                }
-                lappend kept $shape
-            }
-            set shapes $kept
-            # at each end a via1 on the ring and a via2 0.4 um further in,
-            # on one met2 pad, because a via2 may not sit on a via1
-            set step 80
-            foreach x $ring_straps {
-                lappend shapes [list m3 [expr {$x - $strap}] [expr {$low - $strap}] \
-                    [expr {$x + $strap}] [expr {$high + $strap}]]
-                foreach ty [concat [expr {$low + $step}] $levels [expr {$high - $step}]] {
-                    lappend shapes [list via2 [expr {$x - $via2}] [expr {$ty - $via2}] \
-                        [expr {$x + $via2}] [expr {$ty + $via2}]]
-                }
-                lappend shapes [list m2 [expr {$x - $strap}] [expr {$low - $strap}] \
-                        [expr {$x + $strap}] [expr {$low + $step + $strap}]] \
-                    [list m2 [expr {$x - $strap}] [expr {$high - $step - $strap}] \
-                        [expr {$x + $strap}] [expr {$high + $strap}]]
-                foreach ty [list $low $high] {
-                    lappend shapes [list via1 [expr {$x - $via1}] [expr {$ty - $via1}] \
-                        [expr {$x + $via1}] [expr {$ty + $via1}]]
-                }
-            }
+        if {$best ne ""} {
+            break
         }
     }
+    return $best
+}
 
+# Ring straps carry the ring net's current from its tracks to the ring
+# above and below the array. Each takes a leaf edge of its own, where it
+# replaces the body via1 of the ring tracks by a via2. Gives SHAPES with
+# those via1s gone and the ring straps added.
+proc nitile::route::ring_straps {spec placement ring_net tracks placed shapes} {
+    variable via1
+    variable via2
+    variable strap
+    variable clear3
+    set ring_spec [dict get $spec ring]
+    if {$ring_net eq "" || ![dict exists $ring_spec straps]} {
+        return $shapes
+    }
+    lassign [dict get $placement array] ax0 ay0 ax1 ay1
+    lassign [dict get $placement bbox] bx0 by0
+    set count [dict get $ring_spec straps]
+    set levels [lsort -integer [dict get $tracks $ring_net]]
+    set candidates [leaf_edges $placement]
+    set taken [dict values $placed]
+    set ring_straps {}
+    for {set index 0} {$index < $count} {incr index} {
+        set ideal [expr {$ax0 + (2 * $index + 1) * ($ax1 - $ax0) / (2 * $count)}]
+        set best ""
+        foreach x $candidates {
+            set free 1
+            foreach other [concat $taken $ring_straps] {
+                if {abs($x - $other) < $clear3} {
+                    set free 0
+                }
+            }
+            if {$free && ($best eq "" || abs($x - $ideal) < abs($best - $ideal))} {
+                set best $x
+            }
+        }
+        if {$best eq ""} {
+            error "no place for ring strap [expr {$index + 1}] of $ring_net"
+        }
+        lappend ring_straps $best
+    }
+
+    set low [expr {$ay0 - ($ay0 - $by0) / 2}]
+    set high [expr {$ay1 + ($ay0 - $by0) / 2}]
+    set kept {}
+    foreach shape $shapes {
+        lassign $shape layer x0 y0 x1 y1
+        set centre_x [expr {($x0 + $x1) / 2}]
+        set centre_y [expr {($y0 + $y1) / 2}]
+        if {$layer eq "via1" && $centre_x in $ring_straps && $centre_y in $levels} {
+            continue
+        }
+        lappend kept $shape
+    }
+    set shapes $kept
+    # at each end a via1 on the ring and a via2 0.4 um further in,
+    # on one met2 pad, because a via2 may not sit on a via1
+    set step 80
+    foreach x $ring_straps {
+        lappend shapes [list m3 [expr {$x - $strap}] [expr {$low - $strap}] \
+            [expr {$x + $strap}] [expr {$high + $strap}]]
+        foreach ty [concat [expr {$low + $step}] $levels [expr {$high - $step}]] {
+            lappend shapes [list via2 [expr {$x - $via2}] [expr {$ty - $via2}] \
+                [expr {$x + $via2}] [expr {$ty + $via2}]]
+        }
+        lappend shapes [list m2 [expr {$x - $strap}] [expr {$low - $strap}] \
+                [expr {$x + $strap}] [expr {$low + $step + $strap}]] \
+            [list m2 [expr {$x - $strap}] [expr {$high - $step - $strap}] \
+                [expr {$x + $strap}] [expr {$high + $strap}]]
+        foreach ty [list $low $high] {
+            lappend shapes [list via1 [expr {$x - $via1}] [expr {$ty - $via1}] \
+                [expr {$x + $via1}] [expr {$ty + $via1}]]
+        }
+    }
+    return $shapes
+}
+
+proc nitile::route::track_shapes {pieces} {
+    variable track
+    set shapes {}
     dict for {key list} $pieces {
         set ty [lindex [split $key ,] 1]
         foreach piece $list {
@@ -500,9 +594,16 @@ proc nitile::route::plan {spec leaves placement} {
             lappend shapes [list m2 $x0 [expr {$ty - $track}] $x1 [expr {$ty + $track}]]
         }
     }
+    return $shapes
+}
 
-    # ports on the top edge, or on the middle of each bus; the ring net on
-    # the ring's top left corner and the rail net on the top of the left rail
+# Ports on the top edge, or on the middle of each bus; the ring net on
+# the ring's top left corner and the rail net on the top of the left rail.
+# STRAPS holds the x of each strap net's strap without buses.
+proc nitile::route::port_labels {spec placement ports ring_net rail_net strap_nets straps buses} {
+    variable strap
+    lassign [dict get $placement array] ax0 ay0 ax1 ay1
+    lassign [dict get $placement bbox] bx0 by0 bx1 by1
     set labels {}
     set depth [expr {$ay0 - $by0}]
     set top [expr {$ay1 + $depth}]
@@ -514,7 +615,7 @@ proc nitile::route::plan {spec leaves placement} {
             lassign [lindex [dict get $placement rails] 0] x0 - x1 y1
             lappend labels [list $net $number m2 $x0 [expr {$y1 - ($x1 - $x0)}] $x1 $y1]
         } elseif {[dict exists $spec straps]} {
-            lassign [dict get $bused buses $net] y0 y1
+            lassign [dict get $buses $net] y0 y1
             set middle [expr {($ax0 + $ax1) / 2}]
             set half [expr {($y1 - $y0) / 2}]
             lappend labels [list $net $number m4 [expr {$middle - $half}] $y0 [expr {$middle + $half}] $y1]
@@ -524,8 +625,11 @@ proc nitile::route::plan {spec leaves placement} {
                 [expr {$x + $strap}] $by1]
         }
     }
+    return $labels
+}
 
-    # the ring or rail net is the ground, or the supply of an n-well leaf
+# the ring or rail net is the ground, or the supply of an n-well leaf
+proc nitile::route::port_uses {leaf ports ring_net rail_net} {
     set uses {}
     foreach net $ports {
         if {$net ni [list $ring_net $rail_net]} {
@@ -536,13 +640,7 @@ proc nitile::route::plan {spec leaves placement} {
             dict set uses $net ground
         }
     }
-    set routing [dict create shapes $shapes labels $labels ports $ports ring_net $ring_net \
-        rail_net $rail_net uses $uses]
-    if {[dict exists $spec straps]} {
-        dict set routing straps [dict get $bused straps]
-        dict set routing buses [dict get $bused buses]
-    }
-    return $routing
+    return $uses
 }
 
 # Most via2 cuts, up to MOST, in a row along a track centred on X that

@@ -119,18 +119,36 @@ proc nitile::spec::spice_name {name} {
 
 # Returns every error of a spec as a list of {key message} pairs; an empty
 # list means the spec may be drawn. leafdir holds the leaves' .mag files.
+# Some checks also set the variables named last in their call, which the
+# later checks read.
 proc nitile::spec::check {spec leaves leafdir} {
-    variable required
-    variable optional
-    variable sides
-    set errors {}
-
-    # keys
-    foreach key [repeated $spec] {
-        lappend errors [list $key "repeated key"]
-    }
     if {[catch {dict size $spec}]} {
         return [list [list spec "not a dict"]]
+    }
+    set errors [check_keys $spec]
+    lappend errors {*}[check_unit $spec $leaves $leafdir leaf]
+    lappend errors {*}[check_devices $spec $leaf devices letters nets]
+    lappend errors {*}[check_pattern $spec $letters pattern used]
+    lappend errors {*}[check_matched $spec $pattern $used]
+    lappend errors {*}[check_dummies $spec dummies dummy_net]
+    lappend errors {*}[check_ring $spec $leaf ring_net]
+    lappend errors {*}[check_bodies $spec $leaf $nets $dummy_net $ring_net]
+    lappend errors {*}[check_ring_tiles $spec $leaves $leaf $ring_net]
+    lappend errors {*}[check_tracks $spec $leaf $pattern $devices $dummy_net]
+    lappend errors {*}[check_rf $spec $leaf $devices $dummy_net $ring_net]
+    lappend errors {*}[check_straps $spec $leaf $pattern $devices $dummies $dummy_net $ring_net]
+    if {![llength $errors]} {
+        lappend errors {*}[check_strap_routes $spec $leaves]
+    }
+    return $errors
+}
+
+proc nitile::spec::check_keys {spec} {
+    variable required
+    variable optional
+    set errors {}
+    foreach key [repeated $spec] {
+        lappend errors [list $key "repeated key"]
     }
     dict for {key value} $spec {
         if {$key ni $required && $key ni $optional} {
@@ -149,9 +167,14 @@ proc nitile::spec::check {spec leaves leafdir} {
     } elseif {!$has_pattern && !$has_tiler} {
         lappend errors [list pattern "missing key (or tiler)"]
     }
+    return $errors
+}
 
-    # unit
+# Sets the leaf variable to the unit's leaf, or to "" when the unit is bad.
+proc nitile::spec::check_unit {spec leaves leafdir leaf_var} {
+    upvar 1 $leaf_var leaf
     set leaf {}
+    set errors {}
     if {[dict exists $spec unit]} {
         set unit [dict get $spec unit]
         if {![dict exists $leaves $unit]} {
@@ -164,70 +187,86 @@ proc nitile::spec::check {spec leaves leafdir} {
             set leaf [dict get $leaves $unit]
         }
     }
+    return $errors
+}
 
-    # devices
+# Sets the devices (empty when not a dict), the good letters and the nets
+# on each terminal of the leaf.
+proc nitile::spec::check_devices {spec leaf devices_var letters_var nets_var} {
+    upvar 1 $devices_var devices $letters_var letters $nets_var nets
     set letters {}
     set nets {}
     set devices {}
-    if {[dict exists $spec devices]} {
-        set devices [dict get $spec devices]
-        foreach letter [repeated $devices] {
-            lappend errors [list devices "repeated letter $letter"]
+    set errors {}
+    if {![dict exists $spec devices]} {
+        return $errors
+    }
+    set devices [dict get $spec devices]
+    foreach letter [repeated $devices] {
+        lappend errors [list devices "repeated letter $letter"]
+    }
+    if {[catch {dict size $devices}]} {
+        lappend errors [list devices "not a dict of letter and device"]
+        set devices {}
+    }
+    set names {}
+    dict for {letter device} $devices {
+        if {![regexp {^[A-Z]$} $letter]} {
+            lappend errors [list devices "$letter is not one upper-case letter"]
+            continue
         }
-        if {[catch {dict size $devices}]} {
-            lappend errors [list devices "not a dict of letter and device"]
-            set devices {}
+        foreach field [repeated $device] {
+            lappend errors [list devices "$letter has $field more than once"]
         }
-        set names {}
-        dict for {letter device} $devices {
-            if {![regexp {^[A-Z]$} $letter]} {
-                lappend errors [list devices "$letter is not one upper-case letter"]
+        if {[catch {dict size $device}]} {
+            lappend errors [list devices "$letter is not a dict"]
+            continue
+        }
+        lappend letters $letter
+        if {![dict exists $device name]} {
+            lappend errors [list devices "$letter has no name"]
+        } else {
+            set name [dict get $device name]
+            if {![spice_name $name]} {
+                lappend errors [list devices "$letter name $name is not a SPICE name"]
+            } elseif {$name in $names} {
+                lappend errors [list devices "$letter repeats the name $name"]
+            }
+            lappend names $name
+        }
+        if {$leaf eq ""} {
+            continue
+        }
+        set unit [dict get $spec unit]
+        set terminals [dict get $leaf terminals]
+        dict for {field value} $device {
+            if {$field ne "name" && $field ni $terminals} {
+                lappend errors [list devices "$letter has $field, which $unit has no terminal for"]
+            }
+        }
+        foreach terminal $terminals {
+            if {![dict exists $device $terminal]} {
+                lappend errors [list devices "$letter has no net on $terminal"]
                 continue
             }
-            foreach field [repeated $device] {
-                lappend errors [list devices "$letter has $field more than once"]
+            set net [dict get $device $terminal]
+            if {![spice_name $net]} {
+                lappend errors [list devices "$letter net $net is not a SPICE name"]
             }
-            if {[catch {dict size $device}]} {
-                lappend errors [list devices "$letter is not a dict"]
-                continue
-            }
-            lappend letters $letter
-            if {![dict exists $device name]} {
-                lappend errors [list devices "$letter has no name"]
-            } else {
-                set name [dict get $device name]
-                if {![spice_name $name]} {
-                    lappend errors [list devices "$letter name $name is not a SPICE name"]
-                } elseif {$name in $names} {
-                    lappend errors [list devices "$letter repeats the name $name"]
-                }
-                lappend names $name
-            }
-            if {$leaf eq ""} {
-                continue
-            }
-            set terminals [dict get $leaf terminals]
-            dict for {field value} $device {
-                if {$field ne "name" && $field ni $terminals} {
-                    lappend errors [list devices "$letter has $field, which $unit has no terminal for"]
-                }
-            }
-            foreach terminal $terminals {
-                if {![dict exists $device $terminal]} {
-                    lappend errors [list devices "$letter has no net on $terminal"]
-                    continue
-                }
-                set net [dict get $device $terminal]
-                if {![spice_name $net]} {
-                    lappend errors [list devices "$letter net $net is not a SPICE name"]
-                }
-                dict lappend nets $terminal $net
-            }
+            dict lappend nets $terminal $net
         }
     }
+    return $errors
+}
 
-    # pattern
+# The pattern or tiler key. Sets the pattern, or "" when it is bad, and
+# the letters it uses.
+proc nitile::spec::check_pattern {spec letters pattern_var used_var} {
+    upvar 1 $pattern_var pattern $used_var used
+    set has_pattern [dict exists $spec pattern]
+    set has_tiler [dict exists $spec tiler]
     set pattern {}
+    set errors {}
     if {$has_pattern && !$has_tiler} {
         set pattern [dict get $spec pattern]
         foreach error [pattern_errors $pattern] {
@@ -244,6 +283,8 @@ proc nitile::spec::check {spec leaves leafdir} {
             set pattern {}
         }
     }
+
+    # letters against devices
     set used {}
     if {[pattern_errors $pattern] eq ""} {
         set used [nitile::pattern::letters $pattern]
@@ -260,8 +301,11 @@ proc nitile::spec::check {spec leaves leafdir} {
     } else {
         set pattern {}
     }
+    return $errors
+}
 
-    # matched
+# Without the matched key every letter of the pattern is one set.
+proc nitile::spec::check_matched {spec pattern used} {
     if {[dict exists $spec matched]} {
         set matched [dict get $spec matched]
     } elseif {[llength $used]} {
@@ -269,7 +313,15 @@ proc nitile::spec::check {spec leaves leafdir} {
     } else {
         set matched {}
     }
+    if {[catch {llength $matched}]} {
+        return [list [list matched "not a list of sets"]]
+    }
+    set errors {}
     foreach set $matched {
+        if {[catch {llength $set}]} {
+            lappend errors [list matched "a set is not a list of letters"]
+            continue
+        }
         if {[llength $set] == 0} {
             lappend errors [list matched "a set is empty"]
             continue
@@ -285,147 +337,186 @@ proc nitile::spec::check {spec leaves leafdir} {
             lappend errors [list matched "the centroids of {$set} differ in the pattern"]
         }
     }
+    return $errors
+}
 
-    # dummies
+# Sets the dummies (empty when not a dict) and the dummy net, or "" when
+# the net is bad.
+proc nitile::spec::check_dummies {spec dummies_var dummy_net_var} {
+    variable sides
+    upvar 1 $dummies_var dummies $dummy_net_var dummy_net
     set dummy_net ""
     set dummies {}
-    if {[dict exists $spec dummies]} {
-        set dummies [dict get $spec dummies]
-        foreach field [repeated $dummies] {
-            lappend errors [list dummies "repeated field $field"]
-        }
-        if {[catch {dict size $dummies}]} {
-            lappend errors [list dummies "not a dict"]
-            set dummies {}
-        }
-        dict for {field value} $dummies {
-            if {$field ni $sides && $field ne "net"} {
-                lappend errors [list dummies "unknown field $field"]
-            }
-        }
-        foreach side $sides {
-            if {![dict exists $dummies $side]} {
-                lappend errors [list dummies "no count for $side"]
-            } elseif {![string is integer -strict [dict get $dummies $side]]} {
-                lappend errors [list dummies "$side count [dict get $dummies $side] is not an integer"]
-            } elseif {[dict get $dummies $side] < 1} {
-                lappend errors [list dummies "$side count [dict get $dummies $side] is below one"]
-            }
-        }
-        if {![dict exists $dummies net]} {
-            lappend errors [list dummies "no net"]
-        } elseif {![spice_name [dict get $dummies net]]} {
-            lappend errors [list dummies "net [dict get $dummies net] is not a SPICE name"]
-        } else {
-            set dummy_net [dict get $dummies net]
+    set errors {}
+    if {![dict exists $spec dummies]} {
+        return $errors
+    }
+    set dummies [dict get $spec dummies]
+    foreach field [repeated $dummies] {
+        lappend errors [list dummies "repeated field $field"]
+    }
+    if {[catch {dict size $dummies}]} {
+        lappend errors [list dummies "not a dict"]
+        set dummies {}
+    }
+    dict for {field value} $dummies {
+        if {$field ni $sides && $field ne "net"} {
+            lappend errors [list dummies "unknown field $field"]
         }
     }
+    foreach side $sides {
+        if {![dict exists $dummies $side]} {
+            lappend errors [list dummies "no count for $side"]
+        } elseif {![string is integer -strict [dict get $dummies $side]]} {
+            lappend errors [list dummies "$side count [dict get $dummies $side] is not an integer"]
+        } elseif {[dict get $dummies $side] < 1} {
+            lappend errors [list dummies "$side count [dict get $dummies $side] is below one"]
+        }
+    }
+    if {![dict exists $dummies net]} {
+        lappend errors [list dummies "no net"]
+    } elseif {![spice_name [dict get $dummies net]]} {
+        lappend errors [list dummies "net [dict get $dummies net] is not a SPICE name"]
+    } else {
+        set dummy_net [dict get $dummies net]
+    }
+    return $errors
+}
 
-    # ring
+# Sets the ring net, or "" without a good ring.
+proc nitile::spec::check_ring {spec leaf ring_net_var} {
+    upvar 1 $ring_net_var ring_net
     set ring_net ""
-    if {[dict exists $spec ring] && [dict get $spec ring] ne "none"} {
-        set ring [dict get $spec ring]
-        foreach field [repeated $ring] {
-            lappend errors [list ring "repeated field $field"]
-        }
-        if {[catch {dict get $ring kind} kind]} {
-            lappend errors [list ring "neither none nor a dict with kind"]
-        } elseif {$kind ne "ptap"} {
-            lappend errors [list ring "unknown ring kind $kind"]
-        } elseif {![dict exists $ring net] || ![spice_name [dict get $ring net]]} {
-            lappend errors [list ring "the ring needs a net that is a SPICE name"]
-        } else {
-            set ring_net [dict get $ring net]
-            dict for {field value} $ring {
-                if {$field ni {kind net straps}} {
-                    lappend errors [list ring "unknown field $field"]
-                } elseif {$field eq "straps" && (![string is integer -strict $value] || $value < 1)} {
-                    lappend errors [list ring "straps $value is no positive count"]
-                } elseif {$field eq "straps" && [dict exists $spec straps]} {
-                    lappend errors [list ring "ring straps cannot go with the straps key"]
-                }
-            }
-        }
-
-        # A p-tap beside the n-well breaks the well spacing rules and
-        # would tie nothing the leaf needs.
-        if {$kind eq "ptap" && $leaf ne "" && [in_nwell $leaf]} {
-            lappend errors [list ring "$unit sits in an n-well, and a p-tap ring cannot be drawn around it"]
-        }
+    set errors {}
+    if {![dict exists $spec ring] || [dict get $spec ring] eq "none"} {
+        return $errors
     }
-
-    # body joined by abutment: one net for every leaf of the array
-    if {$leaf ne "" && [dict exists $leaf body]} {
-        set terminal [lindex [dict get $leaf body] 0]
-        set bodies {}
-        if {[dict exists $nets $terminal]} {
-            set bodies [dict get $nets $terminal]
-        }
-        set bodies [lsort -unique [concat $bodies $dummy_net $ring_net]]
-        if {[llength $bodies] > 1} {
-            lappend errors [list devices "$unit joins its $terminal by abutment, so $terminal, the dummy net and the ring net must be one net, not {$bodies}"]
-        }
+    set ring [dict get $spec ring]
+    foreach field [repeated $ring] {
+        lappend errors [list ring "repeated field $field"]
     }
-
-    # ring tiles must fill the sides exactly
-    if {$ring_net ne "" && $leaf ne "" && [dict exists $leaves ring_edge]} {
-        set length [nitile::place::internal [dict get $leaves ring_edge width]]
-        foreach side {width height} {
-            if {[nitile::place::internal [dict get $leaf $side]] % $length} {
-                lappend errors [list ring "the $side of $unit is no multiple of the ring edge tile"]
+    if {[catch {dict get $ring kind} kind]} {
+        lappend errors [list ring "neither none nor a dict with kind"]
+    } elseif {$kind ne "ptap"} {
+        lappend errors [list ring "unknown ring kind $kind"]
+    } elseif {![dict exists $ring net] || ![spice_name [dict get $ring net]]} {
+        lappend errors [list ring "the ring needs a net that is a SPICE name"]
+    } else {
+        set ring_net [dict get $ring net]
+        dict for {field value} $ring {
+            if {$field ni {kind net straps}} {
+                lappend errors [list ring "unknown field $field"]
+            } elseif {$field eq "straps" && (![string is integer -strict $value] || $value < 1)} {
+                lappend errors [list ring "straps $value is no positive count"]
+            } elseif {$field eq "straps" && [dict exists $spec straps]} {
+                lappend errors [list ring "ring straps cannot go with the straps key"]
             }
         }
     }
 
-    # tracks in each row
-    if {$leaf ne "" && [dict exists $leaf band] && [llength $pattern]} {
-        set most [lindex [dict get $leaf band] 2]
-        set row_index 0
-        foreach row $pattern {
-            set row_nets [list $dummy_net]
-            foreach letter $row {
-                if {[dict exists $devices $letter]
-                        && ![catch {dict size [dict get $devices $letter]}]} {
-                    dict for {field net} [dict get $devices $letter] {
-                        if {$field ne "name"} {
-                            lappend row_nets $net
-                        }
+    # A p-tap beside the n-well breaks the well spacing rules and
+    # would tie nothing the leaf needs.
+    if {$kind eq "ptap" && $leaf ne "" && [in_nwell $leaf]} {
+        lappend errors [list ring "[dict get $spec unit] sits in an n-well, and a p-tap ring cannot be drawn around it"]
+    }
+    return $errors
+}
+
+# body joined by abutment: one net for every leaf of the array
+proc nitile::spec::check_bodies {spec leaf nets dummy_net ring_net} {
+    if {$leaf eq "" || ![dict exists $leaf body]} {
+        return {}
+    }
+    set terminal [lindex [dict get $leaf body] 0]
+    set bodies {}
+    if {[dict exists $nets $terminal]} {
+        set bodies [dict get $nets $terminal]
+    }
+    set bodies [lsort -unique [concat $bodies $dummy_net $ring_net]]
+    if {[llength $bodies] > 1} {
+        set unit [dict get $spec unit]
+        return [list [list devices "$unit joins its $terminal by abutment, so $terminal, the dummy net and the ring net must be one net, not {$bodies}"]]
+    }
+    return {}
+}
+
+# ring tiles must fill the sides exactly
+proc nitile::spec::check_ring_tiles {spec leaves leaf ring_net} {
+    set errors {}
+    if {$ring_net eq "" || $leaf eq "" || ![dict exists $leaves ring_edge]} {
+        return $errors
+    }
+    set length [nitile::place::internal [dict get $leaves ring_edge width]]
+    foreach side {width height} {
+        if {[nitile::place::internal [dict get $leaf $side]] % $length} {
+            lappend errors [list ring "the $side of [dict get $spec unit] is no multiple of the ring edge tile"]
+        }
+    }
+    return $errors
+}
+
+# tracks in each row
+proc nitile::spec::check_tracks {spec leaf pattern devices dummy_net} {
+    set errors {}
+    if {$leaf eq "" || ![dict exists $leaf band] || ![llength $pattern]} {
+        return $errors
+    }
+    set most [lindex [dict get $leaf band] 2]
+    set row_index 0
+    foreach row $pattern {
+        set row_nets [list $dummy_net]
+        foreach letter $row {
+            if {[dict exists $devices $letter]
+                    && ![catch {dict size [dict get $devices $letter]}]} {
+                dict for {field net} [dict get $devices $letter] {
+                    if {$field ne "name"} {
+                        lappend row_nets $net
                     }
                 }
             }
-            set count [llength [lsort -unique $row_nets]]
-            if {$count > $most} {
-                lappend errors [list pattern "row $row_index needs $count tracks and $unit has $most"]
-            }
-            incr row_index
         }
+        set count [llength [lsort -unique $row_nets]]
+        if {$count > $most} {
+            lappend errors [list pattern "row $row_index needs $count tracks and [dict get $spec unit] has $most"]
+        }
+        incr row_index
     }
+    return $errors
+}
 
+proc nitile::spec::check_rf {spec leaf devices dummy_net ring_net} {
+    set errors {}
     if {[dict exists $spec rf]} {
         foreach error [rf_errors [dict get $spec rf] $leaf $devices $dummy_net $ring_net \
                 [dict exists $spec straps]] {
             lappend errors [list rf $error]
         }
     }
+    return $errors
+}
 
-    # straps and buses
+proc nitile::spec::check_straps {spec leaf pattern devices dummies dummy_net ring_net} {
+    set errors {}
     if {[dict exists $spec straps]} {
         set ring [expr {[dict exists $spec ring] ? [dict get $spec ring] : "none"}]
         foreach error [strap_errors [dict get $spec straps] $leaf $pattern $devices $dummies \
                 $dummy_net $ring $ring_net] {
             lappend errors [list straps $error]
         }
-
-        # The room above counts sites only. Whether every strap also keeps
-        # clear of the via1s of its net shows when the router places them,
-        # which it can once the rest of the spec is good.
-        if {![llength $errors] && [catch {
-            nitile::route::plan $spec $leaves [nitile::place::plan $spec $leaves]
-        } message]} {
-            lappend errors [list straps "count [dict get $spec straps count]: $message"]
-        }
     }
     return $errors
+}
+
+# The room above counts sites only. Whether every strap also keeps clear
+# of the via1s of its net shows when the router places them, which it can
+# once the rest of the spec is good.
+proc nitile::spec::check_strap_routes {spec leaves} {
+    if {[dict exists $spec straps] && [catch {
+        nitile::route::plan $spec $leaves [nitile::place::plan $spec $leaves]
+    } message]} {
+        return [list [list straps "count [dict get $spec straps count]: $message"]]
+    }
+    return {}
 }
 
 # Errors of the rf key: one or two nets, each on a terminal of a device

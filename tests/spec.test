@@ -139,6 +139,14 @@ test spec-matched-empty-set {an empty matched set is an error, not a crash} -bod
     keys_of matched_empty_set
 } -result {matched}
 
+test spec-matched-garbled {matched that is no list} -body {
+    errors_of matched_garbled
+} -result {{matched {not a list of sets}}}
+
+test spec-matched-set-garbled {a matched set that is no list} -body {
+    errors_of matched_set_garbled
+} -result {{matched {a set is not a list of letters}}}
+
 # dummies
 test spec-dummies-zero {a count of 0 is refused} -body {
     errors_of dummy_count_zero
