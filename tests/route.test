@@ -293,9 +293,11 @@ proc switch_spec {count} {
 
 # CRC-32 of the placement and routing dicts without the straps key. The
 # placements are those of commit 74646e2, before the key existed. The
-# routings changed once since, when tracks came to end at their landings
-# and straps moved onto the leaf edges.
-test route-4.1 {without the straps key every plan is the one drawn since the RF routing} -body {
+# routings changed twice since, when tracks came to end at their landings
+# and straps moved onto the leaf edges, and when a strap at a track's end
+# came to grow the track 0.19 um past it instead of 0.18 um (lo_quad_four,
+# route-4.6).
+test route-4.1 {without the straps key every plan is the one drawn since the via2 end fix} -body {
     set sums {}
     foreach path {{tests cases specs gm_pair_tail.tcl} {tests cases specs lo_quad_four.tcl} {specs match_cap.tcl} {specs bias_res.tcl}
             {tests cases specs mirror_dummy_source.tcl} {tests cases specs pfet_pair.tcl}} {
@@ -303,7 +305,49 @@ test route-4.1 {without the straps key every plan is the one drawn since the RF 
         lappend sums [zlib crc32 $placement_now] [zlib crc32 $routing_now]
     }
     set sums
-} -result {2704042877 1558530603 3513507416 2102688510 548896247 1213689988 3408282303 1825525386 1098950679 2862729841 1550005232 861613536}
+} -result {2704042877 1558530603 3513507416 108460907 548896247 1213689988 3408282303 1825525386 1098950679 2862729841 1550005232 861613536}
+
+# A strap's via2 sits on a 0.28 um track, so the track must run 0.085 um
+# past each side of its 0.2 um cut (via2.4a): 37 internal units from the
+# centre. lo_quad_four and the mirror cells put straps at track ends.
+proc short_via2_ends {spec} {
+    lassign [plan_of $spec] - routing
+    set tracks {}
+    set short {}
+    foreach shape [dict get $routing shapes] {
+        if {[lindex $shape 0] eq "m2"} {
+            lappend tracks [lrange $shape 1 end]
+        }
+    }
+    foreach shape [dict get $routing shapes] {
+        lassign $shape layer x0 y0 x1 y1
+        if {$layer ne "via2"} {
+            continue
+        }
+        set x [expr {($x0 + $x1) / 2}]
+        set y [expr {($y0 + $y1) / 2}]
+        set covered 0
+        foreach track $tracks {
+            lassign $track tx0 ty0 tx1 ty1
+            if {$ty0 <= $y && $y <= $ty1 && $tx0 <= $x - 37 && $x + 37 <= $tx1} {
+                set covered 1
+            }
+        }
+        if {!$covered} {
+            lappend short "$x $y"
+        }
+    }
+    return $short
+}
+
+test route-4.6 {every strap via2 has its met2 end beyond the cut} -body {
+    set found {}
+    foreach path {{tests cases specs lo_quad_four.tcl} {specs fal_load.tcl} {specs bleeders.tcl}
+            {specs bias_mirror.tcl} {tests cases specs leaf_nfet_l1.tcl} {specs gm_pair.tcl}} {
+        lappend found [file rootname [file tail [lindex $path end]]] [llength [short_via2_ends [spec_with $path]]]
+    }
+    set found
+} -result {lo_quad_four 0 fal_load 0 bleeders 0 bias_mirror 0 leaf_nfet_l1 0 gm_pair 0}
 
 test route-4.2 {two straps a net put match_cap on eight of its nine inner leaf edges} -body {
     lassign [plan_of [spec_with {specs match_cap.tcl} straps {count 2}]] placement_now routing_now

@@ -228,6 +228,6 @@ test schematic-rxfe {make writes rxfe.spice from rxfe.sch with an empty HOME} -s
     list [lsort [dict keys $cells]] $problems
 } -cleanup {
     file delete -force $work $home
-} -result {{band_switch bias_res gm_pair lo_quad match_cap} {}}
+} -result {{band_switch bias_mirror bias_res bleeders fal_load gm_pair lo_quad match_cap} {}}
 
 cleanupTests
