@@ -75,7 +75,7 @@ study-switch:
 
 # xschem symbols of the tiled cells and the front end schematic. xschem writes
 # into $HOME/.xschem, so it gets a HOME under build/ (CI runs with none).
-SCHEMATIC_CELLS := band_switch match_cap bias_res gm_pair lo_quad
+SCHEMATIC_CELLS := band_switch match_cap bias_res gm_pair lo_quad fal_load bleeders bias_mirror
 XSCHEM := HOME=$(CURDIR)/build/xschem/home PDK_ROOT=$(PDK_ROOT) xschem -q -x -r \
 	--rcfile rxfe/xschemrc --tcl 'set undo_type memory'
 

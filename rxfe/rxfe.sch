@@ -154,63 +154,13 @@ C {devices/lab_pin.sym} 1020 -50 0 1 {name=l48 sig_type=std_logic lab=VDD}
 N 1020 30 1020 50 {lab=VLOB}
 C {devices/lab_pin.sym} 1020 50 0 1 {name=l49 sig_type=std_logic lab=VLOB}
 T {bleeders} -900 620 0 0 0.6 0.6 {}
-C {sky130_fd_pr/pfet3_01v8.sym} -760 760 0 0 {name=MBR[3:0]
-W=3
-L=0.3
-body=VDD
-nf=1
-mult=1
-model=pfet_01v8
-spiceprefix=X}
-N -780 760 -800 760 {lab=VBL}
-C {devices/lab_pin.sym} -800 760 0 0 {name=l50 sig_type=std_logic lab=VBL}
-N -740 730 -740 710 {lab=VDD}
-C {devices/lab_pin.sym} -740 710 0 1 {name=l51 sig_type=std_logic lab=VDD}
-N -740 790 -740 810 {lab=VBL}
-C {devices/lab_pin.sym} -740 810 0 1 {name=l52 sig_type=std_logic lab=VBL}
-C {sky130_fd_pr/pfet3_01v8.sym} -520 760 0 0 {name=M7[19:0]
-W=3
-L=0.3
-body=VDD
-nf=1
-mult=1
-model=pfet_01v8
-spiceprefix=X}
-N -540 760 -560 760 {lab=VBL}
-C {devices/lab_pin.sym} -560 760 0 0 {name=l53 sig_type=std_logic lab=VBL}
-N -500 730 -500 710 {lab=VDD}
-C {devices/lab_pin.sym} -500 710 0 1 {name=l54 sig_type=std_logic lab=VDD}
-N -500 790 -500 810 {lab=DP}
-C {devices/lab_pin.sym} -500 810 0 1 {name=l55 sig_type=std_logic lab=DP}
-C {sky130_fd_pr/pfet3_01v8.sym} -280 760 0 0 {name=M8[19:0]
-W=3
-L=0.3
-body=VDD
-nf=1
-mult=1
-model=pfet_01v8
-spiceprefix=X}
-N -300 760 -320 760 {lab=VBL}
-C {devices/lab_pin.sym} -320 760 0 0 {name=l56 sig_type=std_logic lab=VBL}
-N -260 730 -260 710 {lab=VDD}
-C {devices/lab_pin.sym} -260 710 0 1 {name=l57 sig_type=std_logic lab=VDD}
-N -260 790 -260 810 {lab=DN}
-C {devices/lab_pin.sym} -260 810 0 1 {name=l58 sig_type=std_logic lab=DN}
+C {bleeders.sym} -600 760 0 0 {name=XBL}
+C {devices/lab_pin.sym} -680 760 0 0 {name=lxbl0 sig_type=std_logic lab=VBL}
+C {devices/lab_pin.sym} -680 780 0 0 {name=lxbl1 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -680 800 0 0 {name=lxbl2 sig_type=std_logic lab=DP}
+C {devices/lab_pin.sym} -520 760 0 1 {name=lxbl3 sig_type=std_logic lab=DN}
+C {devices/lab_pin.sym} -520 780 0 1 {name=lxbl4 sig_type=std_logic lab=VBRF}
 T {replica} -100 620 0 0 0.6 0.6 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 40 760 0 0 {name=MPR[11:0]
-W=3
-L=0.3
-body=VDD
-nf=1
-mult=1
-model=pfet_01v8
-spiceprefix=X}
-N 20 760 0 760 {lab=VBL}
-C {devices/lab_pin.sym} 0 760 0 0 {name=l59 sig_type=std_logic lab=VBL}
-N 60 730 60 710 {lab=VDD}
-C {devices/lab_pin.sym} 60 710 0 1 {name=l60 sig_type=std_logic lab=VDD}
-N 60 790 60 810 {lab=VBRF}
-C {devices/lab_pin.sym} 60 810 0 1 {name=l61 sig_type=std_logic lab=VBRF}
 C {sky130_fd_pr/nfet3_01v8.sym} 40 960 0 0 {name=MREP[5:0]
 W=3
 L=0.15
@@ -240,48 +190,11 @@ C {devices/lab_pin.sym} 260 910 0 1 {name=l901 sig_type=std_logic lab=VBRF}
 N 260 990 260 1010 {lab=RPX}
 C {devices/lab_pin.sym} 260 1010 0 1 {name=l902 sig_type=std_logic lab=RPX}
 T {loads} 300 620 0 0 0.6 0.6 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 440 760 0 0 {name=MVR[3:0]
-W=3
-L=0.5
-body=VDD
-nf=1
-mult=1
-model=pfet_01v8
-spiceprefix=X}
-N 420 760 400 760 {lab=VLOAD}
-C {devices/lab_pin.sym} 400 760 0 0 {name=l65 sig_type=std_logic lab=VLOAD}
-N 460 730 460 710 {lab=VDD}
-C {devices/lab_pin.sym} 460 710 0 1 {name=l66 sig_type=std_logic lab=VDD}
-N 460 790 460 810 {lab=VLOAD}
-C {devices/lab_pin.sym} 460 810 0 1 {name=l67 sig_type=std_logic lab=VLOAD}
-C {sky130_fd_pr/pfet3_01v8.sym} 680 760 0 0 {name=MVP[15:0]
-W=3
-L=0.5
-body=VDD
-nf=1
-mult=1
-model=pfet_01v8
-spiceprefix=X}
-N 660 760 640 760 {lab=VLOAD}
-C {devices/lab_pin.sym} 640 760 0 0 {name=l68 sig_type=std_logic lab=VLOAD}
-N 700 730 700 710 {lab=VDD}
-C {devices/lab_pin.sym} 700 710 0 1 {name=l69 sig_type=std_logic lab=VDD}
-N 700 790 700 810 {lab=IFP}
-C {devices/lab_pin.sym} 700 810 0 1 {name=l70 sig_type=std_logic lab=IFP}
-C {sky130_fd_pr/pfet3_01v8.sym} 920 760 0 0 {name=MVN[15:0]
-W=3
-L=0.5
-body=VDD
-nf=1
-mult=1
-model=pfet_01v8
-spiceprefix=X}
-N 900 760 880 760 {lab=VLOAD}
-C {devices/lab_pin.sym} 880 760 0 0 {name=l71 sig_type=std_logic lab=VLOAD}
-N 940 730 940 710 {lab=VDD}
-C {devices/lab_pin.sym} 940 710 0 1 {name=l72 sig_type=std_logic lab=VDD}
-N 940 790 940 810 {lab=IFN}
-C {devices/lab_pin.sym} 940 810 0 1 {name=l73 sig_type=std_logic lab=IFN}
+C {fal_load.sym} 600 760 0 0 {name=XFL}
+C {devices/lab_pin.sym} 540 760 0 0 {name=lxfl0 sig_type=std_logic lab=VLOAD}
+C {devices/lab_pin.sym} 540 780 0 0 {name=lxfl1 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 660 760 0 1 {name=lxfl2 sig_type=std_logic lab=IFP}
+C {devices/lab_pin.sym} 660 780 0 1 {name=lxfl3 sig_type=std_logic lab=IFN}
 C {sky130_fd_pr/pfet3_01v8.sym} 1160 760 0 0 {name=MDP[4:0]
 W=3
 L=0.15
@@ -311,62 +224,12 @@ C {devices/lab_pin.sym} 1420 710 0 1 {name=l78 sig_type=std_logic lab=VDD}
 N 1420 790 1420 810 {lab=IFN}
 C {devices/lab_pin.sym} 1420 810 0 1 {name=l79 sig_type=std_logic lab=IFN}
 T {bias} -900 1120 0 0 0.6 0.6 {}
-C {sky130_fd_pr/nfet3_01v8.sym} -760 1260 0 0 {name=MNR[3:0]
-W=3
-L=1
-body=VSS
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X}
-N -780 1260 -800 1260 {lab=IBIAS}
-C {devices/lab_pin.sym} -800 1260 0 0 {name=l80 sig_type=std_logic lab=IBIAS}
-N -740 1230 -740 1210 {lab=IBIAS}
-C {devices/lab_pin.sym} -740 1210 0 1 {name=l81 sig_type=std_logic lab=IBIAS}
-N -740 1290 -740 1310 {lab=VSS}
-C {devices/lab_pin.sym} -740 1310 0 1 {name=l82 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet3_01v8.sym} -520 1260 0 0 {name=MNB[9:0]
-W=3
-L=1
-body=VSS
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X}
-N -540 1260 -560 1260 {lab=IBIAS}
-C {devices/lab_pin.sym} -560 1260 0 0 {name=l83 sig_type=std_logic lab=IBIAS}
-N -500 1230 -500 1210 {lab=VBL}
-C {devices/lab_pin.sym} -500 1210 0 1 {name=l84 sig_type=std_logic lab=VBL}
-N -500 1290 -500 1310 {lab=VSS}
-C {devices/lab_pin.sym} -500 1310 0 1 {name=l85 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet3_01v8.sym} -280 1260 0 0 {name=MNV[11:0]
-W=3
-L=1
-body=VSS
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X}
-N -300 1260 -320 1260 {lab=IBIAS}
-C {devices/lab_pin.sym} -320 1260 0 0 {name=l86 sig_type=std_logic lab=IBIAS}
-N -260 1230 -260 1210 {lab=VLOAD}
-C {devices/lab_pin.sym} -260 1210 0 1 {name=l87 sig_type=std_logic lab=VLOAD}
-N -260 1290 -260 1310 {lab=VSS}
-C {devices/lab_pin.sym} -260 1310 0 1 {name=l88 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet3_01v8.sym} -40 1260 0 0 {name=MND[1:0]
-W=3
-L=1
-body=VSS
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X}
-N -60 1260 -80 1260 {lab=IBIAS}
-C {devices/lab_pin.sym} -80 1260 0 0 {name=l89 sig_type=std_logic lab=IBIAS}
-N -20 1230 -20 1210 {lab=VDAC}
-C {devices/lab_pin.sym} -20 1210 0 1 {name=l90 sig_type=std_logic lab=VDAC}
-N -20 1290 -20 1310 {lab=VSS}
-C {devices/lab_pin.sym} -20 1310 0 1 {name=l91 sig_type=std_logic lab=VSS}
+C {bias_mirror.sym} -600 1260 0 0 {name=XBM}
+C {devices/lab_pin.sym} -660 1260 0 0 {name=lxbm0 sig_type=std_logic lab=IBIAS}
+C {devices/lab_pin.sym} -660 1280 0 0 {name=lxbm1 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -660 1300 0 0 {name=lxbm2 sig_type=std_logic lab=VBL}
+C {devices/lab_pin.sym} -540 1260 0 1 {name=lxbm3 sig_type=std_logic lab=VLOAD}
+C {devices/lab_pin.sym} -540 1280 0 1 {name=lxbm4 sig_type=std_logic lab=VDAC}
 T {DAC} -900 1420 0 0 0.6 0.6 {}
 C {sky130_fd_pr/pfet3_01v8.sym} -760 1560 0 0 {name=MDR[10:0]
 W=1
