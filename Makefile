@@ -106,6 +106,19 @@ extracted-cells: all
 	signoff extract signoff/rxfe.toml
 	signoff sim signoff/rxfe_cells.toml op conv twotone sparam sparam5 --schematic -j $(JOBS)
 
+# Wiring capacitance of the RF and IF nets in each cell that carries them,
+# from the C-only extractions that make extracted-cells writes. Outside CI.
+WIRING := gm_pair:drain_p lo_quad:drain_p bleeders:drain_p \
+	gm_pair:drain_n lo_quad:drain_n bleeders:drain_n \
+	lo_quad:ifp fal_load:ifp lo_quad:ifn fal_load:ifn \
+	gm_pair:gate_p bias_res:gp gm_pair:gate_n bias_res:gn
+.PHONY: wiring
+wiring:
+	@for pair in $(WIRING); do \
+		echo "$${pair%%:*}:"; \
+		python3 studies/wiring/net_cap.py build/extracted/$${pair%%:*}.spice $${pair#*:} || exit 1; \
+	done
+
 # gm_pair's current at op's pin voltages, rc-extracted and as a schematic.
 # Outside CI.
 .PHONY: gm-source
