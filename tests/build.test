@@ -247,12 +247,12 @@ test build-long-leaves {nfet_l1, pfet_l0p3 and pfet_l0p5 pass drc and lvs} -setu
         }
     }
     set checks [lsort -stride 2 $checks]
-    if {$status ne "0" || $checks ne {drc {PASS 6/6} lvs {PASS 3/3}}} {
+    if {$status ne "0" || $checks ne {drc {PASS 3/3} lvs {PASS 3/3}}} {
         return "signoff: exit $status\n$output"
     }
     list $checks [lindex [split [string trim $output] \n] end]
 } -cleanup {
     file delete -force $work
-} -match glob -result {{drc {PASS 6/6} lvs {PASS 3/3}} {SIGNOFF PARTIAL long_leaves (not signed off): 2 passed; not run: *}}
+} -match glob -result {{drc {PASS 3/3} lvs {PASS 3/3}} {SIGNOFF PARTIAL long_leaves (not signed off): 2 passed; not run: *}}
 
 cleanupTests

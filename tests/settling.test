@@ -307,7 +307,7 @@ proc tree {name} {
         file copy [file join $::root $path] [file join $tree $path]
     }
     file mkdir [file join $tree build extracted] [file join $tree build netlist] [file join $tree bin]
-    foreach cell {gm_pair lo_quad band_switch match_cap bias_res} {
+    foreach cell {gm_pair lo_quad band_switch match_cap bias_res fal_load bleeders bias_mirror} {
         spill [file join $tree build extracted $cell.spice] ""
     }
     spill [file join $tree build netlist rxfe.spice] ""
