@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table follows every finding of the plan's design review (rows 1 to 12), the cases of the second review of the plan (rows 13 and 14), what we found ourselves while building (row 15), the review of the changed plan of the core (rows 16 to 20), the probe of the layout checks, router and spec checker at review (rows 21 to 31), what the band switch study and the input network cells found (rows 32 to 41) what the front end schematic found (rows 42 to 45), what the repair of the benches' time-outs found (rows 46 to 48), what the S-parameter benches found (rows 49 and 50) the design review of the layout plan (rows 51 to 58, its rows 3.1 to 3.8) the audit of the extracted-cell run in the review of the top layout plan (row 59, its row 4.7) and a mutation score of our own check code (row 60). A row whose part is not built yet names the part and the step of the order of work that will cover it, and the part stays on signoff/pending until then.
+This table follows every finding of the plan's design review (rows 1 to 12), the cases of the second review of the plan (rows 13 and 14), what we found ourselves while building (row 15), the review of the changed plan of the core (rows 16 to 20), the probe of the layout checks, router and spec checker at review (rows 21 to 31), what the band switch study and the input network cells found (rows 32 to 41) what the front end schematic found (rows 42 to 45), what the repair of the benches' time-outs found (rows 46 to 48), what the S-parameter benches found (rows 49 and 50) the design review of the layout plan (rows 51 to 58, its rows 3.1 to 3.8) the audit of the extracted-cell run in the review of the top layout plan (row 59, its row 4.7) a mutation score of our own check code (row 60) and what the mirror cells found (rows 61 to 63). A row whose part is not built yet names the part and the step of the order of work that will cover it, and the part stays on signoff/pending until then.
 
 .. list-table::
    :header-rows: 1
@@ -312,3 +312,18 @@ This table follows every finding of the plan's design review (rows 1 to 12), the
      - medium
      - A test for each of the nine. The headroom reader now fails with a message on a missing log, netlist or SIGNOFF_DIR, on a garbled or repeated figure or show value and on a copy value of zero. Its MPL limit is named, and the difference is printed in the failure.
      - tests/crosscheck.test, tests/s11.test, tests/run_table.test and tests/headroom.test. Each of the nine mutants was applied to a scratch copy and is killed. A second pass of operator mutants on the four readers (comparisons, and/or, negations, constants, deleted error lines, changed strings) found further gaps, which now have tests too. It leaves alive only mutants of docstrings, table headers and names, comparisons against a float limit at exactly the limit, and a few that change no result. Both trials were run on 2026-12-24 on the tree of this row's commit by a scratch script that is not committed.
+   * - 61
+     - At the first schematic's fingers bias_mirror has MNB on five leaves and MND on one. In two rows a device with an odd leaf count cannot have its centroid on the array's centre, and one row has a middle place for only one odd device.
+     - medium
+     - The mirror tiler places every device point-symmetric about the centre and refuses such counts under the tiler key. bias_mirror has twice every finger count (MNR 8, MNB 20, MNV 24, MND 4), which keeps every ratio and current.
+     - tests/pattern.test (an odd count one past even in two rows, two odd counts in one row in both orders, the first schematic's counts) and tests/spec.test (the spec refused under tiler). bias_mirror passes the centroid check and signoff's drc, lvs, pex and lef.
+   * - 62
+     - When no leaf edge inside a net's track span was free, the router grew the tracks to the strap with 0.18 um of met2 past its centre, which leaves 0.08 um past the 0.2 um via2 cut. bias_mirror and the three long-leaf test cells failed signoff's drc (via2.4a and via2.5), and the plan of the test spec lo_quad_four had seven such via2.
+     - high
+     - A grown track ends 0.19 um past the strap's centre, and a strap counts as inside a span only 0.19 um from its ends. The five earlier cells' layouts are unchanged.
+     - route-4.6 in tests/route.test (no strap via2 with less than 0.085 um of met2 past its cut in lo_quad_four, the mirror cells, nfet_l1's test cell and gm_pair, which the old end fails in three of them), and signoff's drc on every cell.
+   * - 63
+     - A ``matched`` key that is no Tcl list stopped the spec checker with Tcl's own error instead of an error under the key. It was found by the spec variants that compared the checker before and after its split by key group.
+     - low
+     - check_matched refuses a matched key or set that is no list.
+     - spec-matched-garbled and spec-matched-set-garbled in tests/spec.test.

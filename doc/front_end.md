@@ -1,6 +1,6 @@
 # Front end schematic
 
-rxfe/rxfe.sch holds every device of the front end except the two inductors of each side, and `make` netlists it into build/netlist/rxfe.spice. Until rxfe has a layout, signoff holds this netlist to the rows of the specification at the five corners and over ten mismatch samples. The tiled cells (band_switch, match_cap, bias_res, gm_pair, lo_quad) appear as their own subcircuits, and the rest are kit devices with one instance per finger. The kit's pfet models pick a wrong bin when a device has nf > 1, so no device uses nf or mult.
+rxfe/rxfe.sch holds every device of the front end except the two inductors of each side, and `make` netlists it into build/netlist/rxfe.spice. Until rxfe has a layout, signoff holds this netlist to the rows of the specification at the five corners and over ten mismatch samples. The tiled cells (band_switch, match_cap, bias_res, gm_pair, lo_quad, fal_load, bleeders, bias_mirror) appear as their own subcircuits, and the rest are kit devices with one instance per finger. The kit's pfet models pick a wrong bin when a device has nf > 1, so no device uses nf or mult.
 
 ## Signal path
 
@@ -10,9 +10,9 @@ Each RF pin runs through L1 (with MS across it), the series MIM capacitor and L2
 |---|---|---|---|
 | M1, M2 (gm_pair) | nfet_01v8 | 24 x 3 / 0.15 | 1.18 mA each |
 | M3 to M6 (lo_quad) | nfet_01v8 | 12 x 3 / 0.15 | 0.34 mA each at the operating point |
-| M7, M8 bleeders | pfet_01v8 | 20 x 3 / 0.3 | 0.49 mA each |
+| M7, M8 (bleeders) | pfet_01v8 | 20 x 3 / 0.3 | 0.49 mA each |
 | MDP, MDN load diodes | pfet_01v8 | 5 x 3 / 0.15 | 0.20 mA each |
-| MVP, MVN VLOAD devices | pfet_01v8 | 16 x 3 / 0.5 | 0.45 mA each |
+| MVP, MVN VLOAD devices (fal_load) | pfet_01v8 | 16 x 3 / 0.5 | 0.45 mA each |
 | MU0 to MU4 DAC units | pfet_01v8 | 1, 2, 4, 8, 16 x 1 / 2 | 1.77 uA a unit |
 | MS0P to MS4N DAC switches | pfet_01v8 | 2 x 3 / 0.15 | |
 
@@ -20,11 +20,13 @@ The bias figures in these tables are the operating point of signoff's op deck at
 
 ## Bias
 
-The bench sources 40 uA into IBIAS. MNR (4 fingers, nfet_01v8 3 / 1) mirrors it into three sink legs: MNB (10 fingers) feeds the bleeder reference MBR, MNV (12 fingers) the VLOAD reference MVR, and MND (2 fingers) the DAC reference MDR. Every reference has at least four fingers of the device it sets.
+The bench sources 40 uA into IBIAS. MNR (8 fingers, nfet_01v8 3 / 1) mirrors it into three sink legs: MNB (20 fingers) feeds the bleeder reference MBR, MNV (24 fingers) the VLOAD reference MVR, and MND (4 fingers) the DAC reference MDR. Every reference has at least four fingers of the device it sets. The four sit in one common-centroid array, bias_mirror, and MBR with M7, M8 and MPR in another, bleeders, and MVR with MVP and MVN in a third, fal_load.
+
+bias_mirror has twice the fingers of the first schematic (MNR 4, MNB 10, MNV 12, MND 2). A leaf holds two fingers, so MNB was five leaves and MND one, and in two rows a device with an odd leaf count cannot have its centroid on the array's centre, since its rows would hold unequal halves. One row does not help either, because the middle place takes only one odd device. Doubling every finger keeps the ratios and so every current, and halves MNR's current density. The added gates put about 0.5 pF more on IBIAS (28 fingers of 3 um2 at roughly 8 fF per um2 and two thirds of it in saturation), which slows only the start-up, since every bench starts from the operating point.
 
 | reference | fingers | current at tt | sets |
 |---|---|---|---|
-| MNR | 4 x 3 / 1 | 40 uA (IBIAS) | MNB, MNV, MND |
+| MNR | 8 x 3 / 1 | 40 uA (IBIAS) | MNB, MNV, MND |
 | MBR | 4 x 3 / 0.3 | 99 uA | M7, M8 (ratio 5) and MPR (ratio 3) |
 | MVR | 4 x 3 / 0.5 | 116 uA | MVP, MVN (ratio 4) |
 | MDR | 11 x 1 / 2 | 19.5 uA | the 31 DAC units and MPL |
@@ -107,17 +109,29 @@ These are from `make test`'s command on the run of commit 261294b. Before the st
 
 ## Results on the schematic
 
-The figures below come from `signoff run signoff/rxfe.toml -j 6` on the tree of commit e4ba17f, 2026-12-24 06:12 to 06:19 UTC. Margins are against the specification's limits (at least 6 dB of gain, at least -2 dBm of IIP3, at least 0.5 of gain_sign, at most 5 mA, at most -10 dB of S11) and against our own vlob_drift row (at most 0.15 mV). gain_db is the specification's gain from the RF pins, and gain_avail_db the IF voltage over half the source EMF, which a mismatched input does not raise.
+The figures below come from `signoff run signoff/rxfe.toml -j 4` on the tree of commit c18b3da, 2026-12-24 09:27 to 09:39 UTC, the first with fal_load, bleeders and bias_mirror as cells. Margins are against the specification's limits (at least 6 dB of gain, at least -2 dBm of IIP3, at least 0.5 of gain_sign, at most 5 mA, at most -10 dB of S11) and against our own vlob_drift row (at most 0.15 mV). gain_db is the specification's gain from the RF pins, and gain_avail_db the IF voltage over half the source EMF, which a mismatched input does not raise.
 
 | corner | gain_db | margin | gain_avail_db | iip3_dbm | margin | gain_sign | core_ma | core_gain_db | rout_ohm | IF common mode (V) | quad_vds_v | conv vlob_drift_mv |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 9.35 | 3.35 | 9.46 | 5.05 | 7.05 | 0.921 | 3.18 | 10.38 | 414 | 0.865 | 0.297 | 0.031 |
-| ss | 9.27 | 3.27 | 9.87 | 4.13 | 6.13 | 0.918 | 3.10 | 10.18 | 448 | 0.806 | 0.274 | 0.060 |
-| ff | 9.26 | 3.26 | 8.87 | 5.74 | 7.74 | 0.925 | 3.29 | 10.61 | 379 | 0.928 | 0.326 | 0.018 |
-| sf | 9.26 | 3.26 | 9.48 | 5.78 | 7.78 | 0.928 | 3.18 | 10.37 | 417 | 0.799 | 0.301 | 0.033 |
-| fs | 9.46 | 3.46 | 9.47 | 4.32 | 6.32 | 0.916 | 3.19 | 10.41 | 412 | 0.930 | 0.297 | 0.032 |
+| tt | 9.50 | 3.50 | 9.61 | 5.71 | 7.71 | 0.931 | 3.19 | 10.52 | 413 | 0.864 | 0.297 | 0.031 |
+| ss | 9.46 | 3.46 | 10.06 | 4.86 | 6.86 | 0.928 | 3.11 | 10.36 | 447 | 0.806 | 0.274 | 0.059 |
+| ff | 9.36 | 3.36 | 8.97 | 6.25 | 8.25 | 0.934 | 3.31 | 10.71 | 378 | 0.927 | 0.326 | 0.017 |
+| sf | 9.40 | 3.40 | 9.62 | 6.29 | 8.29 | 0.938 | 3.19 | 10.51 | 416 | 0.798 | 0.301 | 0.033 |
+| fs | 9.60 | 3.60 | 9.61 | 4.95 | 6.95 | 0.925 | 3.20 | 10.55 | 411 | 0.929 | 0.297 | 0.031 |
 
-Over the ten mismatch samples at tt IIP3 lies between 4.19 and 5.52 dBm. S11 is unchanged by the LO bias (-17.39 dB at ff, Input match). Before the settling change (the LO bias of commit 261294b, whose run of 01:14 UTC gave every figure but the drift, and conv run alone on commit 90aa6cd with drift.inc added, `signoff sim signoff/rxfe.toml conv --schematic`, 05:37 UTC) the same rows read:
+Over the ten mismatch samples at tt IIP3 lies between 4.57 and 6.35 dBm, and S11 at 2.45 GHz is -17.39 dB at ff, its worst corner. Against the run of commit e4ba17f, where the three mirrors were kit devices with one instance per finger and MNR had four fingers, gain rose by 0.10 to 0.19 dB and IIP3 by 0.51 to 0.81 dB at every corner, while core_ma, rout_ohm and the IF common mode moved by less than 1 %:
+
+| corner | gain_db, e4ba17f / c18b3da | iip3_dbm, e4ba17f / c18b3da |
+|---|---|---|
+| tt | 9.35 / 9.50 | 5.05 / 5.71 |
+| ss | 9.27 / 9.46 | 4.13 / 4.86 |
+| ff | 9.26 / 9.36 | 5.74 / 6.25 |
+| sf | 9.26 / 9.40 | 5.78 / 6.29 |
+| fs | 9.46 / 9.60 | 4.32 / 4.95 |
+
+The cells' netlists give each finger the leaf's junction areas, in which two fingers share one drain (0.42 um2 a finger against the kit symbol's 0.87 um2 for a lone finger), so M7 and M8 put about half the junction capacitance on DP and DN that the kit instances did, and MVP and MVN likewise on IFP and IFN. We take the gain and IIP3 to come from there, since the DC figures hardly move, but we did not run the kit instances with the leaf's junction areas to separate it. The cells' wiring is not in this netlist. It comes in with the extracted cells below.
+
+On commit e4ba17f, over the ten mismatch samples at tt IIP3 lay between 4.19 and 5.52 dBm. Before the settling change (the LO bias of commit 261294b, whose run of 01:14 UTC gave every figure but the drift, and conv run alone on commit 90aa6cd with drift.inc added, `signoff sim signoff/rxfe.toml conv --schematic`, 05:37 UTC) the same rows read, with after the run of commit e4ba17f:
 
 | corner | gain_db, before / after | iip3_dbm, before / after | conv vlob_drift_mv, before / after |
 |---|---|---|---|
@@ -133,19 +147,31 @@ The gain cross-check (crosscheck/gain.py, run by `make test`) compares core_gain
 
 ## Results with the cells extracted
 
-`make extracted-cells` runs the benches on rxfe.spice with every built cell (gm_pair, lo_quad, band_switch, match_cap, bias_res) replaced by its `signoff extract` netlist (C only), through `signoff sim signoff/rxfe_cells.toml`. The rest of rxfe is still its schematic, and the top's own wiring is not in it. The figures are from `signoff sim signoff/rxfe_cells.toml op conv twotone sparam sparam5 --schematic -j 8` (what `make extracted-cells` runs after its extraction, whose cells are those of commit 261294b) on the tree of commit e4ba17f, 2026-12-24 06:20 to 06:28 UTC.
+`make extracted-cells` runs the benches on rxfe.spice with every built cell (gm_pair, lo_quad, band_switch, match_cap, bias_res, fal_load, bleeders, bias_mirror) replaced by its `signoff extract` netlist (C only), through `signoff sim signoff/rxfe_cells.toml`. The rest of rxfe is still its schematic, and the top's own wiring is not in it. The figures are from `make extracted-cells JOBS=4` on the tree of commit c18b3da, 2026-12-24 09:27 to 09:45 UTC, with a full signoff run sharing the machine.
 
 | corner | gain_db | margin | gain_avail_db | iip3_dbm | margin | gain_sign | core_ma | core_gain_db | rout_ohm | s11_2g4 (dB) | conv vlob_drift_mv |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 9.29 | 3.29 | 8.02 | 2.54 | 4.54 | 0.872 | 3.18 | 9.44 | 414 | -16.92 | 0.029 |
-| ss | 9.14 | 3.14 | 8.33 | 1.60 | 3.60 | 0.867 | 3.09 | 9.05 | 448 | -19.54 | 0.005 |
-| ff | 9.50 | 3.50 | 7.57 | 3.59 | 5.59 | 0.880 | 3.28 | 9.90 | 379 | -13.69 | 0.026 |
-| sf | 9.32 | 3.32 | 8.12 | 2.94 | 4.94 | 0.880 | 3.17 | 9.49 | 417 | -17.52 | 0.027 |
-| fs | 9.29 | 3.29 | 7.95 | 2.17 | 4.17 | 0.866 | 3.18 | 9.42 | 412 | -16.40 | 0.025 |
+| tt | 8.94 | 2.94 | 7.67 | 2.09 | 4.09 | 0.851 | 3.19 | 9.09 | 413 | -16.92 | 0.033 |
+| ss | 8.75 | 2.75 | 7.95 | 1.21 | 3.21 | 0.847 | 3.11 | 8.67 | 447 | -19.64 | 0.007 |
+| ff | 9.19 | 3.19 | 7.26 | 3.13 | 5.13 | 0.857 | 3.30 | 9.60 | 378 | -13.69 | 0.031 |
+| sf | 8.99 | 2.99 | 7.79 | 2.42 | 4.42 | 0.860 | 3.19 | 9.17 | 416 | -17.43 | 0.033 |
+| fs | 8.91 | 2.91 | 7.58 | 1.78 | 3.78 | 0.844 | 3.20 | 9.04 | 411 | -16.36 | 0.027 |
 
-Every core row passes at every corner, with at least 3.14 dB of margin on gain (ss) and 3.60 dB on IIP3 (ss). Over the ten mismatch samples at tt IIP3 lies between 2.31 and 2.81 dBm. op runs on this netlist without an ngspice error, and its DC figures equal the schematic's, because a C-only extraction changes no DC. The gain cross-check on this run reads 9.44 dB against 10.48 dB, 1.04 dB apart and inside its limit. The difference is the RF current that the cells' capacitance on DP and DN diverts, which op's low-frequency gm and R_L cannot see. The pin gain is 1.2 to 1.9 dB above gain_avail_db, because the extracted match is no longer exact (S11 of -13.7 to -19.5 dB).
+Every core row passes at every corner, with at least 2.75 dB of margin on gain (ss) and 3.21 dB on IIP3 (ss). Over the ten mismatch samples at tt IIP3 lies between 1.98 and 2.25 dBm. op runs on this netlist without an ngspice error, and its DC figures equal the schematic's, because a C-only extraction changes no DC. The gain cross-check on this run reads 9.09 dB against 10.49 dB, 1.40 dB apart and just inside its 1.5 dB. The difference is the RF current that the cells' capacitance on DP and DN diverts, which op's low-frequency gm and R_L cannot see, and with the bleeders' wiring on DP and DN it has grown from 1.04 dB. The cross-check in `make test` runs on the schematic, where it reads 0.03 dB. The pin gain is 0.8 to 1.9 dB above gain_avail_db, because the extracted match is no longer exact.
 
-Before the settling change, the same command on commit 90aa6cd with drift.inc added (05:53 to 06:05 UTC) gave the figures of commit 261294b to the last printed digit, and the drift:
+The three mirror cells cost 0.31 to 0.39 dB of gain and 0.39 to 0.52 dB of IIP3 against the run of commit e4ba17f, in which only the five earlier cells were extracted (the figures of that run are the after column further down):
+
+| corner | gain_db, e4ba17f / c18b3da | iip3_dbm, e4ba17f / c18b3da | s11_2g4 (dB), e4ba17f / c18b3da |
+|---|---|---|---|
+| tt | 9.29 / 8.94 | 2.54 / 2.09 | -16.92 / -16.92 |
+| ss | 9.14 / 8.75 | 1.60 / 1.21 | -19.54 / -19.64 |
+| ff | 9.50 / 9.19 | 3.59 / 3.13 | -13.69 / -13.69 |
+| sf | 9.32 / 8.99 | 2.94 / 2.42 | -17.52 / -17.43 |
+| fs | 9.29 / 8.91 | 2.17 / 1.78 | -16.40 / -16.36 |
+
+Most of it is the bleeders' 29 fF on each of DP and DN (Wiring of the RF nets, below). The layout plan's review measured 1.81 dB of gain per 100 fF there, which predicts 0.52 dB, and the leaves' smaller junctions give part of it back, as on the schematic. The input match does not see the cells and S11 moves by at most 0.1 dB. This is the first extracted run with the mirrors, so the 2 dB of margin that the plan asks on gain and IIP3 still holds with 0.75 dB to spare on gain (ss), and the top's hop between gm_pair, lo_quad and bleeders will take from it.
+
+Before the settling change, the same command on commit 90aa6cd with drift.inc added (05:53 to 06:05 UTC) gave the figures of commit 261294b to the last printed digit, and the drift. After is the run of commit e4ba17f (`signoff sim signoff/rxfe_cells.toml op conv twotone sparam sparam5 --schematic -j 8`, cells of commit 261294b, 06:20 to 06:28 UTC):
 
 | corner | gain_db, before / after | iip3_dbm, before / after | conv vlob_drift_mv, before / after |
 |---|---|---|---|
@@ -157,7 +183,7 @@ Before the settling change, the same command on commit 90aa6cd with drift.inc ad
 
 The before column of iip3_dbm was not settled. The bench took the 50 MHz bin, which happened to read near its settled value, while the 20 MHz bin read 0.33 dB (tt) and 0.43 dB (ss) low. `make study-settling` (studies/settling/run.sh) checks that the after column is settled. It runs twotone at tt and ss with the cells extracted at -25 and -20 dBm a tone, each with the bench's 100 ns of settling and with 300 ns, and requires every bin within 0.1 dB of the 300 ns run and an IM3 slope from 2.9 to 3.1 between the two levels. On the design before the change (commit 90aa6cd, 06:00 to 06:17 UTC, with JOBS=2) it missed 8 of its 12 figures (the 20 MHz bin 0.99 dB low at tt and 1.29 dB low at ss at -25 dBm, slopes down to 2.61). On commit e4ba17f every figure passes: the bins lie within 0.040 dB of the 300 ns runs (ss, 20 MHz bin, -25 dBm), and the slopes are 2.92 to 2.98 (studies/settling/report.md). Against the settled figures of the design before (the 300 ns runs, 2.72 dBm at tt and 1.76 dBm at ss), the change cost 0.18 and 0.16 dB of IIP3.
 
-The design was centred on these figures in three steps. The table gives the worst corner of each row with all five cells extracted. The first line is the layout and schematic of commit 427a0e3 (run on a worktree of it with this commit's signoff/rxfe_cells.toml, 2026-12-24 02:00 UTC), the second the RF routing of gm_pair and lo_quad with junction areas in the netlists (commit f1c54dc, `signoff sim signoff/rxfe_cells.toml op conv twotone --schematic -j 3`, 00:45 UTC), the third the lvt level shifter (commit 261294b, the before column above), and the fourth the settling change (commit e4ba17f, the table above).
+The design was centred on the extracted cells in three steps before the mirror cells were built. The table gives the worst corner of each row with every built cell extracted (five cells, and eight in the last line). The first line is the layout and schematic of commit 427a0e3 (run on a worktree of it with this commit's signoff/rxfe_cells.toml, 2026-12-24 02:00 UTC), the second the RF routing of gm_pair and lo_quad with junction areas in the netlists (commit f1c54dc, `signoff sim signoff/rxfe_cells.toml op conv twotone --schematic -j 3`, 00:45 UTC), the third the lvt level shifter (commit 261294b, the before column above), the fourth the settling change (commit e4ba17f, the after column above), and the fifth the three mirror cells (commit c18b3da, the first table of this section).
 
 | design | gain_db, least (corner) | iip3_dbm, least (corner) | iip3_dbm at tt | s11_2g4, worst (corner) |
 |---|---|---|---|---|
@@ -165,6 +191,7 @@ The design was centred on these figures in three steps. The table gives the wors
 | RF routing, lo_quad drains on DP and DN | 8.62 (ss) | 0.23 (ss) | 0.97 | -13.69 dB (ff) |
 | MLS sixteen fingers of nfet_01v8_lvt | 9.38 (ss) | 1.69 (ss), not settled | 2.70 | -13.74 dB (ff) |
 | LO bias settled (MPL nine units, MLS 72 fingers) | 9.14 (ss) | 1.60 (ss) | 2.54 | -13.69 dB (ff) |
+| fal_load, bleeders and bias_mirror extracted | 8.75 (ss) | 1.21 (ss) | 2.09 | -13.69 dB (ff) |
 
 The RF routing bought about 1 dB of gain at every corner and little IIP3. The level shifter bought 0.6 to 1.0 dB of gain and 1.3 to 1.9 dB of IIP3, because the quad now has the headroom to switch (Quad and MPL headroom, below). Gain and IIP3 rose together in both steps, unlike the trade at the output that the plan describes. At tt, before the settling change, we also moved the core current, the load share and the LO bias one at a time on the extracted cells (`signoff sim signoff/rxfe_cells.toml op conv twotone --schematic --corner tt --at ibias=36e-6,44e-6`, and copies of rxfe.spice with other finger counts of MVP and MVN, on commit 261294b; the MLS rows are copies of rxfe.spice of commit f1c54dc, whose cells are the same, run the same way at 01:00 UTC):
 
@@ -193,6 +220,21 @@ Each figure is the sum of the wiring capacitors on the net in `signoff extract` 
 
 The leaves' share is what one extracted leaf puts on the terminal (an nfet_rf drain 1.38 fF and gate 2.43 fF, a res_hipo P end 3.08 fF) times the leaves on the net. Most of it is the coupling between neighbouring met1 strips, which run the leaf's full height so that the router can land on any track. Three changes took DP from 96 to 62 fF. In lo_quad the drains face DP and DN (58.9 to 38.4 fF there), which also halves the junction area on DP. Tracks end at their landings, and the straps sit on leaf edges, where they no longer run along a gate strip of another net (the 15 fF of the DP strap over LOP). The rf tracks sit at the band edges with a free slot beside them, and the band stops short of the gate bar, so that no drain track runs along a gate. DP and DN are still 1.6 and 2.9 fF above the 60 fF budget. In lo_quad all seven slots are used, so DN's track has the IF track beside it, and only a new leaf with shorter strips would win much more. The gates are unchanged in bias_res, whose tracks, straps and met4 buses hold 71 fF of each gate's 90 fF, so GP and GN are more than twice the budget.
 
+### The mirror cells on DP, DN, IFP and IFN
+
+bleeders puts M7 and M8 on DP and DN, and fal_load puts MVP and MVN on IFP and IFN. Both route these as rf nets, so their tracks take the band edges with a free slot beside them, and their straps are placed first, nearest the middle. `make wiring` on the extraction of commit c18b3da (the extracted-cell run above) gives:
+
+| net | cell | wiring | in the leaves | largest neighbours |
+|---|---|---|---|---|
+| DP (drain_p) | bleeders | 28.95 fF | 11.65 fF (10 x 1.165) | VDD 17.85, vbl 8.18, drain_n 2.20 fF |
+| DN (drain_n) | bleeders | 28.39 fF | 11.65 fF | VDD 17.72, vbl 4.82, vbrf 3.66 fF |
+| IFP (ifp) | fal_load | 20.30 fF | 8.24 fF (8 x 1.030) | VDD 11.94, vload 6.60, ifn 1.70 fF |
+| IFN (ifn) | fal_load | 19.74 fF | 8.24 fF | VDD 13.78, vload 4.26, ifp 1.70 fF |
+
+The leaves' share is the drain's wiring capacitance in one extracted leaf (a pfet_l0p3 drain 1.165 fF, a pfet_l0p5 drain 1.030 fF, from Magic's extraction of the leaf alone) times the leaves on the net. The rest is the two tracks of each net, one a row, and its strap. Most of it couples to VDD, whose source strips every drain track crosses, and to the gate net, whose tracks share the band. The straps are vertical and the tracks horizontal, so no strap runs along a track, and the strap nearest each of these nets' straps is its partner's, 2.6 um away in bleeders and 3.0 um in fal_load. The vbl, vbrf and vload straps sit near the ends of the arrays.
+
+With the bleeders DP sums to 31.38 + 30.17 + 28.95 = 90.5 fF and DN to 31.17 + 31.75 + 28.39 = 91.3 fF over the three cells, against the plan's 60 fF for the whole of DP with the top's hop. The leaves alone hold 44.7 fF of it (24 nfet_rf and 10 pfet_l0p3 drains), so the budget cannot be met with these leaves, whatever the routing. It stays on signoff/pending. IFP and IFN carry 52.3 fF in lo_quad and 20.3 fF in fal_load, with the load diodes and the DAC still to come. The IF nodes have no budget of their own, because at the 10 MHz IF their capacitance costs no gain, and 150 fF against R_L's 413 ohm puts the pole above 2.5 GHz.
+
 ## gm pair source potential
 
 `make gm-source` drives gm_pair alone at op's pin voltages at tt (0.8097 V on both gates, 0.665 V on both drains) through `signoff sim signoff/gm_pair_rc.toml`, once rc-extracted and once as its schematic. On commit 261294b it reads 2.1304 mA rc-extracted against 2.3498 mA, 9.3 % less (9.6 % on the layout before the RF routing, with the same schematic). The fingers' sources sit 6.0 to 7.0 mV above VSS (mean 6.7 mV, read from the rc run's node voltages). The rc netlist joins each finger's source terminal to the rest of VSS through 110 to 180 ohm, which holds 4.3 mV of it, and the four ring straps moved the current by 0.01 %, so the cell's VSS wiring is not what holds the current back. The 1 % is not met. Whether those terminal resistors belong to the leaf's contacts or to how Magic's resistance extraction splits a contact column is not settled. The straps carry 0.6 mA each at 2.4 mA and give the top a met3 path to the sources.
@@ -201,8 +243,22 @@ The leaves' share is what one extracted leaf puts on the terminal (an nfet_rf dr
 
 studies/headroom measures on the schematic how much of each conduction the quad spends below VDSAT with the LO running, and MPL's margin (studies/headroom/report.md has the tables and the command). With the lvt level shifter and the settled LO bias of commit e4ba17f the worst quad device spends 58 % (ff) to 70 % (ss) of its conduction below VDSAT (77 to 82 % with the first level shifter), and its least drain-source voltage while conducting is 47 to 55 mV (31 to 35 mV before). The static quad_vds_v of 0.27 to 0.32 V says little about this, because the conducting device takes the whole tail current at the LO peaks. M1 never leaves saturation and keeps at least 0.43 V. MPL, now nine DAC units at 15.5 to 15.8 uA, is saturated with the LO running at every corner (least margin 34 mV at fs, at least 143 mV elsewhere) and 51 mV short at fs at the operating point with the LO off. The settling change moved none of these by more than 2 mV or 0.01.
 
+## The halve_load_bias_width fault
+
+tests/cases/faults/halve_load_bias_width.patch halves MVP and MVN in specs/fal_load.tcl (eight leaves each to four) and leaves MVR as it is, so the layout and the cell's netlist change together and LVS still passes. The VLOAD devices then carry half their current, the load diodes take the rest, and R_L and the gain fall. The conversion_gain row asks at least 6 dB, and the gain stays above it at every corner:
+
+| corner | gain_db, schematic | gain_db, cells extracted | as built, cells extracted |
+|---|---|---|---|
+| tt | 7.98 | 7.56 | 8.94 |
+| ss | 7.78 | 7.28 | 8.75 |
+| ff | 8.05 | 7.96 | 9.19 |
+| sf | 7.90 | 7.63 | 8.99 |
+| fs | 8.06 | 7.52 | 8.91 |
+
+The schematic column is `signoff sim signoff/rxfe.toml conv --schematic -j 5` on a scratch copy of the tree that became commit c18b3da, taken before the router's via2 fix, which changes no netlist, with the patch applied and `make all` run, and the extracted column `signoff extract signoff/rxfe.toml` then `signoff sim signoff/rxfe_cells.toml conv --schematic -j 5` on a worktree of commit 0ab69d5 with the patch, both on 2026-12-24. The plan's own study expected this (10.8 to 8.0 dB at tt on the first core), and the design is not moved to make the fault cross. signoff/rxfe.toml carries it as a `[[fault]]` with `fails = "spec:conversion_gain"` and `release = true`, so it runs only in a release run, where it would fail. It stays on signoff/pending with these figures.
+
 ## Where the design stands
 
 The rows that need the layout (every row after extraction, s11_2g4 among them) stay on signoff/pending with signoff's own reason, and so do dac_dnl and the two trim rows, whose benches are not written yet. The DAC is in the schematic and runs at mid code (code 16) in every bench, but its full-scale offset is not measured yet. R_L now lies between 379 and 448 ohm at the operating point, so 31 units of 1.77 uA would give about 21 to 25 mV against the 20 mV the trim rows ask, once the trim bench measures it with the LO running.
 
-Against the extracted figures the core has more than 3 dB of margin on gain and IIP3, read from a window in which the LO bias has settled, which leaves room for the top's wiring (the layout plan's review measured 1.81 dB of gain per 100 fF on DP and DN). What is left open is listed on signoff/pending: DP and DN a little over 60 fF, GP and GN at 140 fF, gm_pair's rc current 9.3 % short, MPL at the operating point at fs and the 5 GHz band with the cells extracted. MLS is now 72 fingers of an lvt device, so the level shifter needs an lvt leaf when it is tiled, and MPL's nine units join the DAC array, which sets them from VDAC.
+Against the extracted figures with the mirror cells the core has at least 2.75 dB of margin on gain and 3.21 dB on IIP3, read from a window in which the LO bias has settled, which leaves some room for the top's wiring (the layout plan's review measured 1.81 dB of gain per 100 fF on DP and DN). What is left open is listed on signoff/pending: DP and DN at 91 fF against 60 fF, GP and GN at 140 fF, gm_pair's rc current 9.3 % short, MPL at the operating point at fs and the 5 GHz band with the cells extracted. MLS is now 72 fingers of an lvt device, so the level shifter needs an lvt leaf when it is tiled, and MPL's nine units join the DAC array, which sets them from VDAC.
