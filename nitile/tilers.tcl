@@ -130,22 +130,21 @@ proc nitile::tilers::spread {counts} {
 # which needs every count even. In one row the right half mirrors the
 # left, and one device with an odd count takes the middle place.
 proc nitile::tilers::mirror {letters args} {
-    set options $args
     foreach key {rows counts} {
-        if {![dict exists $options $key]} {
+        if {![dict exists $args $key]} {
             error "needs $key"
         }
     }
-    dict for {key value} $options {
+    dict for {key value} $args {
         if {$key ni {rows counts}} {
             error "unknown option $key"
         }
     }
-    set rows [dict get $options rows]
+    set rows [dict get $args rows]
     if {$rows ni {1 2}} {
         error "rows $rows is not 1 or 2"
     }
-    set counts [dict get $options counts]
+    set counts [dict get $args counts]
     if {[catch {dict size $counts}] || [llength $counts] % 2} {
         error "counts must be letter and count pairs"
     }

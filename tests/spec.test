@@ -205,8 +205,10 @@ test spec-tiler-bad-options {a tiler option that cross_quad lacks} -body {
     errors_of tiler_bad_options
 } -result {{tiler {unknown option rows}}}
 
-test spec-tiler-mirror-odd {mirror counts that cannot share the centre of two rows} -body {
-    errors_of mirror_counts_odd
+test spec-tiler-mirror-odd {bias_mirror at the first schematic's fingers, five and one leaves} -body {
+    set spec [nitile::spec::evaluate [file join $root specs bias_mirror.tcl]]
+    dict set spec tiler {mirror rows 2 counts {A 2 B 5 C 6 D 1}}
+    nitile::spec::check $spec $leaves $leafdir
 } -result {{tiler {counts B 5, D 1 cannot share the centre of two rows, which needs every count even}}}
 
 # body and tracks
