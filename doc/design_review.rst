@@ -66,7 +66,7 @@ This table follows every finding of the plan's design review (rows 1 to 12), the
      - With a 3 mA tail, 1 mA bleeders, R_L near 400 ohm and unity match gain the schematic reached only 5.1 to 6.3 dB at ss, and the DAC gave 18.6 mV at R_L of 150 ohm.
      - high
      - At least 2 dB of gain margin at ss and ff on the schematic before layout, IIP3 at ff of 0 dBm or more, and a DAC full scale of at least 25 mV at the lowest R_L.
-     - The schematic rows at all five corners in the signoff run of commit 1645a9e (2026-12-23, ``signoff run signoff/rxfe.toml -j 8``): gain 8.66 to 9.33 dB (least margin 2.66 dB at ff) and IIP3 1.31 to 2.95 dBm (least margin 3.31 dB at ss), doc/front_end.md. The DAC's full scale is not measured yet: the trim bench comes in step 6 (rxfe:spec:dac_correction_up and down).
+     - The schematic rows at all five corners in the signoff run of commit 1645a9e (2026-12-23, ``signoff run signoff/rxfe.toml -j 8``): gain 8.66 to 9.33 dB (least margin 2.66 dB at ff) and IIP3 1.31 to 2.95 dBm (least margin 3.31 dB at ss), doc/front_end.md. The DAC's full scale falls short of the trim rows with the LO running (row 55), and the trim bench comes in step 6 (rxfe:spec:dac_correction_up and down).
    * - 12
      - One transient at 1 us and 5 ps took about 14.5 min on a 454-finger deck.
      - high
@@ -285,7 +285,7 @@ This table follows every finding of the plan's design review (rows 1 to 12), the
    * - 55
      - The DAC unit of 1.77 uA gives 19.05 mV of correction at ff against the 20 mV rows, because R_L at ff is 347 ohm (row 3.5).
      - high
-     - The unit is sized for 25 mV at the lowest R_L (at least 2.33 uA).
+     - Not fixed. The unit is still 1.77 uA, and both trim rows fail with the LO running.
      - Not built yet: the trim bench in step 6 (rxfe:spec:dac_correction_up, rxfe:spec:dac_correction_down).
    * - 56
      - op summed gm over @m names of gm_pair's fingers and read inner nets, so with gm_pair and lo_quad extracted it printed 96 "no such device" errors and core_current got no value (row 3.6).

@@ -124,7 +124,7 @@ With the spec key `straps {count K}` every net except the ring or rail net gets 
 |---|---|---|---|
 | match_cap | 2 (the most its nine inner leaf edges hold) | 16.2 / 15.6 ohm in series with CP / CN at 5.5 GHz (36.4 / 38.2 with one strap) | 0.014 ohm |
 | bias_res | 6 | 52.0 / 52.1 ohm a side (65.1 / 64.2 with one strap) | 50.0 ohm |
-| band_switch | 8 | Ron of MSP 11.10 ohm (32.05 with one strap) | 5.90 ohm |
+| band_switch | 8 | Ron of MSP 11.10 ohm (32.05 with one strap), in the kit's ngspice library | 5.90 ohm, in the kit's ngspice library |
 
 These figures come from signoff's extraction with `parasitics = "rc"` (tests/cases/signoff/band_switch_rc.toml, tests/cases/res/bias_res_rc.toml and tests/cases/mim/match_cap.toml with that line added) and the decks in doc/review, run on 2026-12-23 at commit 74646e2 with the routing changes then uncommitted. The band_switch figure was run again at commit cf7028f (`signoff run tests/cases/signoff/band_switch_rc.toml --only pex`, then `ngspice -b doc/review/band_switch_ron.sp`) and gave 11.10 ohm. match_cap and band_switch are still short of what the match needs. The rest of match_cap's resistance is in its narrow strap columns and single via2 cuts, and most of band_switch's is inside the nfet_rf leaves (doc/match_cap.md and the review table).
 
@@ -144,7 +144,7 @@ A check that cannot read its input, meets a line it cannot parse (a box with its
 
 ## Band switch study
 
-The switch MS shorts L1 of each RF input in the 5 GHz band. A wide switch has a low Ron but a large parasitic capacitance, so `make study-switch` (studies/band_switch/size.tcl) sweeps MS from 12 to 396 um in 12 steps, each width built of nfet_rf fingers (W/3 fingers of 3 um, L = 0.15 um) as the layout builds it. Every width runs in its own ngspice session with one thread, in build/study/band_switch/WIDTH/, up to the core count in parallel. Each run measures Ron from the DC slope at VGS = 1.8 V, Cp on and off as a pi model from the Y matrix at 1 GHz, and the insertion loss of L1 (4.04 nH with 7.77 ohm, Q = 8 at 2.45 GHz) in parallel with MS between 50 ohm ports, at 5.5 GHz with MS on and at 2.45 GHz with it off. studies/band_switch/loss.py computes the same loss again with scikit-rf from the measured Ron and Cp.
+The switch MS shorts L1 of each RF input in the 5 GHz band. A wide switch has a low Ron but a large parasitic capacitance, so `make study-switch` (studies/band_switch/size.tcl) sweeps MS from 12 to 396 um in 12 steps, each width built of nfet_rf fingers (W/3 fingers of 3 um, L = 0.15 um) as the layout builds it. Every width runs in its own ngspice session with one thread, in build/study/band_switch/WIDTH/, up to the core count in parallel. Each run measures Ron from the DC slope at VGS = 1.8 V, Cp on and off as a pi model from the Y matrix at 1 GHz, and the insertion loss of L1 (4.04 nH with 7.77 ohm, Q = 8 at 2.45 GHz) in parallel with MS between 50 ohm ports, at 5.5 GHz with MS on and at 2.45 GHz with it off. studies/band_switch/loss.py computes the same loss again with scikit-rf from the measured Ron and Cp. The study, the decks in doc/review (all but vload_corners.sp) and the Ron of tests/figures.test load the kit's ngspice library, not the combined models that signoff's benches load, and the switch's on-resistance is higher in the combined models.
 
 The run fails when a cross-check misses or when the least on-state loss lies at a sweep end.
 

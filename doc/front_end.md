@@ -62,7 +62,7 @@ Each side of the match is a series network from the RF pin to the gate. L1 (with
 | L2 | 1.5 nH, 2.89 ohm at Q = 8 and 2.45 GHz (6.48 ohm at 5.5 GHz) |
 | match_cap, a side | 4 units of 10 x 10 um, 826 fF |
 | bias_res, a side | 50 ohm to VBRF |
-| band_switch, a side | 36 fingers of 3 um, 5.90 ohm on, about 50 fF to ground at each end off (band switch study) |
+| band_switch, a side | 36 fingers of 3 um, 5.90 ohm on, 73.8 and 99.8 fF to ground at the drain and source off, in the band switch study's models (the kit's ngspice library), without wiring |
 
 The plan took L2 = 1 nH and L1 = 4.04 nH, which put L2 with C at 5.5 GHz and the whole chain at 2.45 GHz, with a pure 50 ohm at the gate. The gate network is not quite that. At 2.45 GHz half the differential gate impedance is 50.35 - j4.67 ohm at tt, and in the scikit-rf model of the S11 cross-check that reactance in series with match_cap moves the minimum from 2.47 to 2.55 GHz. The MIM capacitance also moves by about 11 % between the cap corners, which signoff pairs with ss (high) and ff (low). With the plan's values the minimum of S11 lay at 2.56 GHz at tt and 2.70 GHz at ff, so the 2.4 GHz band read only -14.70 dB at ff. In the 5 GHz band the minimum lay at the top of a 4 to 7 GHz sweep at tt, ss and ff, and the band read -10.03 dB at ff. We swept both inductors on the schematic at the five corners (the sparam and sparam5 decks of a signoff run with L1 and L2 edited, run with ngspice in scratch folders and the kit's `ngbehavior=hsa`, as signoff runs them):
 
@@ -259,6 +259,6 @@ The schematic column is `signoff sim signoff/rxfe.toml conv --schematic -j 5` on
 
 ## Where the design stands
 
-The rows that need the layout (every row after extraction, s11_2g4 among them) stay on signoff/pending with signoff's own reason, and so do dac_dnl and the two trim rows, whose benches are not written yet. The DAC is in the schematic and runs at mid code (code 16) in every bench, but its full-scale offset is not measured yet. R_L now lies between 379 and 448 ohm at the operating point, so 31 units of 1.77 uA would give about 21 to 25 mV against the 20 mV the trim rows ask, once the trim bench measures it with the LO running.
+The rows that need the layout (every row after extraction, s11_2g4 among them) stay on signoff/pending with signoff's own reason, and so do dac_dnl, whose bench is not written yet, and the two trim rows, which fail with the LO running and have no bench yet. The DAC is in the schematic and runs at mid code (code 16) in every bench. With the LO running, 31 units of 1.77 uA move the IF offset by less than the 20 mV that the trim rows ask, so dac_correction_up and dac_correction_down fail at every corner.
 
 Against the extracted figures with the mirror cells the core has at least 2.75 dB of margin on gain and 3.21 dB on IIP3, read from a window in which the LO bias has settled, which leaves some room for the top's wiring (the layout plan's review measured 1.81 dB of gain per 100 fF on DP and DN). What is left open is listed on signoff/pending: DP and DN at 91 fF against 60 fF, GP and GN at 140 fF, gm_pair's rc current 9.3 % short, MPL at the operating point at fs and the 5 GHz band with the cells extracted. MLS is now 72 fingers of an lvt device, so the level shifter needs an lvt leaf when it is tiled, and MPL's nine units join the DAC array, which sets them from VDAC.
